@@ -1,0 +1,41 @@
+* Cruvel bench fixture
+
+* clock source
+* inputs sit balanced at 1.2 V until start, then a 250 MHz clock of 100 ps 10-90% edges runs
+.subckt clock_drive inp inn start=2n
+Vp sp 0 pwl(0 1.2 {start} 1.2 {start+62.5p} 1.3 {start+1.9375n} 1.3 {start+2.0625n} 1.1 {start+3.9375n} 1.1 {start+4.0625n} 1.3) r={start+62.5p}
+Vn sn 0 pwl(0 1.2 {start} 1.2 {start+62.5p} 1.1 {start+1.9375n} 1.1 {start+2.0625n} 1.3 {start+3.9375n} 1.3 {start+4.0625n} 1.1) r={start+62.5p}
+Rp sp inp 50
+Rn sn inn 50
+.ends clock_drive
+
+* laser load
+* pad, 25 ohm line of ten LC sections, 20 ohm, and a 1.5 V knee with 5 ohm and 0.5 pF
+.subckt laser_load out vld
+Cpad out 0 0.5p
+L1 out n1 0.25n
+C1 n1 0 0.4p
+L2 n1 n2 0.25n
+C2 n2 0 0.4p
+L3 n2 n3 0.25n
+C3 n3 0 0.4p
+L4 n3 n4 0.25n
+C4 n4 0 0.4p
+L5 n4 n5 0.25n
+C5 n5 0 0.4p
+L6 n5 n6 0.25n
+C6 n6 0 0.4p
+L7 n6 n7 0.25n
+C7 n7 0 0.4p
+L8 n7 n8 0.25n
+C8 n8 0 0.4p
+L9 n8 n9 0.25n
+C9 n9 0 0.4p
+L10 n9 n10 0.25n
+C10 n10 0 0.4p
+Rterm n10 cathode 20
+* the laser current is the current in vknee
+Vknee vld knee 1.5
+Rlaser knee cathode 5
+Claser vld cathode 0.5p
+.ends laser_load

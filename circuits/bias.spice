@@ -1,0 +1,68 @@
+* Cruvel bias
+
+.subckt bias iref vdac vmid nbias nlim vcas out vdd vld vss
+
+* vdac master
+* iref flows into vdac; the lvt cascode holds the master's drain at the balanced tail level
+XM1 vdac vmid trep vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.88 as=1.88 pd=7.08 ps=7.08
+* one twentieth of a DAC unit, so a unit carries 20 x iref
+XM2 trep vdac vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
+
+* copy of iref for the core biases
+XM3 pbias vdac vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
+XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
+
+* vmid replica
+* lvt at the pair's density for half of full scale, on 0.35 V of poly
+XM5 vmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XM6 vmid vmid vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.88 as=1.88 pd=7.08 ps=7.08
+XR1 vref vss vss sky130_fd_pr__res_high_po w=1 l=9.6
+
+* follower sink bias
+XM7 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XM8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* limiter tail bias
+* native follower puts about 0.53 V on poly, so the limiter tail goes as 1/Rsheet and its swing holds
+XM9 plim vdac vlim vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=10.6 ps=10.6
+XR2 vlim vss vss sky130_fd_pr__res_high_po w=1 l=15.1
+XM10 plim plim vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XM11 nlim plim vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XM12 nlim nlim vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
+
+* vcas reference from vld
+* the sink is thin, so a thick cascode on vdd takes the 2.7 V of the pfet diode
+XM13 kref vdac vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XM14 pcas vdd kref vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=10.6 ps=10.6
+XM15 pcas pcas vld vld sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=10.6 ps=10.6
+XM16 vcas pcas vld vld sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=10.6 ps=10.6
+
+* vcas stack
+* thick diode tracks the cascode threshold, 30 kohm adds about 1.5 V above it
+XR3 vcas vtop vss sky130_fd_pr__res_high_po w=1 l=91
+XM17 vtop vtop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=10.6 ps=10.6
+
+* vcas decoupling
+* each laser edge kicks about 1 pC into vcas
+XC1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XC2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* laser pre-bias, 1 mA
+XM18 prebias nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+XM19 out vcas prebias vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.6 ps=21.2
+
+* wire loads
+C1 vdac vss 40f
+C2 vmid vss 40f
+C3 nbias vss 30f
+C4 nlim vss 30f
+C5 pbias vss 10f
+C6 plim vss 10f
+C7 pcas vss 10f
+C8 trep vss 5f
+C9 vref vss 5f
+C10 vlim vss 5f
+C11 kref vss 5f
+C12 vtop vss 5f
+C13 prebias vss 5f
+.ends bias

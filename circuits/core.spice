@@ -1,0 +1,18 @@
+* Cruvel core
+
+.include follower.spice
+.include steering.spice
+.include dac.spice
+
+.subckt core inp inn biasp biasn nbias vdac vcas b3 b2 b1 b0 out vdd vld vss
+
+* followers
+XFP inp gp biasp nbias vdd vss follower
+XFN inn gn biasn nbias vdd vss follower
+
+* switch and cascodes
+XSW gp gn tail out vcas vld vss steering
+
+* current DAC
+XDAC tail vdac b3 b2 b1 b0 vdd vss dac
+.ends core

@@ -1,0 +1,17 @@
+* Cruvel VCSEL driver
+
+.include limiter.spice
+.include core.spice
+.include bias.spice
+
+.subckt cruvel inp inn b3 b2 b1 b0 iref out vdd vld vss
+
+* limiter
+XLIM inp inn lp ln nlim vdd vss limiter
+
+* core, gates biased from vmid
+XCORE lp ln vmid vmid nbias vdac vcas b3 b2 b1 b0 out vdd vld vss core
+
+* bias
+XBIAS iref vdac vmid nbias nlim vcas out vdd vld vss bias
+.ends cruvel

@@ -1,0 +1,56 @@
+* Cruvel current DAC
+
+.subckt dac tail vdac b3 b2 b1 b0 vdd vss
+
+* bit 0, one unit
+XS0 b0 vdac g0 vdd vss dac_switch
+XU1 tail g0 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+
+* bit 1, two units
+XS1 b1 vdac g1 vdd vss dac_switch
+XU2 tail g1 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU3 tail g1 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+
+* bit 2, four units
+XS2 b2 vdac g2 vdd vss dac_switch
+XU4 tail g2 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU5 tail g2 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU6 tail g2 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU7 tail g2 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+
+* bit 3, eight units
+XS3 b3 vdac g3 vdd vss dac_switch
+XU8 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU9 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU10 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU11 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU12 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU13 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU14 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+XU15 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
+
+* wire loads
+C1 g0 vss 10f
+C2 g1 vss 15f
+C3 g2 vss 25f
+C4 g3 vss 45f
+C5 vdac vss 60f
+.ends dac
+
+.subckt dac_switch bit vdac gate vdd vss
+
+* bit inverter
+XM1 bitn bit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XM2 bitn bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* pass gate to vdac
+* carries no DC current, so small devices serve
+XM3 vdac bit gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XM4 vdac bitn gate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* pull-down when off
+XM5 gate bitn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
+* wire loads
+C1 bitn vss 2f
+.ends dac_switch

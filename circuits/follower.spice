@@ -1,0 +1,35 @@
+* Cruvel follower
+
+.subckt follower in gate bias nbias vdd vss
+
+* bootstrapped source follower
+* M1 in deep n-well, body on source, so gain is near 1 and the swing is kept
+XM1 drain in source source sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
+* M2 native drives M1's drain, so M1's Cgd no longer loads the limiter; 1.4 times narrower than M1
+XM2 vdd in drain vss sky130_fd_pr__nfet_03v3_nvt w=70 l=0.5 nf=7 ad=10.2 as=11.6 pd=38.6 ps=44.1
+
+* isolated p-well of M1 against the deep n-well on vdd
+XD1 source vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=320 perim=72
+
+* sink
+* 30 times the nbias diode: 3 mA
+XM3 source nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=63.5 ps=74.1
+
+* coupling capacitor
+* four 50 x 50 um MIM units, 20 pF; bottom plate (c1) on the follower side
+XC1 gate source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2 gate source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC3 gate source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC4 gate source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* gate bias resistor
+* 1 x 8 um of high poly, near 3 kohm, so the coupling corner is about 3 MHz
+XR1 gate bias vss sky130_fd_pr__res_high_po w=1 l=8
+
+* wire loads
+* C2 is the bottom plate of the MIM array to substrate
+C1 in vss 25f
+C2 source vss 75f
+C3 drain vss 15f
+C4 gate vss 60f
+.ends follower

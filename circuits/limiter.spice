@@ -1,0 +1,23 @@
+* Cruvel limiter
+
+.subckt limiter inp inn outp outn nlim vdd vss
+
+* input pair
+* W 60: Vov near 0.12 V at 1 mA, so 400 mV differential switches the pair fully
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.1 pd=33.5 ps=39.1
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.1 pd=33.5 ps=39.1
+
+* loads
+* 5.73 x 4 um of high poly: about 300 ohm with its heads
+XR1 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=4
+XR2 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=4
+
+* tail
+* 20 times the nlim diode, so 2 mA that follows 1/Rsheet
+XM3 tail nlim vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=42.3 ps=52.9
+
+* wire loads
+C1 outp vss 30f
+C2 outn vss 30f
+C3 tail vss 20f
+.ends limiter

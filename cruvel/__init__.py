@@ -1,0 +1,1 @@
+"""Cruvel measurement code."""
