@@ -1,10 +1,11 @@
 * Cruvel bias
 
-.subckt bias iref vdac vmid nbias nlim vcas out vdd vld vss
+.subckt bias vdac vmid nbias nlim vcas out vdd vld vss
 
 * vdac master
-* iref flows into vdac; the lvt cascode holds the master's drain at the balanced tail level
-XM1 vdac vmid trep vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.88 as=1.88 pd=7.08 ps=7.08
+* the bench's iref is sunk here
+* a wide lvt cascode at low density holds the master's drain near the running tail, about 0.45 V
+XM1 vdac vmid trep vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
 * one twentieth of a DAC unit, so a unit carries 20 x iref
 XM2 trep vdac vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
 

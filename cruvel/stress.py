@@ -114,13 +114,12 @@ def read_netlist(deck):
             continue
 
         # Close a subcircuit and keep it, unless it is a kit model's own wrapper.
+        # Keep the first of two definitions, because ngspice ignores a redefinition.
         if keyword == ".ends":
             if current is None:
                 raise StressError(f"{source}: .ends without .subckt")
             name = current["name"]
-            if not name.startswith(KIT_PREFIX):
-                if name in subcircuits:
-                    raise StressError(f"{current['source']}: subcircuit {name!r} is defined twice")
+            if not name.startswith(KIT_PREFIX) and name not in subcircuits:
                 subcircuits[name] = Subcircuit(name, current["ports"], tuple(current["instances"]))
             current = None
             continue

@@ -78,6 +78,15 @@ def test_undefined_subcircuit_is_an_input_error(tmp_path):
     assert "undefined subcircuit 'core'" in err
 
 
+def test_redefined_subcircuit_keeps_the_first_definition(tmp_path):
+    raw_path, deck = write_stress_case(tmp_path, mid_peak=2.4)
+    redefined = "\n.subckt core vdd in out tail\nXM1 vdd in tail tail sky130_fd_pr__nfet_01v8 L=0.15 W=2\n.ends\n"
+    (tmp_path / "cells.spice").write_text(STRESS_CELLS + redefined)
+    status, out, err = run_check(raw_path, deck)
+    assert status == 1
+    assert out.strip() == "stress_worst_v = 2.2"
+
+
 def test_missing_raw_file_is_an_input_error(tmp_path):
     _, deck = write_stress_case(tmp_path)
     status, _, err = run_check(tmp_path / "absent.raw", deck)

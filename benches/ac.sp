@@ -1,0 +1,46 @@
+* Cruvel small-signal bandwidth at 20 mA
+
+.include ../circuits/cruvel.spice
+.include fixture.spice
+
+* supplies
+Vdd vdd 0 {vdd}
+Vld vld 0 {vld}
+Vchip vld vldchip 0
+Iref 0 iref 100u
+
+* code 10
+Vb3 b3 0 {vdd}
+Vb2 b2 0 0
+Vb1 b1 0 {vdd}
+Vb0 b0 0 0
+
+* balanced inputs through 50 ohm, differential AC of 1 V
+Vp sp 0 dc 1.2 ac 0.5
+Vn sn 0 dc 1.2 ac 0.5 180
+Rp sp inp 50
+Rn sn inn 50
+
+Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
+Xload out vld laser_load
+
+.control
+save i(v.xload.vknee) v(xdut.xcore.tail) v(xdut.xcore.gp) v(xdut.xcore.gn) v(out)
+
+* balanced operating point
+op
+let tail_v = v(xdut.xcore.tail)
+let laser_dc_ma = 1000 * i(v.xload.vknee)
+let gate_v = v(xdut.xcore.gp)
+print tail_v laser_dc_ma gate_v
+
+* operating point check: 1 mA pre-bias plus half of 20 mA
+if abs(laser_dc_ma - 11) > 1.1
+  echo Error: laser current at balance $&laser_dc_ma mA is more than 10% from 11 mA
+end
+
+* response from 10 MHz to 20 GHz
+ac dec 40 10meg 20g
+write ac.raw i(v.xload.vknee)
+.endc
+.end
