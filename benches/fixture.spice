@@ -9,6 +9,15 @@ Rp sp inp 50
 Rn sn inn 50
 .ends clock_drive
 
+* clock restart
+* inputs rest with inp low, as a stopped clock leaves them, until start
+.subckt clock_restart inp inn start=2n
+Vp sp 0 pwl(0 1.1 {start-62.5p} 1.1 {start+62.5p} 1.3 {start+1.9375n} 1.3 {start+2.0625n} 1.1 {start+3.9375n} 1.1 {start+4.0625n} 1.3) r={start+62.5p}
+Vn sn 0 pwl(0 1.3 {start-62.5p} 1.3 {start+62.5p} 1.1 {start+1.9375n} 1.1 {start+2.0625n} 1.3 {start+3.9375n} 1.3 {start+4.0625n} 1.1) r={start+62.5p}
+Rp sp inp 50
+Rn sn inn 50
+.ends clock_restart
+
 * laser load
 * pad, 25 ohm line of ten LC sections, 20 ohm, and a 1.5 V knee with 5 ohm and 0.5 pF
 .subckt laser_load out vld

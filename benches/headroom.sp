@@ -22,14 +22,14 @@ Xload out vld laser_load
 
 * lone copies of each follower's M1
 * each copies the drain, gate (limiter output) and source of M1, body on source as drawn
-Bpd pdrain 0 v=v(xdut.xcore.xfp.drain)
-Bpg pgate 0 v=v(xdut.lp)
-Bps psource 0 v=v(xdut.xcore.xfp.source)
-Xfp pdrain pgate psource psource sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
-Bnd ndrain 0 v=v(xdut.xcore.xfn.drain)
-Bng ngate 0 v=v(xdut.ln)
-Bns nsource 0 v=v(xdut.xcore.xfn.source)
-Xfn ndrain ngate nsource nsource sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
+Epd pdrain 0 xdut.xcore.xfp.drain 0 1
+Epg pgate 0 xdut.lp 0 1
+Eps psource 0 xdut.xcore.xfp.source 0 1
+Xfp pdrain pgate psource psource sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20.3 as=23.2 pd=74.1 ps=84.6
+End ndrain 0 xdut.xcore.xfn.drain 0 1
+Eng ngate 0 xdut.ln 0 1
+Ens nsource 0 xdut.xcore.xfn.source 0 1
+Xfn ndrain ngate nsource nsource sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20.3 as=23.2 pd=74.1 ps=84.6
 
 .control
 save i(v.xload.vknee) v(pdrain) v(psource) v(ndrain) v(nsource) @m.xfp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]

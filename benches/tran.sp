@@ -21,15 +21,15 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 * lone devices that copy terminal voltages of the core
-Bud ud 0 v=v(xdut.xcore.tail)
-Bug ug 0 v=v(xdut.xcore.xdac.g3)
+Eud ud 0 xdut.xcore.tail 0 1
+Eug ug 0 xdut.xcore.xdac.g3 0 1
 Xunit ud ug 0 0 sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
-Bdd dd 0 v=v(xdut.xcore.xsw.dummy)
-Bdg dg 0 v=v(xdut.xcore.gn)
-Bds ds 0 v=v(xdut.xcore.tail)
+Edd dd 0 xdut.xcore.xsw.dummy 0 1
+Edg dg 0 xdut.xcore.gn 0 1
+Eds ds 0 xdut.xcore.tail 0 1
 Xdummy dd dg ds 0 sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=50 ad=145 as=151 pd=514 ps=535
-Bmd md 0 v=v(xdut.xcore.xsw.main)
-Bmg mg 0 v=v(xdut.xcore.gp)
+Emd md 0 xdut.xcore.xsw.main 0 1
+Emg mg 0 xdut.xcore.gp 0 1
 Xmain md mg ds 0 sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=50 ad=145 as=151 pd=514 ps=535
 
 .save all @m.xunit.msky130_fd_pr__nfet_01v8[vdsat] @m.xdummy.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmain.msky130_fd_pr__nfet_01v8_lvt[id]

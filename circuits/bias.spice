@@ -11,24 +11,24 @@ XM2 trep vdac vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6
 
 * copy of iref for the core biases
 XM3 pbias vdac vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
-XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
 
 * vmid replica
 * lvt at the pair's density for half of full scale, on 0.35 V of poly
-XM5 vmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XM5 vmid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
 XM6 vmid vmid vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.88 as=1.88 pd=7.08 ps=7.08
 XR1 vref vss vss sky130_fd_pr__res_high_po w=1 l=9.6
 
 * follower sink bias
-XM7 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XM8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XM7 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+XM8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=6.58 ps=6.58
 
 * limiter tail bias
 * native follower puts about 0.53 V on poly, so the limiter tail goes as 1/Rsheet and its swing holds
 XM9 plim vdac vlim vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=10.6 ps=10.6
 XR2 vlim vss vss sky130_fd_pr__res_high_po w=1 l=15.1
-XM10 plim plim vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XM11 nlim plim vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XM10 plim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+XM11 nlim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
 XM12 nlim nlim vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * vcas reference from vld

@@ -4,16 +4,16 @@
 
 * bootstrapped source follower
 * M1 in deep n-well, body on source, so gain is near 1 and the swing is kept
-XM1 drain in source source sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
+XM1 drain in source source sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20.3 as=23.2 pd=74.1 ps=84.6
 * M2 native drives M1's drain, so M1's Cgd no longer loads the limiter; 1.4 times narrower than M1
-XM2 vdd in drain vss sky130_fd_pr__nfet_03v3_nvt w=70 l=0.5 nf=7 ad=10.2 as=11.6 pd=38.6 ps=44.1
+XM2 vdd in drain vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
 
 * isolated p-well of M1 against the deep n-well on vdd
-XD1 source vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=320 perim=72
+XD1 source vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=450 perim=86
 
 * sink
-* 30 times the nbias diode: 3 mA
-XM3 source nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=63.5 ps=74.1
+* 30 times the nbias diode: 3 mA, wide for a low Vdsat under the low output level
+XM3 source nbias vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=95.2 ps=106
 
 * coupling capacitor
 * four 50 x 50 um MIM units, 20 pF; bottom plate (c1) on the follower side

@@ -3,9 +3,9 @@
 .subckt limiter inp inn outp outn nlim vdd vss
 
 * input pair
-* W 60: Vov near 0.12 V at 1 mA, so 400 mV differential switches the pair fully
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.1 pd=33.5 ps=39.1
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.1 pd=33.5 ps=39.1
+* W 120: near weak inversion at 1 mA, so 400 mV differential switches the pair at ss
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.9 pd=67 ps=72.5
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.9 pd=67 ps=72.5
 
 * loads
 * 5.73 x 4 um of high poly: about 300 ohm with its heads

@@ -179,8 +179,8 @@ def _measure_period(time, current, index, start, length):
     # Split the period at its crossings and settle the levels until they stop moving.
     for _ in range(LEVEL_ROUNDS):
         rising, falling = _period_edges(time, current, index, start, end, low, high)
-        new_low = _settled_level(time, current, falling.middle, rising.middle, start, end)
-        new_high = _settled_level(time, current, rising.middle, falling.middle, start, end)
+        new_low = _settled_level(time, current, falling.last, rising.first, start, end)
+        new_high = _settled_level(time, current, rising.last, falling.first, start, end)
         _check_levels(index, new_low, new_high, samples)
         moved = max(abs(new_low - low), abs(new_high - high))
         low, high = new_low, new_high
@@ -315,10 +315,15 @@ def _interpolate(time, current, sample, level):
 
 
 def _settled_level(time, current, begin, end, window_start, window_end):
-    """Median over the last share of the half from begin to end, wrapped into the window."""
+    """Median over the last share of the level from begin to end, wrapped into the window.
 
-    # Size the last share of the half, which may wrap past the window's end.
+    The level runs from the last threshold of one edge to the first threshold of the next,
+    so a slow edge does not pull the median towards the middle.
+    """
+
+    # Wrap the end into the window and size the last share of the level.
     length = window_end - window_start
+    end = window_start + (end - window_start) % length
     span = SETTLED_SHARE * ((end - begin) % length)
 
     # Take it just before end, continuing from the window's end when it wraps.

@@ -51,6 +51,15 @@ def test_levels_keep_a_pre_bias_low_level_of_1_ma():
     assert result.swing_min[0] == pytest.approx(30e-3, rel=1e-6)
 
 
+def test_slow_linear_edges_of_400_ps_keep_their_levels():
+    time = grid()
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 400e-12 / 0.6, 400e-12 / 0.6, 2e-9)
+    result = measure(time, current, 4e-9, PERIOD, 4)
+    assert result.rise[0] == pytest.approx(400e-12, abs=0.5e-12)
+    assert result.fall[0] == pytest.approx(400e-12, abs=0.5e-12)
+    assert result.swing_min[0] == pytest.approx(30e-3, rel=1e-6)
+
+
 def test_single_pole_edges_take_tau_times_ln_4():
     time = grid()
     current = single_pole(time, LOW, HIGH, 0.3e-9, 100e-12, 150e-12, 2e-9)
