@@ -2,9 +2,13 @@
 
 * clock source
 * inputs sit balanced at 1.2 V until start, then a 250 MHz clock of 100 ps 10-90% edges runs
+* PULSE rather than a repeating PWL, whose breakpoints drift and stall the solver after 300 ns
 .subckt clock_drive inp inn start=2n
-Vp sp 0 pwl(0 1.2 {start} 1.2 {start+62.5p} 1.3 {start+1.9375n} 1.3 {start+2.0625n} 1.1 {start+3.9375n} 1.1 {start+4.0625n} 1.3) r={start+62.5p}
-Vn sn 0 pwl(0 1.2 {start} 1.2 {start+62.5p} 1.1 {start+1.9375n} 1.1 {start+2.0625n} 1.3 {start+3.9375n} 1.3 {start+4.0625n} 1.1) r={start+62.5p}
+Vcm cm 0 1.2
+Vpclock pc cm pulse(-0.1 0.1 {start-62.5p} 125p 125p {2n-125p} 4n)
+Vpstart sp pc pwl(0 0.1 {start-62.5p} 0.1 {start+62.5p} 0)
+Vnclock nc cm pulse(0.1 -0.1 {start-62.5p} 125p 125p {2n-125p} 4n)
+Vnstart sn nc pwl(0 -0.1 {start-62.5p} -0.1 {start+62.5p} 0)
 Rp sp inp 50
 Rn sn inn 50
 .ends clock_drive
@@ -12,8 +16,8 @@ Rn sn inn 50
 * clock restart
 * inputs rest with inp low, as a stopped clock leaves them, until start
 .subckt clock_restart inp inn start=2n
-Vp sp 0 pwl(0 1.1 {start-62.5p} 1.1 {start+62.5p} 1.3 {start+1.9375n} 1.3 {start+2.0625n} 1.1 {start+3.9375n} 1.1 {start+4.0625n} 1.3) r={start+62.5p}
-Vn sn 0 pwl(0 1.3 {start-62.5p} 1.3 {start+62.5p} 1.1 {start+1.9375n} 1.1 {start+2.0625n} 1.3 {start+3.9375n} 1.3 {start+4.0625n} 1.1) r={start+62.5p}
+Vp sp 0 pulse(1.1 1.3 {start-62.5p} 125p 125p {2n-125p} 4n)
+Vn sn 0 pulse(1.3 1.1 {start-62.5p} 125p 125p {2n-125p} 4n)
 Rp sp inp 50
 Rn sn inn 50
 .ends clock_restart

@@ -1,31 +1,37 @@
 * Cruvel bias
 
-.subckt bias vdac vmid nbias nlim vcas out vdd vld vss
+.subckt bias iref vdac vmid nbias nlim vcas out vdd vld vss
 
-* vdac master
-* the bench's iref is sunk here
-* a wide lvt cascode at low density holds the master's drain near the running tail, about 0.45 V
-XM1 vdac vmid trep vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
-* one twentieth of a DAC unit, so a unit carries 20 x iref
-XM2 trep vdac vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
+* reference diode
+* every bias but vdac is copied from this line
+XM2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
 
 * copy of iref for the core biases
-XM3 pbias vdac vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
-XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+XM3 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
+XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=17.4 pd=41.2 ps=61.7
+
+* vdac master
+* 2.5 x iref into three fingers of a DAC unit, on a line of its own, so units switched onto vdac
+* take their gate charge from this master alone and the other biases hold
+* L 2 keeps the mirror ratio within 2% as its drain moves over the corners
+XM20 vdac pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=10 ad=29 as=34.8 pd=103 ps=124
+* a wide lvt cascode at low density holds the master's drain near the running tail, about 0.45 V
+XM1 vdac vmid trep vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
+XM21 trep vdac vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=21.2 ps=21.2
 
 * vmid replica
 * lvt at the pair's density for half of full scale, on 0.35 V of poly
-XM5 vmid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+XM5 vmid pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=17.4 pd=41.2 ps=61.7
 XM6 vmid vmid vref vss sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.15 ad=1.88 as=1.88 pd=7.08 ps=7.08
 XR1 vref vss vss sky130_fd_pr__res_high_po w=1 l=9.6
 
 * follower sink bias
-XM7 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+XM7 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=17.4 pd=41.2 ps=61.7
 XM8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=6.58 ps=6.58
 
 * limiter tail bias
 * native follower puts about 0.53 V on poly, so the limiter tail goes as 1/Rsheet and its swing holds
-XM9 plim vdac vlim vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=10.6 ps=10.6
+XM9 plim iref vlim vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=10.6 ps=10.6
 XR2 vlim vss vss sky130_fd_pr__res_high_po w=1 l=15.1
 XM10 plim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
 XM11 nlim plim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
@@ -33,7 +39,7 @@ XM12 nlim nlim vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=4.58
 
 * vcas reference from vld
 * the sink is thin, so a thick cascode on vdd takes the 2.7 V of the pfet diode
-XM13 kref vdac vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
+XM13 kref iref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=6.58 ps=6.58
 XM14 pcas vdd kref vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=10.6 ps=10.6
 XM15 pcas pcas vld vld sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=10.6 ps=10.6
 XM16 vcas pcas vld vld sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=10.6 ps=10.6
@@ -49,7 +55,7 @@ XC1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * laser pre-bias, 1 mA
-XM18 prebias nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+XM18 prebias nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=31.7 ps=42.3
 XM19 out vcas prebias vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.6 ps=21.2
 
 * wire loads
@@ -61,6 +67,7 @@ C5 pbias vss 10f
 C6 plim vss 10f
 C7 pcas vss 10f
 C8 trep vss 5f
+C14 iref vss 20f
 C9 vref vss 5f
 C10 vlim vss 5f
 C11 kref vss 5f
