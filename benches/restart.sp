@@ -25,7 +25,7 @@ Xload out vld laser_load
 
 .control
 save i(v.xload.vknee)
-tran 10p 422n 0 10p
+tran 10p 422n 0 20p
 write restart.raw
 
 * laser low level in the first periods after the restart, code 0
