@@ -2,13 +2,10 @@
 
 * clock source
 * inputs sit balanced at 1.2 V until start, then a 250 MHz clock of 100 ps 10-90% edges runs
-* PULSE rather than a repeating PWL, whose breakpoints drift and stall the solver after 300 ns
+* behavioural rather than PULSE or PWL: their breakpoints stall the solver at random edges
 .subckt clock_drive inp inn start=2n
-Vcm cm 0 1.2
-Vpclock pc cm pulse(-0.1 0.1 {start-62.5p} 125p 125p {2n-125p} 4n)
-Vpstart sp pc pwl(0 0.1 {start-62.5p} 0.1 {start+62.5p} 0)
-Vnclock nc cm pulse(0.1 -0.1 {start-62.5p} 125p 125p {2n-125p} 4n)
-Vnstart sn nc pwl(0 -0.1 {start-62.5p} -0.1 {start+62.5p} 0)
+Bp sp 0 v = time < {start} ? 1.2 : 1.2 + 0.1 * trapezoid(time - {start} + 62.5p)
+Bn sn 0 v = time < {start} ? 1.2 : 1.2 - 0.1 * trapezoid(time - {start} + 62.5p)
 Rp sp inp 50
 Rn sn inn 50
 .ends clock_drive
@@ -16,11 +13,14 @@ Rn sn inn 50
 * clock restart
 * inputs rest with inp low, as a stopped clock leaves them, until start
 .subckt clock_restart inp inn start=2n
-Vp sp 0 pulse(1.1 1.3 {start-62.5p} 125p 125p {2n-125p} 4n)
-Vn sn 0 pulse(1.3 1.1 {start-62.5p} 125p 125p {2n-125p} 4n)
+Bp sp 0 v = time < {start - 62.5p} ? 1.1 : 1.2 + 0.1 * trapezoid(time - {start} + 62.5p)
+Bn sn 0 v = time < {start - 62.5p} ? 1.3 : 1.2 - 0.1 * trapezoid(time - {start} + 62.5p)
 Rp sp inp 50
 Rn sn inn 50
 .ends clock_restart
+
+* clock waveform from -1 to 1, period 4 ns, 125 ps ramps from 0 (up) and from 2 ns (down)
+.func trapezoid(x) {max(-1, min(1, min((x - 4n * floor(x / 4n)) / 62.5p - 1, (2.125n - (x - 4n * floor(x / 4n))) / 62.5p - 1)))}
 
 * laser load
 * pad, 25 ohm line of ten LC sections, 20 ohm, and a 1.5 V knee with 5 ohm and 0.5 pF

@@ -4,9 +4,12 @@
 
 * bootstrapped source follower
 * M1 in deep n-well, body on source, so gain is near 1 and the swing is kept
-XM1 drain in source source sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20.3 as=23.2 pd=74.1 ps=84.6
+XM1 drain inr source source sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20.3 as=23.2 pd=74.1 ps=84.6
 * M2 native drives M1's drain, so M1's Cgd no longer loads the limiter; 1.4 times narrower than M1
-XM2 vdd in drain vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
+XM2 vdd inr drain vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
+
+* gate damping
+XR2 in inr vss sky130_fd_pr__res_high_po w=2 l=0.5
 
 * isolated p-well of M1 against the deep n-well on vdd
 XD1 source vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=450 perim=86

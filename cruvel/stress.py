@@ -20,6 +20,12 @@ LOW_VOLTAGE_MARK = "_01v8"
 
 DEFAULT_LIMIT = 1.98
 
+# ngspice's default reltol and vntol: a node voltage is only converged to within
+# RELTOL * |V| + VNTOL, so a device on a 1.98 V rail reads a little over 1.98 V.
+RELTOL = 1e-3
+
+VNTOL = 1e-6
+
 GROUNDS = ("0", "gnd")
 
 TERMINALS = ("d", "g", "s", "b")
@@ -178,6 +184,11 @@ def check(plot, devices):
     return results
 
 
+def over_threshold(limit):
+    """Voltage above which a device is over the limit, beyond the simulator's tolerance."""
+    return limit * (1 + RELTOL) + VNTOL
+
+
 def worst_stress(results):
     """Return the most stressed device."""
     _, index = worst([result.voltage for result in results])
@@ -201,9 +212,13 @@ def run(raw_path, deck, limit, out=None, err=None):
         return 2
 
     # Print the worst device and the figure.
-    over = [result for result in results if result.voltage > limit]
+    over = [result for result in results if result.voltage > over_threshold(limit)]
     top = worst_stress(results)
-    print(f"stress: {len(results)} devices of 1.8 V checked against {limit:g} V", file=err)
+    print(
+        f"stress: {len(results)} devices of 1.8 V checked against {limit:g} V"
+        f" (over above {over_threshold(limit):.6g} V, the solver's tolerance)",
+        file=err,
+    )
     print(
         f"stress: worst device {top.device.name} ({top.device.model}),"
         f" {top.pair[0]}-{top.pair[1]} {top.voltage:.4f} V at {top.time:.6g} s",

@@ -98,3 +98,16 @@ def test_command_line_reports_overstress_with_status_1(tmp_path, capsys):
     raw_path, deck = write_stress_case(tmp_path, mid_peak=2.4)
     assert stress.main([str(raw_path), str(deck), "--limit", "1.98"]) == 1
     assert capsys.readouterr().out.strip() == "stress_worst_v = 2.2"
+
+
+def test_a_device_on_a_1_98_v_rail_within_solver_tolerance_passes(tmp_path):
+    status, out, _ = run_check(*write_stress_case(tmp_path, mid_peak=2.1808))
+    assert status == 0
+    assert out.strip() == "stress_worst_v = 1.9808"
+
+
+def test_two_millivolts_over_1_98_v_fails(tmp_path):
+    status, out, err = run_check(*write_stress_case(tmp_path, mid_peak=2.1822))
+    assert status == 1
+    assert out.strip() == "stress_worst_v = 1.9822"
+    assert "xdut.xcore.xm1" in err
