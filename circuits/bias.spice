@@ -11,13 +11,13 @@ XM3 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=
 XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=17.4 pd=41.2 ps=61.7
 
 * vdac master
-* 2.5 x iref into three fingers of a DAC unit, on a line of its own, so units switched onto vdac
+* 5 x iref into six fingers of a DAC unit, on a line of its own, so units switched onto vdac
 * take their gate charge from this master alone and the other biases hold
 * L 2 keeps the mirror ratio within 2% as its drain moves over the corners
-XM20 vdac pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=10 ad=29 as=34.8 pd=103 ps=124
+XM20 vdac pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=20 ad=58 as=63.8 pd=206 ps=226
 * a wide lvt cascode at low density holds the master's drain near the running tail, about 0.45 V
-XM1 vdac vmid trep vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
-XM21 trep vdac vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=5.8 as=5.8 pd=21.2 ps=21.2
+XM1 vdac vmid trep vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=106 ps=116
+XM21 trep vdac vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=31.7 ps=42.3
 
 * vmid replica
 * lvt at the pair's density for half of full scale, on 0.35 V of poly

@@ -45,8 +45,9 @@ XM2 bitn bit vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 
 
 * pass gate to vdac
 * sized for the eight-unit group: near 100 ohm against 16 pF of gate, so a group settles with vdac
-XM3 vdac bit gate vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
-XM4 vdac bitn gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* lvt, because at ss, -40 C and 1.62 V a standard nfet passes no more than about vdac
+XM3 vdac bit gate vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
+XM4 vdac bitn gate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=8.58 ps=8.58
 
 * pull-down when off
 XM5 gate bitn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58

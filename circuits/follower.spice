@@ -9,7 +9,9 @@ XM1 drain inr source source sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20
 XM2 vdd inr drain vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
 
 * gate damping
-XR2 in inr vss sky130_fd_pr__res_high_po w=2 l=0.5
+* a follower loaded by 20 pF shows a negative input resistance, so the limiter output
+* overshot vdd by 40 mV at ff; about 460 ohm of poly damps it
+XR2 in inr vss sky130_fd_pr__res_high_po w=1 l=0.5
 
 * isolated p-well of M1 against the deep n-well on vdd
 XD1 source vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=450 perim=86
