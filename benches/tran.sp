@@ -35,7 +35,7 @@ Xmain md mg ds 0 sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=50 ad=145 as=151 p
 .save all @m.xunit.msky130_fd_pr__nfet_01v8[vdsat] @m.xdummy.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmain.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
-tran 5p 118n 0 10p
+tran 5p 118n 0 20p
 write tran.raw
 
 * laser and supply
