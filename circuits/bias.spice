@@ -45,8 +45,8 @@ XM15 pcas pcas vld vld sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=10
 XM16 vcas pcas vld vld sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=10.6 ps=10.6
 
 * vcas stack
-* thick diode tracks the cascode threshold, 30 kohm adds about 1.5 V above it
-XR3 vcas vtop vss sky130_fd_pr__res_high_po w=1 l=91
+* thick diode tracks the cascode threshold, 32 kohm adds about 1.6 V above it
+XR3 vcas vtop vss sky130_fd_pr__res_high_po w=1 l=97
 XM17 vtop vtop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=10.6 ps=10.6
 
 * vcas decoupling

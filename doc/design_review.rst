@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases through it by hand
+(headroom, range, stability and start-up at the worst corner, with real loads) and reported only faults they
+could show. A later read of the plan added two cases about the test conditions and the clock restart. This
+table keeps every finding with the fix that was taken and the test or run that covers it. A run named
+``BENCH at CORNER`` is ``signoff sim signoff/cruvel.toml BENCH --corner CORNER`` on the schematic.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ss, -40 C and 1.62 V a DC-coupled lvt follower leaves the switch gate near 0.77 V, so the tail would
+       have to sit below ground to sink 31 mA.
+     - fatal
+     - The switch gates are AC-coupled through kit MIM capacitors and biased to vmid, an open-loop lvt replica
+       of the pair on about 0.35 V of poly.
+     - tran prints ``tail_min_v`` and ``unit_margin_v`` at every corner. The crossing runs are not built yet
+       and stand in signoff/pending.
+   * - R2
+     - At balance both gates sat 0.25 V below the on level, the DAC went into triode and the ac bench judged a
+       bias point the laser never uses.
+     - serious
+     - vmid sets the balanced state directly, with the tail near 0.35 V.
+     - ac prints ``tail_v`` and ``laser_dc_ma`` and fails when the laser current is more than 10% from 11 mA.
+   * - R3
+     - With vcas at 2.1 V the thick cascode drops about 0.3 V at ss_cold and 31 mA.
+     - serious
+     - vcas is derived from vld through a pfet_g5v0d10v5 mirror and a thick diode plus poly stack, decoupled by
+       40 pF of MIM.
+     - tran prints ``casc_drop_on_v`` at every corner and ``lvt_drain_peak_v``, the peak lvt drain, at ff_hot.
+   * - R4
+     - A model fitted at balance misses the on-state output pole (about 3.3 pF on out) and predicts rise
+       times about 24% short.
+     - serious
+     - The model fits its output pole from a core AC run with the gates at their on-state levels.
+     - Lands with the model. The model and model_agreement stand in signoff/pending.
+   * - R5
+     - At ff_hot with the laser at pre-bias, out reaches 2.08 V (3.58 V with a shorted laser), which would
+       overstress any 1.8 V device on out or fed from vld.
+     - serious
+     - Every device on out or fed from vld is g5v0d10v5; the pre-bias cascode takes vcas; the vcas mirror
+       sink is cascoded by a thick device.
+     - The tran post script ``cruvel.post stress`` fails when any 1.8 V device sees more than 1.98 V between two
+       terminals, at every corner, and has its own tests. The shorted-laser run is not built yet and stands in
+       signoff/pending.
+   * - R6
+     - Units at L 0.5 um against a master at 0.85 V lose 5 to 7% to channel-length modulation, and the vss
+       return adds 3.6%.
+     - serious
+     - Units at L 1 um, each its own instance; the master's drain held near the running tail by an lvt
+       cascode; the vss return on upper metal once drawn.
+     - dac at every corner and in 30 mismatch samples at tt.
+   * - R7
+     - Drawing follower, steering and dac as separate cells would leave the gate and tail wiring unextracted.
+     - serious
+     - followers, steering and dac sit in one cell, core.
+     - signoff/cruvel.toml lists limiter, core and bias.
+   * - R8
+     - In .op, .ac and .noise the coupling capacitors are open, so the on state cannot be set through the core's
+       ports.
+     - serious
+     - Each gate-bias resistor has its own core port (biasp, biasn), tied to vmid in the top cell.
+     - The ports exist in circuits/core.spice. The on-state model runs land with the model.
+   * - R9
+     - At ss_hot the cascode and switch drops grow, and with 0.35 V of gate swing the dummy leaks about 1% of
+       full scale.
+     - serious
+     - Gate swing of 0.45 V or more at every corner from a fully switched limiter and a follower with its
+       body on its source.
+     - tran prints ``gate_swing_v``, ``off_on_pct`` and ``off_off_pct`` (off-branch current in each half period)
+       and the drops at every corner.
+   * - Q1
+     - Measuring 12 to 24 ns after the balanced start reads the current while vdac still recovers from the
+       clock's kick, about 3% off.
+     - serious
+     - tran, headroom and dac run the clock for 100 ns before they measure.
+     - tran measures from 102 ns, dac from 102 ns at every code, restart 104 ns after its code step.
+   * - Q2
+     - Raising the code as the clock restarts from rest could give wrong pulses while the coupling capacitors
+       recover.
+     - serious
+     - The datasheet states the sequence: set code 0 before the clock stops, and raise the code only after
+       300 ns of running clock.
+     - The restart bench starts from a static input (inp low), follows the sequence and is held by the rows
+       restart_function and restart_duty_distortion. ``make restart-hazard`` runs the forbidden order.
+
+Lesser findings
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Finding
+     - Where it is handled
+   * - The bootstrap saves little unless M1 is about 1.4 times wider than M2.
+     - M1 is 140 um against 100 um. ``make bootstrap`` records the bandwidth with M1's drain on vdd.
+   * - The follower's worst instant is the rising edge.
+     - headroom takes the minimum over a whole period for both followers.
+   * - nfet_03v3_nvt is binned from L 0.5 to 0.9 um.
+     - M2 is at L 0.5 um, the limiter bias native at L 0.9 um.
+   * - A fixed limiter tail gives too much swing at ss_cold with high poly.
+     - The limiter tail is a native V/R copy, so it scales inversely with the poly sheet.
+   * - Each laser edge kicks about 1 pC into vcas.
+     - vcas carries 40 pF of MIM.
+   * - A code change drops the group's units for tens of nanoseconds.
+     - The datasheet states that the bits are static and that a change settles in about 100 ns.
+   * - While the clock is stopped the laser carries half the set current.
+     - The datasheet asks for code 0 while idle.
