@@ -20,19 +20,16 @@ Xclk inp inn clock_drive start=2n
 Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
-* lone devices that copy terminal voltages of the core
-Eud ud 0 xdut.xcore.tail 0 1
-Eug ug 0 xdut.xcore.xdac.g3 0 1
+* lone devices
+* set after the transient to voltages of the core's own devices, then solved by op,
+* so the figures survive extraction and the transient carries no copy
+Vud ud 0 0
+Vug ug 0 0
 Xunit ud ug 0 0 sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
-Edd dd 0 xdut.xcore.xsw.dummy 0 1
-Edg dg 0 xdut.xcore.gn 0 1
-Eds ds 0 xdut.xcore.tail 0 1
-Xdummy dd dg ds 0 sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=50 ad=145 as=151 pd=514 ps=535
-Emd md 0 xdut.xcore.xsw.main 0 1
-Emg mg 0 xdut.xcore.gp 0 1
-Xmain md mg ds 0 sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=50 ad=145 as=151 pd=514 ps=535
-
-.save all @m.xunit.msky130_fd_pr__nfet_01v8[vdsat] @m.xdummy.msky130_fd_pr__nfet_01v8_lvt[id] @m.xmain.msky130_fd_pr__nfet_01v8_lvt[id]
+Vod od 0 0
+Vog og 0 0
+Vos os 0 0
+Xoff od og os 0 sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=50 ad=145 as=151 pd=514 ps=535
 
 .control
 tran 5p 118n 0 20p
@@ -45,13 +42,11 @@ let core_ma = -1000 * vdd_a
 print core_ma
 
 * stack at the on and off instants
-let on = (time ge 102n) * (time le 118n)
 meas tran tail_min_v min v(xdut.xcore.tail) from=102n to=118n
 meas tran tail_max_v max v(xdut.xcore.tail) from=102n to=118n
 meas tran lvt_drain_peak_v max v(xdut.xcore.xsw.dummy) from=102n to=118n
 meas tran lvt_main_peak_v max v(xdut.xcore.xsw.main) from=102n to=118n
-let unit_margin = v(ud) - @m.xunit.msky130_fd_pr__nfet_01v8[vdsat]
-meas tran unit_margin_v min unit_margin from=102n to=118n
+meas tran unit_gate_v avg v(xdut.xcore.xdac.g3) from=102n to=118n
 let casc = v(out) - v(xdut.xcore.xsw.main)
 let switch = v(xdut.xcore.xsw.main) - v(xdut.xcore.tail)
 meas tran casc_drop_on_v avg casc from=103n to=104n
@@ -63,18 +58,49 @@ meas tran gn_low min v(xdut.xcore.gn) from=102n to=118n
 let gate_swing_v = min(gp_high - gp_low, gn_high - gn_low)
 print gate_swing_v
 
-* off-branch current in each half period, settled part
-meas tran off_on1 avg @m.xdummy.msky130_fd_pr__nfet_01v8_lvt[id] from=103n to=104n
-meas tran off_on2 avg @m.xdummy.msky130_fd_pr__nfet_01v8_lvt[id] from=107n to=108n
-meas tran off_on3 avg @m.xdummy.msky130_fd_pr__nfet_01v8_lvt[id] from=111n to=112n
-meas tran off_on4 avg @m.xdummy.msky130_fd_pr__nfet_01v8_lvt[id] from=115n to=116n
-meas tran off_off1 avg @m.xmain.msky130_fd_pr__nfet_01v8_lvt[id] from=105n to=106n
-meas tran off_off2 avg @m.xmain.msky130_fd_pr__nfet_01v8_lvt[id] from=109n to=110n
-meas tran off_off3 avg @m.xmain.msky130_fd_pr__nfet_01v8_lvt[id] from=113n to=114n
-meas tran off_off4 avg @m.xmain.msky130_fd_pr__nfet_01v8_lvt[id] from=117n to=118n
-let off_on_pct = 100 * max(off_on1, max(off_on2, max(off_on3, off_on4))) / 30m
-let off_off_pct = 100 * max(off_off1, max(off_off2, max(off_off3, off_off4))) / 30m
+* off device terminals, settled last nanosecond of each half period
+* the dummy is off while the laser is on (even halves), the main device in odd halves
+foreach half 0 2 4 6
+  let begin = 103n + 2n * $half
+  let end = begin + 1n
+  meas tran off_drain_$half avg v(xdut.xcore.xsw.dummy) from=$&begin to=$&end
+  meas tran off_gate_$half avg v(xdut.xcore.gn) from=$&begin to=$&end
+  meas tran off_source_$half avg v(xdut.xcore.tail) from=$&begin to=$&end
+end
+foreach half 1 3 5 7
+  let begin = 103n + 2n * $half
+  let end = begin + 1n
+  meas tran off_drain_$half avg v(xdut.xcore.xsw.main) from=$&begin to=$&end
+  meas tran off_gate_$half avg v(xdut.xcore.gp) from=$&begin to=$&end
+  meas tran off_source_$half avg v(xdut.xcore.tail) from=$&begin to=$&end
+end
+set tail_low = "$&tail_min_v"
+set unit_gate = "$&unit_gate_v"
+
+* worst DAC unit margin at the lowest tail
+alter vud dc = $tail_low
+alter vug dc = $unit_gate
+op
+let unit_margin_v = $tail_low - @m.xunit.msky130_fd_pr__nfet_01v8[vdsat]
+print unit_margin_v
+
+* off-branch current of each half period, in % of 30 mA
+foreach half 0 1 2 3 4 5 6 7
+  let drain = tran1.off_drain_$half
+  let gate = tran1.off_gate_$half
+  let source = tran1.off_source_$half
+  alter vod dc = $&drain
+  alter vog dc = $&gate
+  alter vos dc = $&source
+  op
+  let share = 100 * @m.xoff.msky130_fd_pr__nfet_01v8_lvt[id] / 30m
+  set share_$half = "$&share"
+  echo half $half: off-branch current $&share % of 30 mA
+end
+let off_on_pct = max(max($share_0, $share_2), max($share_4, $share_6))
+let off_off_pct = max(max($share_1, $share_3), max($share_5, $share_7))
 print off_on_pct off_off_pct
+setplot tran1
 
 * operating point check: 1 mA pre-bias plus half of 30 mA
 if abs(laser_mean_a - 16m) > 1.6m
