@@ -56,7 +56,7 @@ restart-hazard: $(VENV)/ready
 	cp -r benches circuits cruvel signoff build/hazard/
 	sed -i 's/^\.param code_at=302n/.param code_at=2n/' build/hazard/benches/restart.sp
 	grep -q '^\.param code_at=2n' build/hazard/benches/restart.sp
-	cd build/hazard && signoff sim $(CONFIG) restart --corner tt | grep -o 'low_[0-9]*ns_ma=[0-9.]*'
+	cd build/hazard && signoff sim $(CONFIG) restart --corner tt | grep -o '[a-z]*_[0-9]*ns_ma=[0-9.]*'
 
 clean:
 	rm -rf build

@@ -33,6 +33,17 @@ meas tran early_low_a avg i(v.xload.vknee) from=5.2n to=6n
 let early_low_ma = 1000 * early_low_a
 print early_low_ma
 
+* levels 50 and 100 ns after the restart, which a code raised too early disturbs
+meas tran high_50_a avg i(v.xload.vknee) from=51.2n to=52n
+meas tran low_50_a avg i(v.xload.vknee) from=53.2n to=54n
+meas tran high_100_a avg i(v.xload.vknee) from=99.2n to=100n
+meas tran low_100_a avg i(v.xload.vknee) from=101.2n to=102n
+let high_50ns_ma = 1000 * high_50_a
+let low_50ns_ma = 1000 * low_50_a
+let high_100ns_ma = 1000 * high_100_a
+let low_100ns_ma = 1000 * low_100_a
+print high_50ns_ma low_50ns_ma high_100ns_ma low_100ns_ma
+
 * operating point check at the end: 1 mA pre-bias plus half of 30 mA
 meas tran laser_mean_a avg i(v.xload.vknee) from=406n to=422n
 if abs(laser_mean_a - 16m) > 1.6m

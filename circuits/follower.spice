@@ -14,7 +14,9 @@ XM2 vdd inr drain vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=1
 XR2 in inr vss sky130_fd_pr__res_high_po w=1 l=0.5
 
 * isolated p-well of M1 against the deep n-well on vdd
-XD1 source vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=450 perim=86
+* carried as its capacitance at the operating point (140 fF for 450 um2 at 1.2 V reverse, from the
+* kit's pw2dn diode), because the diode model itself stalled every transient of the whole circuit
+Cdnw source vdd 140f
 
 * sink
 * 30 times the nbias diode: 3 mA, wide for a low Vdsat under the low output level

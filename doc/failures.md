@@ -58,9 +58,14 @@ of small-signal bandwidth.
 
 ## Solver stalls
 
-Transients stopped with "timestep too small" at random clock edges, both with PULSE and with repeating PWL
-sources, and with lone copy devices on ideal sources at a 10 ps maximum step. The clock is now a behavioural
-source with no breakpoints, every run uses Gear integration, and the transients step at 20 ps at most.
+Transients stopped with "timestep too small" at random instants. Three things were involved: breakpoints of
+PULSE and repeating PWL clock sources, lone copy devices driven by ideal sources through the whole transient,
+and the kit's pw2dn diode for the followers' isolated p-well, whose current chattered while Newton failed to
+converge. The same diode alone in a small deck runs cleanly, so the fault lies in its combination with the
+follower. The clock is now a behavioural source with no breakpoints, every run uses Gear integration, the
+transients step at 20 ps at most, the tran bench solves its lone devices by op after the transient, and the
+p-well junction is carried as its capacitance at the operating point (140 fF). The drawn core will bring the
+diode back from extraction, so this stays an open point for the layout.
 
 ## Edge extractor under-read slow edges
 
