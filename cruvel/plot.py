@@ -57,7 +57,7 @@ def response(raw_path, png_path, signal):
     figure, axes = _figure()
     axes.semilogx(frequency, 20 * numpy.log10(magnitude), linewidth=1)
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|laser current / input| (dB S)")
+    axes.set_ylabel("laser current / input (dB A/V)")
     axes.grid(True, which="both", linewidth=0.3)
     _save(figure, png_path)
 
