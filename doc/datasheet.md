@@ -86,6 +86,9 @@ the settled high level minus the low level).
 | Worst code error against code times 2 mA | 10 max | 3.7 | 2.1 | 2.4 | 6.2 | % |
 | Smallest step between adjacent codes | 0 min | 2.00 | 1.85 | 1.70 | 2.06 | mA |
 
+In 30 fixed-seed mismatch samples at tt (`signoff run`, the same circuits) the worst code error was 5.5% and
+the smallest step 1.96 mA.
+
 Steered current at tt by code, in mA:
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
