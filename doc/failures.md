@@ -1,6 +1,9 @@
 # Design failures
 
 Each entry is a failure met while the first cut was brought up, with its cause and the fix that was taken.
+Its figures come from `signoff sim signoff/cruvel.toml BENCH --corner CORNER` on the schematic as it stood
+then (tran, dac, headroom or restart, at the corner named), except the limiter tail current, the limiter swing
+and the lone diode, which come from probe decks of the whole circuit or of one device that were not kept.
 
 ## Operating point did not converge
 
