@@ -1,6 +1,6 @@
 * Cruvel bias
 
-.subckt bias iref vdac vmid nbias nlim vcas out vdd vld vss
+.subckt bias iref vdac master vmid nbias nlim vcas out vdd vld vss
 
 * reference diode
 * every bias but vdac is copied from this line
@@ -10,14 +10,13 @@ XM2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6
 XM3 pbias iref vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.2
 XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=17.4 pd=41.2 ps=61.7
 
-* vdac master
-* 5 x iref into six fingers of a DAC unit, on a line of its own, so units switched onto vdac
-* take their gate charge from this master alone and the other biases hold
+* vdac master feed
+* 5 x iref into the master in the core's DAC array, on a line of its own, so units switched onto
+* vdac take their gate charge from this feed alone and the other biases hold
 * L 2 keeps the mirror ratio within 2% as its drain moves over the corners
 XM20 vdac pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=20 ad=58 as=63.8 pd=206 ps=226
 * a wide lvt cascode at low density holds the master's drain near the running tail, about 0.45 V
-XM1 vdac vmid trep vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=106 ps=116
-XM21 trep vdac vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=31.7 ps=42.3
+XM1 vdac vmid master vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=20 ad=29 as=31.9 pd=106 ps=116
 
 * vmid replica
 * lvt at the pair's density for half of full scale, on 0.35 V of poly
@@ -66,7 +65,7 @@ C4 nlim vss 30f
 C5 pbias vss 10f
 C6 plim vss 10f
 C7 pcas vss 10f
-C8 trep vss 5f
+C8 master vss 5f
 C14 iref vss 20f
 C9 vref vss 5f
 C10 vlim vss 5f

@@ -4,7 +4,7 @@
 .include steering.spice
 .include dac.spice
 
-.subckt core inp inn biasp biasn nbias vdac vcas b3 b2 b1 b0 out vdd vld vss
+.subckt core inp inn biasp biasn nbias vdac master vcas b3 b2 b1 b0 out vdd vld vss
 
 * followers
 XFP inp gp biasp nbias vdd vss follower
@@ -14,5 +14,5 @@ XFN inn gn biasn nbias vdd vss follower
 XSW gp gn tail out vcas vld vss steering
 
 * current DAC
-XDAC tail vdac b3 b2 b1 b0 vdd vss dac
+XDAC tail vdac master b3 b2 b1 b0 vdd vss dac
 .ends core

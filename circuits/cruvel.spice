@@ -10,8 +10,8 @@
 XLIM inp inn lp ln nlim vdd vss limiter
 
 * core, gates biased from vmid
-XCORE lp ln vmid vmid nbias vdac vcas b3 b2 b1 b0 out vdd vld vss core
+XCORE lp ln vmid vmid nbias vdac master vcas b3 b2 b1 b0 out vdd vld vss core
 
 * bias
-XBIAS iref vdac vmid nbias nlim vcas out vdd vld vss bias
+XBIAS iref vdac master vmid nbias nlim vcas out vdd vld vss bias
 .ends cruvel

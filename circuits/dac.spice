@@ -1,6 +1,11 @@
 * Cruvel current DAC
 
-.subckt dac tail vdac b3 b2 b1 b0 vdd vss
+.subckt dac tail vdac master b3 b2 b1 b0 vdd vss
+
+* vdac master
+* a quarter of a unit at 500 uA, in the array so it shares the units' gradient and source strap;
+* its drain goes to the lvt cascode in the bias cell
+XM0 master vdac vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=11.6 pd=31.7 ps=42.3
 
 * bit 0, one unit
 XS0 b0 vdac g0 vdd vss dac_switch

@@ -11,7 +11,7 @@ XM2 vdd inr drain vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=1
 * gate damping
 * a follower loaded by 20 pF shows a negative input resistance, so the limiter output
 * overshot vdd by 40 mV at ff; about 460 ohm of poly damps it
-XR2 in inr vss sky130_fd_pr__res_high_po w=1 l=0.5
+XR2 in inr vss sky130_fd_pr__res_high_po_1p41 l=0.8
 
 * isolated p-well of M1 against the deep n-well on vdd
 * carried as its capacitance at the operating point (140 fF for 450 um2 at 1.2 V reverse, from the
@@ -23,20 +23,27 @@ Cdnw source vdd 140f
 XM3 source nbias vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=95.2 ps=106
 
 * coupling capacitor
-* four 50 x 50 um MIM units, 20 pF; bottom plate (c1) on the follower side
-XC1 gate source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2 gate source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC3 gate source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC4 gate source sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* eleven 30 x 30 um MIM units, the generator's largest, 20 pF; bottom plate (c1) on the follower side
+XC1 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC2 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC6 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC7 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC8 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC9 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC10 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC11 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate bias resistor
-* 1 x 8 um of high poly, near 3 kohm, so the coupling corner is about 3 MHz
-XR1 gate bias vss sky130_fd_pr__res_high_po w=1 l=8
+* 1.41 x 11.7 um of high poly, near 3 kohm, so the coupling corner is about 3 MHz
+XR1 gate bias vss sky130_fd_pr__res_high_po_1p41 l=11.7
 
 * wire loads
 * C2 is the bottom plate of the MIM array to substrate
 C1 in vss 25f
-C2 source vss 75f
+C2 source vss 160f
 C3 drain vss 15f
 C4 gate vss 60f
 .ends follower

@@ -9,8 +9,8 @@ XM2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.9
 
 * loads
 * 5.73 x 4 um of high poly: about 300 ohm with its heads
-XR1 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=4
-XR2 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=4
+XR1 vdd outn vss sky130_fd_pr__res_high_po_5p73 l=4
+XR2 vdd outp vss sky130_fd_pr__res_high_po_5p73 l=4
 
 * tail
 * 20 times the nlim diode, so 2 mA that follows 1/Rsheet

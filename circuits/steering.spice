@@ -4,13 +4,14 @@
 
 * lvt switch pair
 * W 1000 at L 0.15: about 0.85 V of Vgs at 31 mA at ss, -40 C
-XM1 main gp tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=50 ad=145 as=151 pd=514 ps=535
-XM2 dummy gn tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=50 ad=145 as=151 pd=514 ps=535
+* 10 um fingers, because the generator contacts a gate this short at one end only
+XM1 main gp tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=145 as=148 pd=529 ps=540
+XM2 dummy gn tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=145 as=148 pd=529 ps=540
 
 * cascodes
 * thick devices take out and vld; near 0.15 V of triode drop at 31 mA with vcas 2.5 V
-XM3 out vcas main vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=151 pd=514 ps=535
-XM4 vld vcas dummy vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=50 ad=145 as=151 pd=514 ps=535
+XM3 out vcas main vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=145 as=148 pd=529 ps=540
+XM4 vld vcas dummy vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=145 as=148 pd=529 ps=540
 
 * wire loads
 C1 tail vss 150f
