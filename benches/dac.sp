@@ -23,7 +23,7 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 .control
-save i(v.xload.vknee)
+save i(v.xload.vknee) v(xdut.xcore.tail) v(xdut.master)
 let steered = vector(16)
 let mean = vector(16)
 let code = 0
@@ -44,11 +44,13 @@ while code < 16
   meas tran high3 avg i(v.xload.vknee) from=111.2n to=112n
   meas tran low3 avg i(v.xload.vknee) from=113.2n to=114n
   meas tran laser_mean avg i(v.xload.vknee) from=102n to=114n
+  meas tran tail_on avg v(xdut.xcore.tail) from=103.2n to=104n
+  meas tran master_on avg v(xdut.master) from=103.2n to=104n
   let steered[code] = 1000 * (high1 + high2 + high3 - low1 - low2 - low3) / 3
   let mean[code] = 1000 * laser_mean
   let code_steered = steered[code]
   let code_mean = mean[code]
-  echo code $&code: steered $&code_steered mA, laser mean $&code_mean mA
+  echo code $&code: steered $&code_steered mA, laser mean $&code_mean mA, tail $&tail_on V, master drain $&master_on V
 
   * operating point check: 1 mA pre-bias plus half of the code current
   let expected = 1 + code
