@@ -1,6 +1,7 @@
 """Raw file reader tests."""
 
 import subprocess
+from pathlib import Path
 
 import numpy
 import pytest
@@ -9,28 +10,7 @@ from cruvel import raw
 from synthetic import write_raw
 
 
-DECK = """* raw reader test
-V1 in 0 DC 0 AC 1 PULSE(0 1 1n 100p 100p 1.9n 4n)
-R1 in OUT 1k
-C1 OUT 0 0.1p
-XDUT OUT sub
-.subckt sub a
-R2 a tail 1k
-Vknee tail 0 0
-.ends
-.control
-tran 0.1n 20n
-write t.raw
-set filetype=ascii
-write ta.raw
-set filetype=binary
-ac dec 10 1meg 10g
-write a.raw
-set filetype=ascii
-write aa.raw
-.endc
-.end
-"""
+DECK = Path(__file__).parent / "cases" / "raw_reader.sp"
 
 
 @pytest.fixture(scope="module")
@@ -39,8 +19,8 @@ def made(tmp_path_factory):
 
     # Run ngspice on the tiny deck; a failure to run fails the tests.
     folder = tmp_path_factory.mktemp("ngspice")
-    (folder / "deck.sp").write_text(DECK)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    (folder / "deck.sp").write_text(DECK.read_text())
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     for name in ("t.raw", "ta.raw", "a.raw", "aa.raw"):
         assert (folder / name).is_file(), f"ngspice wrote no {name}"
