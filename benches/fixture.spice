@@ -24,7 +24,7 @@ Rn sn inn 50
 
 * laser load
 * pad, 25 ohm line of ten LC sections, 20 ohm, and a 1.5 V knee with 5 ohm and 0.5 pF
-.subckt laser_load out vld
+.subckt laser_load out vld knee=1.5 resistance=5
 Cpad out 0 0.5p
 L1 out n1 0.25n
 C1 n1 0 0.4p
@@ -48,7 +48,16 @@ L10 n9 n10 0.25n
 C10 n10 0 0.4p
 Rterm n10 cathode 20
 * the laser current is the current in vknee
-Vknee vld knee 1.5
-Rlaser knee cathode 5
+Vknee vld knee {knee}
+Rlaser knee cathode {resistance}
 Claser vld cathode 0.5p
 .ends laser_load
+
+* limiter output stand-in
+* a 250 MHz clock at the limiter's output levels (vdd high, 0.6 V below it low) behind its 300 ohm loads
+.subckt limiter_drive outp outn start=2n
+Bp sp 0 v = time < {start} ? {vdd} - 0.3 : {vdd} - 0.3 + 0.3 * trapezoid(time - {start} + 62.5p)
+Bn sn 0 v = time < {start} ? {vdd} - 0.3 : {vdd} - 0.3 - 0.3 * trapezoid(time - {start} + 62.5p)
+Rp sp outp 300
+Rn sn outn 300
+.ends limiter_drive
