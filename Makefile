@@ -4,12 +4,16 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/cruvel.toml
+CORE_CONFIG := signoff/core.toml
+CROSSINGS := benches/crossings.toml
 RUNS := build/signoff
+LAYOUT := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # bench post scripts call python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test pytest signoff transient plots bootstrap restart-hazard clean
+.PHONY: all test pytest layout capm-drc signoff transient plots layout-plot bootstrap restart-hazard crossings shorted-laser dac-mismatch clean
 
 all: test
 
@@ -19,22 +23,41 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# run the tests and the sign-off
-test: pytest signoff
+# run the tests, the MIM rule and the sign-off of both configurations
+test: pytest capm-drc signoff
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+# draw the core and its cells into build/layout
+layout: $(LAYOUT)/core.gds
+
+$(LAYOUT)/core.gds: layout/follower.tcl layout/steering.tcl layout/dac.tcl layout/core.tcl
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	for cell in follower steering dac core; do \
+		echo "layout: drawing $$cell"; \
+		$(MAGIC) layout/$$cell.tcl </dev/null >$(LAYOUT)/$$cell.log 2>&1 || exit 1; \
+		test -s $(LAYOUT)/$$cell.gds || { echo "Error: layout: $$cell.gds was not written, see $(LAYOUT)/$$cell.log"; exit 1; }; \
+	done
+
+# check capm.10, which the kit's sign-off deck lacks
+capm-drc: $(VENV)/ready layout
+	rm -f $(LAYOUT)/capm.lyrdb
+	klayout -b -r rules/capm.drc -rd input=$(LAYOUT)/core.gds -rd report=$(LAYOUT)/capm.lyrdb
+	$(PYTHON) -m cruvel.markers $(LAYOUT)/capm.lyrdb --rule capm.10 --present capm.count
+
+signoff: $(VENV)/ready layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # run the typical transient and plot its laser current
-transient: $(VENV)/ready
+transient: $(VENV)/ready layout
 	signoff sim $(CONFIG) tran --corner tt
 	$(PYTHON) -m cruvel.plot tran $(RUNS)/cruvel.sim.tran/spec/tran/tt/tran.raw build/laser_tt.png
 
 # regenerate the datasheet plots
-plots: transient
+plots: transient layout-plot
 	signoff sim $(CONFIG) ac --corner tt
 	$(PYTHON) -m cruvel.plot ac $(RUNS)/cruvel.sim.ac/spec/ac/tt/ac.raw doc/ac_tt.png
 	cp build/laser_tt.png doc/laser_tt.png
@@ -57,6 +80,23 @@ restart-hazard: $(VENV)/ready
 	sed -i 's/^\.param code_at=302n/.param code_at=2n/' build/hazard/benches/restart.sp
 	grep -q '^\.param code_at=2n' build/hazard/benches/restart.sp
 	cd build/hazard && signoff sim $(CONFIG) restart --corner tt | grep -o '[a-z]*_[0-9]*ns_ma=[0-9.]*'
+
+# picture of the drawn core for the datasheet
+layout-plot: layout
+	klayout -zz -r layout/render.py -rd gds=$(LAYOUT)/core.gds -rd png=doc/layout.png \
+		-rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=900 -rd height=600
+
+# run tran at the crossings of supply against process and of passives against transistors
+crossings: $(VENV)/ready layout
+	signoff sim $(CROSSINGS) tran --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+
+# check every 1.8 V device with the laser shorted, at the fast hot corner
+shorted-laser: $(VENV)/ready layout
+	signoff sim $(CROSSINGS) shorted --corner ff_hot
+
+# run the DAC's 30 mismatch samples at the fast hot corner
+dac-mismatch: $(VENV)/ready layout
+	signoff sim $(CONFIG) dac --corner ff_hot --samples 30
 
 clean:
 	rm -rf build
