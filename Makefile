@@ -39,15 +39,27 @@ plots: transient
 	$(PYTHON) -m cruvel.plot ac $(RUNS)/cruvel.sim.ac/spec/ac/tt/ac.raw doc/ac_tt.png
 	cp build/laser_tt.png doc/laser_tt.png
 
-# compare the bandwidth at tt with M1's drain on vdd instead of the bootstrap
+# compare laser and limiter-output bandwidths with M1's drain on vdd instead of the bootstrap
+# The schematic followers are simulated (--schematic), also once the core is drawn.
 bootstrap: $(VENV)/ready
 	rm -rf build/bootstrap
 	mkdir -p build/bootstrap
 	cp -r benches circuits cruvel signoff build/bootstrap/
 	sed -i 's/^XM1 drain inr source source/XM1 vdd inr source source/' build/bootstrap/circuits/follower.spice
 	grep -q '^XM1 vdd inr source source' build/bootstrap/circuits/follower.spice
-	signoff sim $(CONFIG) ac --corner tt | grep -o 'bw_mhz=[0-9.]*' | sed 's/^/bootstrapped: /'
-	cd build/bootstrap && signoff sim $(CONFIG) ac --corner tt | grep -o 'bw_mhz=[0-9.]*' | sed 's/^/drain on vdd: /'
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+	  echo "running ac at $$corner, bootstrapped and with the drain on vdd"; \
+	  signoff sim $(CONFIG) ac --corner $$corner --samples 0 --schematic > build/bootstrap/bootstrapped_$$corner.log 2>&1; \
+	  (cd build/bootstrap && signoff sim $(CONFIG) ac --corner $$corner --samples 0 --schematic) > build/bootstrap/drain_on_vdd_$$corner.log 2>&1; \
+	  for variant in bootstrapped drain_on_vdd; do \
+	    log=build/bootstrap/$${variant}_$$corner.log; \
+	    line=$$(grep -m1 "^ac $$corner:" $$log); \
+	    laser=$$(echo "$$line" | grep -oE '\bbw_mhz=[0-9.e+]+'); \
+	    limiter=$$(echo "$$line" | grep -oE '\blimiter_bw_mhz=[0-9.e+]+'); \
+	    if [ -z "$$laser" ] || [ -z "$$limiter" ]; then echo "Error: no bandwidth figures in $$log"; exit 1; fi; \
+	    echo "$$variant $$corner: $$laser $$limiter"; \
+	  done; \
+	done
 
 # raise the code together with the clock restart, against the stated sequence
 restart-hazard: $(VENV)/ready

@@ -25,7 +25,7 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 .control
-save i(v.xload.vknee) v(xdut.xcore.tail) v(xdut.xcore.gp) v(xdut.xcore.gn) v(out)
+save i(v.xload.vknee) v(xdut.xcore.tail) v(xdut.xcore.gp) v(xdut.xcore.gn) v(out) v(xdut.lp) v(xdut.ln)
 
 * balanced operating point
 op
@@ -41,6 +41,16 @@ end
 
 * response from 10 MHz to 20 GHz
 ac dec 40 10meg 20g
-write ac.raw i(v.xload.vknee)
+let limiter = v(xdut.lp) - v(xdut.ln)
+write ac.raw i(v.xload.vknee) limiter
+
+* limiter output bandwidth and peaking against 50 MHz
+let limiter_db = db(limiter)
+meas ac limiter_ref_db find limiter_db at=50meg
+let limiter_gain_db = limiter_db - limiter_ref_db
+meas ac limiter_bw_hz when limiter_gain_db=-3.0103 fall=1 from=50meg
+meas ac limiter_peak_db max limiter_gain_db from=50meg
+let limiter_bw_mhz = limiter_bw_hz / 1e6
+print limiter_bw_mhz limiter_peak_db
 .endc
 .end

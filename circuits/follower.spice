@@ -9,8 +9,10 @@ XM1 drain inr source source sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20
 XM2 vdd inr drain vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=52.9 ps=63.5
 
 * gate damping
-* a follower loaded by 20 pF shows a negative input resistance, so the limiter output
-* overshot vdd by 40 mV at ff; about 460 ohm of poly damps it
+* M1's drain current charges the coupling capacitor and the switch gate through M2, so the drain
+* lags the gate (about 50 degrees at 1 GHz) and the bootstrapped Cgs2 and Cgd1 become a negative
+* conductance of about 2 mS at 2 GHz. Undamped, the limiter output overshot vdd by 40 mV at ff_hot.
+* About 440 ohm in series with both gates holds it to vdd; less, or a resistor in M2's gate only, fails
 XR2 in inr vss sky130_fd_pr__res_high_po_1p41 l=0.8
 
 * isolated p-well of M1 against the deep n-well on vdd
