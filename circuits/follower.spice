@@ -12,7 +12,8 @@ XM2 vdd inr drain vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=1
 * M1's drain current charges the coupling capacitor and the switch gate through M2, so the drain
 * lags the gate (about 50 degrees at 1 GHz) and the bootstrapped Cgs2 and Cgd1 become a negative
 * conductance of about 2 mS at 2 GHz. Undamped, the limiter output overshot vdd by 40 mV at ff_hot.
-* About 440 ohm in series with both gates holds it to vdd; less, or a resistor in M2's gate only, fails
+* About 440 ohm in series with both gates holds it to vdd. Less, or a split into a small resistor
+* in M1's gate and a large one in M2's, fails the overstress check at ff_hot.
 XR2 in inr vss sky130_fd_pr__res_high_po_1p41 l=0.8
 
 * isolated p-well of M1 against the deep n-well on vdd
