@@ -50,7 +50,7 @@ proc stack {x1 y1 x2 y2 vias} {
 
 proc place {device parameters x y} {
     global offset
-    puts "placing $device at $x $y"
+    puts [format "placing %s at %.3f %.3f um" $device $x $y]
     box values 0 0 0 0
     set defaults [sky130::sky130_fd_pr__${device}_defaults]
     sky130::sky130_fd_pr__${device}_draw [dict merge $defaults $parameters]
