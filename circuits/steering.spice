@@ -5,13 +5,13 @@
 * lvt switch pair
 * W 1000 at L 0.15: about 0.85 V of Vgs at 31 mA at ss, -40 C
 * 10 um fingers, because the generator contacts a gate this short at one end only
-XM1 main gp tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=145 as=148 pd=529 ps=540
-XM2 dummy gn tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=145 as=148 pd=529 ps=540
+XM1 main gp tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=165 as=194 pd=1033 ps=1238.8
+XM2 dummy gn tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=165 as=194 pd=1033 ps=1238.8
 
 * cascodes
 * thick devices take out and vld; near 0.15 V of triode drop at 31 mA with vcas 2.5 V
-XM3 out vcas main vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=145 as=148 pd=529 ps=540
-XM4 vld vcas dummy vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=145 as=148 pd=529 ps=540
+XM3 out vcas main vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=174 as=145 pd=1234.8 ps=1029
+XM4 vld vcas dummy vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=174 as=145 pd=1234.8 ps=1029
 
 * wire loads
 C1 tail vss 150f
