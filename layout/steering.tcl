@@ -19,8 +19,8 @@ set gate_low {12.0 13.2}
 set gate_high {15.6 16.8}
 set lvt_y 23.5
 set plate {30.0 35.2}
-set tie_low {31.7 32.3}
-set tie_high {32.9 33.5}
+set tie_low {31.6 32.0}
+set tie_high {33.0 33.4}
 set cascode_y 42.0
 set vcas_line {49.0 51.0}
 set collector_low {52.0 58.0}
@@ -29,6 +29,11 @@ set collector_high {59.0 70.0}
 # generator geometry at these sizes (lvt pitch stretched to an l of 0.185 um)
 set lvt_pitch 0.48
 set cascode_pitch 0.79
+set pad_row 5.275
+set lvt_pad_ends {2.305 1.825}
+set cascode_pad_end 3.785
+
+# strip widths and the distance from the row's centre to its plates
 set lvt_strip 0.30
 set cascode_strip 0.32
 set plate_inset 4.5
@@ -160,8 +165,8 @@ foreach column $columns {
     urect via2 $x $m [expr {0.2 - $edge}] [expr {$plate_bottom + 0.2}] [expr {$edge - 0.2}] [expr {$lvt_plate_top - 0.2}]
 
     # join the lvt gates and take them to their track
-    foreach side {1 -1} last {2.305 1.825} {
-        set y [expr {$lvt_y + $side * 5.275}]
+    foreach side {1 -1} last $lvt_pad_ends {
+        set y [expr {$lvt_y + $side * $pad_row}]
         urect m1 $x $m -4.3 [expr {$y - 0.115}] $last [expr {$y + 0.115}]
         urect m1 $x $m -4.3 [expr {$y - 0.2}] -3.5 [expr {$y + 0.2}]
         urect via1 $x $m -4.2 [expr {$y - 0.15}] -3.6 [expr {$y + 0.15}]
@@ -191,8 +196,8 @@ foreach column $columns {
 
     # join the cascode gates and take them to vcas
     foreach side {1 -1} {
-        set y [expr {$cascode_y + $side * 5.275}]
-        urect m1 $x $m -6.0 [expr {$y - 0.115}] 3.785 [expr {$y + 0.115}]
+        set y [expr {$cascode_y + $side * $pad_row}]
+        urect m1 $x $m -6.0 [expr {$y - 0.115}] $cascode_pad_end [expr {$y + 0.115}]
         urect m1 $x $m -6.0 [expr {$y - 0.2}] -5.2 [expr {$y + 0.2}]
         urect via1 $x $m -5.9 [expr {$y - 0.15}] -5.3 [expr {$y + 0.15}]
     }
