@@ -33,15 +33,6 @@ XU12 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=
 XU13 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
 XU14 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
 XU15 tail g3 vss vss sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 ps=138
-
-* wire loads of the drawn cell
-C1 g0 vss 270f
-C2 g1 vss 340f
-C3 g2 vss 450f
-C4 g3 vss 650f
-C5 vdac vss 85f
-C6 tail vss 1p
-C7 master vss 40f
 .ends dac
 
 .subckt dac_switch bit vdac gate vdd vss
@@ -58,7 +49,4 @@ XM4 vdac bitn gate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd
 
 * pull-down when off
 XM5 gate bitn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
-
-* wire loads
-C1 bitn vss 10f
 .ends dac_switch

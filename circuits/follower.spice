@@ -16,11 +16,6 @@ XM2 vdd inr drain vss sky130_fd_pr__nfet_03v3_nvt w=100 l=0.5 nf=10 ad=14.5 as=1
 * in M1's gate and a large one in M2's, fails the overstress check at ff_hot.
 XR2 in inr vss sky130_fd_pr__res_high_po_1p41 l=0.8
 
-* isolated p-well of M1 against the deep n-well on vdd
-* carried as its capacitance at the operating point (140 fF for 450 um2 at 1.2 V reverse, from the
-* kit's pw2dn diode), because the diode model itself stalled every transient of the whole circuit
-Cdnw source vdd 140f
-
 * sink
 * 30 times the nbias diode: 3 mA, wide for a low Vdsat under the low output level
 XM3 source nbias vss vss sky130_fd_pr__nfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=29 pd=95.2 ps=106
@@ -42,11 +37,4 @@ XC11 gate source sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * gate bias resistor
 * 1.41 x 11.7 um of high poly, near 3 kohm, so the coupling corner is about 3 MHz
 XR1 gate bias vss sky130_fd_pr__res_high_po_1p41 l=11.7
-
-* wire loads
-* C2 is the bottom plate of the MIM array to substrate
-C1 in vss 25f
-C2 source vss 160f
-C3 drain vss 15f
-C4 gate vss 60f
 .ends follower

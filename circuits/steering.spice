@@ -12,10 +12,4 @@ XM2 dummy gn tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=165 as
 * thick devices take out and vld; near 0.15 V of triode drop at 31 mA with vcas 2.5 V
 XM3 out vcas main vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=174 as=145 pd=1234.8 ps=1029
 XM4 vld vcas dummy vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=174 as=145 pd=1234.8 ps=1029
-
-* wire loads
-C1 tail vss 150f
-C2 main vss 80f
-C3 dummy vss 80f
-C4 out vss 150f
 .ends steering
