@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # bench post scripts call python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test pytest layout capm-drc signoff transient plots layout-plot bootstrap restart-hazard crossings shorted-laser dac-mismatch clean
+.PHONY: all test pytest layout extract capm-drc signoff transient plots layout-plot bootstrap restart-hazard crossings shorted-laser dac-mismatch clean
 
 all: test
 
@@ -41,18 +41,25 @@ $(LAYOUT)/core.gds: layout/follower.tcl layout/steering.tcl layout/dac.tcl layou
 		test -s $(LAYOUT)/$$cell.gds || { echo "Error: layout: $$cell.gds was not written, see $(LAYOUT)/$$cell.log"; exit 1; }; \
 	done
 
+# extract the core with Magic through signoff, then merge its parallel fingers for simulation speed
+extract: $(LAYOUT)/core.spice
+
+$(LAYOUT)/core.spice: $(LAYOUT)/core.gds $(VENV)/ready cruvel/merge.py
+	signoff extract layout/extract.toml core
+	$(PYTHON) -m cruvel.merge build/extracted/core.spice $@
+
 # check capm.10, which the kit's sign-off deck lacks
 capm-drc: $(VENV)/ready layout
 	rm -f $(LAYOUT)/capm.lyrdb
-	klayout -b -r rules/capm.drc -rd input=$(LAYOUT)/core.gds -rd report=$(LAYOUT)/capm.lyrdb
+	klayout -b -r rules/capm.drc -rd input=$(abspath $(LAYOUT)/core.gds) -rd report=$(abspath $(LAYOUT)/capm.lyrdb)
 	$(PYTHON) -m cruvel.markers $(LAYOUT)/capm.lyrdb --rule capm.10 --present capm.count
 
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready extract
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
 # run the typical transient and plot its laser current
-transient: $(VENV)/ready layout
+transient: $(VENV)/ready extract
 	signoff sim $(CONFIG) tran --corner tt
 	$(PYTHON) -m cruvel.plot tran $(RUNS)/cruvel.sim.tran/spec/tran/tt/tran.raw build/laser_tt.png
 
@@ -99,15 +106,15 @@ layout-plot: layout
 		-rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=900 -rd height=600
 
 # run tran at the crossings of supply against process and of passives against transistors
-crossings: $(VENV)/ready layout
+crossings: $(VENV)/ready extract
 	signoff sim $(CROSSINGS) tran --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
 
 # check every 1.8 V device with the laser shorted, at the fast hot corner
-shorted-laser: $(VENV)/ready layout
+shorted-laser: $(VENV)/ready extract
 	signoff sim $(CROSSINGS) shorted --corner ff_hot
 
 # run the DAC's 30 mismatch samples at the fast hot corner
-dac-mismatch: $(VENV)/ready layout
+dac-mismatch: $(VENV)/ready extract
 	signoff sim $(CONFIG) dac --corner ff_hot --samples 30
 
 clean:

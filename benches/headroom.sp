@@ -22,13 +22,13 @@ Xload out vld laser_load
 
 * lone copies of each follower's M1
 * each copies the drain, gate (limiter output) and source of M1, body on source as drawn
-Epd pdrain 0 xdut.xcore.xfp.drain 0 1
+Epd pdrain 0 xdut.xcore.xfp_drain 0 1
 Epg pgate 0 xdut.lp 0 1
-Eps psource 0 xdut.xcore.xfp.source 0 1
+Eps psource 0 xdut.xcore.xfp_source 0 1
 Xfp pdrain pgate psource psource sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20.3 as=23.2 pd=74.1 ps=84.6
-End ndrain 0 xdut.xcore.xfn.drain 0 1
+End ndrain 0 xdut.xcore.xfn_drain 0 1
 Eng ngate 0 xdut.ln 0 1
-Ens nsource 0 xdut.xcore.xfn.source 0 1
+Ens nsource 0 xdut.xcore.xfn_source 0 1
 Xfn ndrain ngate nsource nsource sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20.3 as=23.2 pd=74.1 ps=84.6
 
 .control

@@ -29,7 +29,7 @@ Xunit ud ug 0 0 sky130_fd_pr__nfet_01v8 w=240 l=1 nf=24 ad=34.8 as=37.7 pd=127 p
 Vod od 0 0
 Vog og 0 0
 Vos os 0 0
-Xoff od og os 0 sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=50 ad=145 as=151 pd=514 ps=535
+Xoff od og os 0 sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=165 as=194 pd=1033 ps=1238.8
 
 .control
 tran 5p 118n 0 20p
@@ -44,11 +44,11 @@ print core_ma
 * stack at the on and off instants
 meas tran tail_min_v min v(xdut.xcore.tail) from=102n to=118n
 meas tran tail_max_v max v(xdut.xcore.tail) from=102n to=118n
-meas tran lvt_drain_peak_v max v(xdut.xcore.xsw.dummy) from=102n to=118n
-meas tran lvt_main_peak_v max v(xdut.xcore.xsw.main) from=102n to=118n
-meas tran unit_gate_v avg v(xdut.xcore.xdac.g3) from=102n to=118n
-let casc = v(out) - v(xdut.xcore.xsw.main)
-let switch = v(xdut.xcore.xsw.main) - v(xdut.xcore.tail)
+meas tran lvt_drain_peak_v max v(xdut.xcore.xsw_dummy) from=102n to=118n
+meas tran lvt_main_peak_v max v(xdut.xcore.xsw_main) from=102n to=118n
+meas tran unit_gate_v avg v(xdut.xcore.xdac_g3) from=102n to=118n
+let casc = v(out) - v(xdut.xcore.xsw_main)
+let switch = v(xdut.xcore.xsw_main) - v(xdut.xcore.tail)
 meas tran casc_drop_on_v avg casc from=103n to=104n
 meas tran switch_drop_on_v avg switch from=103n to=104n
 meas tran gp_high max v(xdut.xcore.gp) from=102n to=118n
@@ -63,14 +63,14 @@ print gate_swing_v
 foreach half 0 2 4 6
   let begin = 103n + 2n * $half
   let end = begin + 1n
-  meas tran off_drain_$half avg v(xdut.xcore.xsw.dummy) from=$&begin to=$&end
+  meas tran off_drain_$half avg v(xdut.xcore.xsw_dummy) from=$&begin to=$&end
   meas tran off_gate_$half avg v(xdut.xcore.gn) from=$&begin to=$&end
   meas tran off_source_$half avg v(xdut.xcore.tail) from=$&begin to=$&end
 end
 foreach half 1 3 5 7
   let begin = 103n + 2n * $half
   let end = begin + 1n
-  meas tran off_drain_$half avg v(xdut.xcore.xsw.main) from=$&begin to=$&end
+  meas tran off_drain_$half avg v(xdut.xcore.xsw_main) from=$&begin to=$&end
   meas tran off_gate_$half avg v(xdut.xcore.gp) from=$&begin to=$&end
   meas tran off_source_$half avg v(xdut.xcore.tail) from=$&begin to=$&end
 end

@@ -244,7 +244,10 @@ select top cell
 set outline [box values]
 property FIXED_BBOX $outline
 puts "outline [lmap value $outline {expr {$value * 0.005}}] um"
-save build/layout/follower.mag
-gds write build/layout/follower.gds
+# save from inside build/layout, since a path given to save would become the cell's name
+cd build/layout
+save follower
+gds write follower.gds
+cd ../..
 puts "wrote build/layout/follower.mag and build/layout/follower.gds"
 quit -noprompt
