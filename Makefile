@@ -49,10 +49,10 @@ $(LAYOUT)/core.spice: $(LAYOUT)/core.gds $(VENV)/ready cruvel/merge.py
 	$(PYTHON) -m cruvel.merge build/extracted/core.spice $@
 
 # check capm.10, which the kit's sign-off deck lacks
-capm-drc: $(VENV)/ready layout
+capm-drc: layout
 	rm -f $(LAYOUT)/capm.lyrdb
 	klayout -b -r rules/capm.drc -rd input=$(abspath $(LAYOUT)/core.gds) -rd report=$(abspath $(LAYOUT)/capm.lyrdb)
-	$(PYTHON) -m cruvel.markers $(LAYOUT)/capm.lyrdb --rule capm.10 --present capm.count
+	$(SYSTEM_PYTHON) -m cruvel.markers $(LAYOUT)/capm.lyrdb --rule capm.10 --present capm.count
 
 signoff: $(VENV)/ready extract
 	signoff run $(CONFIG)
