@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases through it by hand
 (headroom, range, stability and start-up at the worst corner, with real loads) and reported only faults they
-could show. A later read of the plan added two cases about the test conditions and the clock restart. This
-table keeps every finding with the fix that was taken and the test or run that covers it. A run named
-``BENCH at CORNER`` is ``signoff sim signoff/cruvel.toml BENCH --corner CORNER`` on the schematic.
+could show. A later read of the plan added two cases about the test conditions and the clock restart, and a
+pass over the plan of the drawn core added R10 to R17. This table keeps every finding with the fix that was
+taken and the test or run that covers it. A run named ``BENCH at CORNER`` is
+``signoff sim signoff/cruvel.toml BENCH --corner CORNER``, which simulates the core as drawn and extracted and
+the limiter and bias cell as schematics.
 
 Findings
 --------
@@ -25,8 +27,8 @@ Findings
      - fatal
      - The switch gates are AC-coupled through kit MIM capacitors and biased to vmid, an open-loop lvt replica
        of the pair on about 0.35 V of poly.
-     - tran prints ``tail_min_v`` and ``unit_margin_v`` at every corner. The crossing runs are not built yet
-       and stand in signoff/pending.
+     - tran prints ``tail_min_v`` and ``unit_margin_v`` at every corner. ``make crossings`` runs tran
+       at the crossings of supply, process and passives.
    * - R2
      - At balance both gates sat 0.25 V below the on level, the DAC went into triode and the ac bench judged a
        bias point the laser never uses.
@@ -52,14 +54,14 @@ Findings
      - Every device on out or fed from vld is g5v0d10v5; the pre-bias cascode takes vcas; the vcas mirror
        sink is cascoded by a thick device.
      - The tran post script ``cruvel.post stress`` fails when any 1.8 V device sees more than 1.98 V between two
-       terminals, at every corner, and has its own tests. The shorted-laser run is not built yet and stands in
-       signoff/pending.
+       terminals, at every corner, and has its own tests. ``make shorted-laser`` runs the check with
+       the laser shorted at ff_hot.
    * - R6
      - Units at L 0.5 um against a master at 0.85 V lose 5 to 7% to channel-length modulation, and the vss
        return adds 3.6%.
      - serious
      - Units at L 1 um, each its own instance; the master's drain held near the running tail by an lvt
-       cascode; the vss return on upper metal once drawn.
+       cascode; the vss return on upper metal (R17).
      - dac at every corner and in 30 mismatch samples at tt.
    * - R7
      - Drawing follower, steering and dac as separate cells would leave the gate and tail wiring unextracted.
@@ -94,6 +96,61 @@ Findings
        300 ns of running clock.
      - The restart bench starts from a static input (inp low), follows the sequence and is held by the rows
        restart_function and restart_duty_distortion. ``make restart-hazard`` runs the forbidden order.
+   * - R10
+     - The follower's 50 x 50 um MIM units and its 1 um wide poly resistors match no size that the kit's
+       generators draw, so LVS of a drawn core could not pass.
+     - serious
+     - Eleven 30 x 30 um MIM units per follower, and every poly resistor of the circuit under a width-named
+       res_high_po device (1.41 um in the follower and bias cell, 5.73 um in the limiter).
+     - LVS of the core in ``signoff run signoff/core.toml``; tran and ac at every corner.
+   * - R11
+     - Every DAC code read 3.5% high at tt and 5% at ff_hot, because the vdac master's feed ran 2 to 5% over
+       500 uA as the mirrors' drains moved with vdd, and the running tail sat above the master's drain.
+     - serious
+     - The reference, its copies and the pmos feed are long-channel devices (L 8 um), which holds the
+       master within 1% of 500 uA at every corner. The tail spread between codes (0.46 to 0.74 V) and the
+       slow corners' compressed stack keep the worst error above 2%, as recorded in the datasheet.
+     - dac at every corner and in 30 mismatch samples at tt; ``make dac-mismatch`` at ff_hot.
+   * - R12
+     - The followers' p-well junction was an ideal 140 fF capacitor, which LVS refuses.
+     - serious
+     - The ideal capacitor is gone. Magic extracts the p-well over the deep n-well as a linear capacitance
+       (about 21 fF per follower), which the extracted core carries. No diode returns, so no transient
+       stalled.
+     - LVS of the core; tran, ac and restart on the extracted core at every corner.
+   * - R13
+     - The bootstrap was shown only on the whole path, and the damping resistors' cost was not understood.
+     - serious
+     - ``make bootstrap`` records both the laser and the limiter-output bandwidth with and without the
+       bootstrap at every corner. The peaking comes from M2: M1's drain lags its gate, so the bootstrapped
+       capacitances act as a negative conductance near 2 GHz. No cheaper damping passed the overstress check,
+       so the 440 ohm resistors stay, and a bleed on the limiter loads now keeps its outputs below vdd.
+     - ``make bootstrap``; the tran overstress post at every corner and ``make crossings``.
+   * - R14
+     - With the clock stopped the laser carries half the set current.
+     - lesser
+     - Beyond the specification: a clock-loss watchdog, not built.
+     - None yet.
+   * - R15
+     - A MIM array over the follower devices breaks the kit's rule capm.10, which sky130A_mr.drc lacks.
+     - serious
+     - The MIM arrays sit beside the devices. rules/capm.drc holds capm.10, and ``make capm-drc`` runs it on the
+       drawn core in CI, because a configuration of kind analog takes no deck of its own (signoff/pending).
+     - ``make capm-drc``; the planted fault tests/faults/mim_over_follower.patch.
+   * - R16
+     - 20 um lvt fingers contacted at one end hid a gate-resistance pole near 2 GHz, and each met1 strip ran
+       near its current limit at 31 mA.
+     - serious
+     - The pair and both cascodes are drawn in 10 um fingers (nf 100), interdigitated ABBA, with each strip
+       at about a third of its limit.
+     - LVS of the core (finger counts); tran and ac on the extracted core at every corner.
+   * - R17
+     - The DAC reference sat in the bias cell, so the vss return between master and units was neither drawn
+       nor worked out.
+     - serious
+     - The master sits in the array in place of a unit, on the units' source strap. The return resistance was
+       worked by hand from the drawn metal: 0.31 mV worst between the master's source and a unit's at 31 mA.
+     - dac on the extracted core at every corner; the datasheet's return resistance.
 
 Lesser findings
 ---------------

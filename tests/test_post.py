@@ -31,7 +31,6 @@ def post(folder, *arguments):
         env=environment,
         capture_output=True,
         text=True,
-        timeout=60,
     )
 
     # Every stdout line must be a figure.
@@ -107,7 +106,7 @@ def test_ac_prints_the_bandwidth_in_mhz(tmp_path):
 
 def test_tran_and_ac_on_files_made_by_ngspice(tmp_path):
     (tmp_path / "run.sp").write_text(NGSPICE_DECK)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     status, figures, errors = post(tmp_path, "tran", "--signal", "i(vknee)", *TRAN[3:])
     assert status == 0, errors

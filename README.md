@@ -23,30 +23,32 @@ stopping and restarting the clock.
 
 ## Results
 
-All figures are from the schematic, each from `signoff sim signoff/cruvel.toml BENCH --corner CORNER` on
-commit 9c978ce. The datasheet lists them at every corner.
+The core (followers, switching pair, cascodes and DAC) is drawn and extracted, and every row below is measured
+with the extracted core and the limiter and bias cell as schematics, by `signoff run signoff/cruvel.toml` on
+commit 6cb0934. The datasheet lists every figure at every corner with its run.
 
 | Row | Limit | Worst value | Corner | Bench |
 |---|---|---|---|---|
-| Bandwidth, 20 mA setting | 800 MHz min | 1128 MHz | ss_hot | ac |
-| Rise, 20 to 80%, 30 mA | 400 ps max | 108 ps | ss_hot | tran |
-| Fall, 80 to 20%, 30 mA | 400 ps max | 163 ps | ss_hot | tran |
-| Duty-cycle distortion | 120 ps max | 27 ps | ff_hot | tran |
-| Laser current swing, 30 mA setting | 27 mA min | 29.3 mA | ss_hot | tran |
-| Code error against code times 2 mA | 10% max | 6.2% | ff_hot | dac |
-| Smallest step between codes | 0 mA min | 1.70 mA | ss_hot | dac |
-| vdd current at typical | 30 mA max | 9.2 mA | tt | tran |
-| Follower M1 Vds minus Vdsat | 100 mV min | 211 mV | ss_cold | headroom |
+| Bandwidth, 20 mA setting | 800 MHz min | 1074 MHz | ss_hot | ac |
+| Rise, 20 to 80%, 30 mA | 400 ps max | 114 ps | ss_hot | tran |
+| Fall, 80 to 20%, 30 mA | 400 ps max | 179 ps | ss_hot | tran |
+| Duty-cycle distortion | 120 ps max | 36.6 ps | ff_hot | tran |
+| Laser current swing, 30 mA setting | 27 mA min | 29.1 mA | ss_hot | tran |
+| Code error against code times 2 mA | 10% max | 7.65% | ss_hot | dac |
+| Code error, 30 mismatch samples at tt | 10% max | 3.75% | tt | dac |
+| Smallest step between codes | 0 mA min | 1.69 mA | ss_hot | dac |
+| vdd current at typical | 30 mA max | 9.75 mA | tt | tran |
+| Follower M1 Vds minus Vdsat | 100 mV min | 222 mV | ss_cold | headroom |
 | Model rise time against transistors | 15% max | not built | | model |
 
-The DAC rows also run on 30 fixed-seed mismatch samples at tt in `signoff run`. In the CI run of the same
-circuits the worst code error over the samples was 5.5% and the smallest step 1.96 mA. The model, the drawn
-core and the planted faults are not built yet. signoff/pending lists them with every other open item.
+The stretch row of 1.2 GHz at the slow corners is missed at ss_hot (1074 MHz). `signoff run signoff/core.toml`
+holds the drawn core to zero DRC errors and an LVS match, and simulates the core alone. The model is not built
+yet, and signoff/pending lists it with every other open item.
 
 ## Quick start
 
-You need ngspice, make, python3 with venv, the sky130A kit under PDK_ROOT, and `signoff`, the project's
-sign-off command, which is installed on the design machines. Python packages (numpy, scipy, pytest,
+You need ngspice, Magic, KLayout, Netgen, make, python3 with venv, the sky130A kit under PDK_ROOT, and
+`signoff`, the project's sign-off command, which is installed on the design machines. Python packages (numpy, scipy, pytest,
 matplotlib) are installed into build/venv by the Makefile.
 
 Run the typical-corner transient and plot its laser current into build/laser_tt.png:
@@ -55,7 +57,8 @@ Run the typical-corner transient and plot its laser current into build/laser_tt.
 make transient
 ```
 
-Run the tests (pytest on the measurement code, then the whole sign-off):
+Run the tests (pytest on the measurement code, the layout with its capm.10 check, then the sign-off of both
+configurations):
 
 ```
 make test
@@ -64,16 +67,22 @@ make test
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list (signoff/pending).
 
-Other targets: `make plots` regenerates the datasheet plots, `make bootstrap` compares the bandwidth with M1's
-drain on vdd, and `make restart-hazard` raises the code together with a clock restart.
+`make layout` draws the core into build/layout, and `make extract` extracts it and merges its parallel fingers
+into build/layout/core.spice, the netlist that both configurations simulate. Other targets: `make plots`
+regenerates the datasheet plots and the layout picture, `make bootstrap` compares the bandwidths with M1's
+drain on vdd, `make crossings` and `make shorted-laser` run the crossing corners and the overstress check with
+a shorted laser, `make dac-mismatch` runs the DAC's mismatch samples at ff_hot, and `make restart-hazard`
+raises the code together with a clock restart.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block: limiter, follower, steering, dac, bias, core and the top, cruvel |
-| benches/ | ngspice decks: tran, ac, dac, headroom and restart, with the shared source and laser load |
-| cruvel/ | Python measurement code: raw file reader, edge, bandwidth and overstress extractors, plots |
-| tests/ | pytest tests of the measurement code on synthetic waveforms |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks: tran, ac, dac, headroom, restart, core and shorted, with the shared sources and laser load, and the crossings configuration |
+| layout/ | Magic scripts for the follower, steering, DAC and core cells, the layout picture script |
+| rules/ | the project's KLayout deck for capm.10 |
+| cruvel/ | Python measurement code: raw file reader, edge, bandwidth and overstress extractors, finger merge, marker report check, plots |
+| tests/ | pytest tests of the measurement code; test inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | the sign-off configurations (cruvel and core), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
