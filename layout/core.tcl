@@ -46,9 +46,7 @@ proc place {cell x y {orientation 0}} {
     puts [format "core: placing %s at %.2f %.2f um" $cell $x $y]
     box values 0 0 0 0
     getcell $cell $orientation
-    set bounds [box values]
     move to [format %.3fum $x] [format %.3fum $y]
-    return $bounds
 }
 
 # x in the core of a point at x in the N follower, which is mirrored
