@@ -42,10 +42,17 @@ def merge(lines):
     merged_at = None
     fingers = 0
     dummies = 0
+    subcircuits = 0
     for line_number, line in enumerate(lines, 1):
         words = line.split()
         if line.startswith("+"):
             raise MergeError(f"line {line_number}: continuation lines are not read")
+
+        # Merged devices all go where the first finger stood, so a second subcircuit would receive the first's.
+        if words and words[0].lower() == ".subckt":
+            subcircuits += 1
+            if subcircuits > 1:
+                raise MergeError(f"line {line_number}: a second .subckt; the merge reads one flat subcircuit")
 
         # Pass every line but a kit MOS device through.
         if not words or words[0][0] not in "xX" or len(words) < 6 or not (

@@ -59,6 +59,12 @@ def test_garbled_device_fails(line, message):
         merge.merge([".subckt core a\n", line, ".ends core\n"])
 
 
+def test_second_subcircuit_fails():
+    lines = NETLIST.splitlines(keepends=True)
+    with pytest.raises(merge.MergeError, match="second .subckt"):
+        merge.merge(lines + lines[1:])
+
+
 def test_netlist_without_devices_fails():
     with pytest.raises(merge.MergeError, match="no kit MOS"):
         merge.merge([".subckt core a\n", "Cw0 a 0 1f\n"])
