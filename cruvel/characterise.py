@@ -1,0 +1,545 @@
+"""Model bench: block simulations, fit and transistor check."""
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from cruvel import depth, edges, model, raw, spice
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TOP_CELL = ROOT / "circuits" / "cruvel.spice"
+
+FIXTURE = ROOT / "benches" / "fixture.spice"
+
+# Clock input: 1.2 V common mode, 100 mV on each side, as the bench fixture drives it
+COMMON_MODE = 1.2
+
+INPUT_AMPLITUDE = 0.1
+
+FULL_SCALE_CODE = 15
+
+STEP = 2e-3
+
+PRE_BIAS = 1e-3
+
+# Operating-point checks: within 10% of the intended laser current
+CURRENT_TOLERANCE = 0.1
+
+# Transistor transient: the tran bench's window
+TRAN_START = 102e-9
+
+TRAN_STOP = 118e-9
+
+PERIOD = 4e-9
+
+PERIODS = 4
+
+# Depth-error record: 60 distances, 2000 periods each, 10 ps samples
+DISTANCE_POINTS = 60
+
+RECORD_PERIODS = 2000
+
+DEPTH_SAMPLES = 400
+
+NOISE_SEED = 1
+
+# Noise band of the depth record: the clock's first harmonics, 100 MHz to 2.5 GHz
+NOISE_BAND = (100e6, 2.5e9)
+
+
+class BenchError(RuntimeError):
+    """A run that cannot give the model its parameters."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    """Corner of the run, from signoff's environment."""
+
+    name: str
+    vdd: float
+    temperature: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner_from_environment(environment=os.environ):
+    """Read the corner, the run folder and the header and netlist paths."""
+
+    # Require every variable that signoff sets for a command bench.
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} not set")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+        temperature = float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+    corner = Corner(
+        name=environment["SIGNOFF_CORNER"],
+        vdd=vdd,
+        temperature=temperature,
+        folder=Path(environment["SIGNOFF_DIR"]),
+        header=Path(environment["SIGNOFF_HEADER"]),
+        netlist=Path(environment["SIGNOFF_NETLIST"]),
+    )
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    return corner
+
+
+def top_cell():
+    """The cruvel subcircuit without its includes, since the run's netlist brings the blocks."""
+
+    # Cut the subcircuit out of the top cell's file.
+    lines = TOP_CELL.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt cruvel ")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or not ends or ends[-1] < starts[0]:
+        raise BenchError(f"{TOP_CELL}: no single .subckt cruvel ... .ends")
+    return "\n".join(lines[starts[0] : ends[-1] + 1])
+
+
+def code_sources(code):
+    """Bit sources for a DAC code."""
+    return "\n".join(f"Vb{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in (3, 2, 1, 0))
+
+
+def deck_head(corner, title, code=FULL_SCALE_CODE):
+    """Title, models, cells, fixture, supplies and code of a block deck."""
+    return f"""* Cruvel model: {title}
+
+.include {corner.header}
+.include {corner.netlist}
+.include {FIXTURE}
+
+* supplies
+Vdd vdd 0 {{vdd}}
+Vld vld 0 {{vld}}
+Vchip vld vldchip 0
+Iref 0 iref 100u
+
+* code
+{code_sources(code)}
+"""
+
+
+# Core and bias with their ports driven by the bench: lp and ln at the limiter's levels,
+# biasp and biasn at vmid plus and minus x, and a test current into out.
+CORE_BLOCK = """
+* limiter output levels
+Vlp lp 0 dc {lp} ac 0.5
+Vln ln 0 dc {ln} ac 0.5 180
+
+* gate bias ports
+Vx x 0 {x}
+Bgp biasp 0 v = v(vmid) + v(x)
+Bgn biasn 0 v = v(vmid) - v(x)
+
+* test current into out
+Iout 0 out dc 0 ac 0
+
+XCORE lp ln biasp biasn nbias vdac master vcas b3 b2 b1 b0 out vdd vldchip 0 core
+XBIAS iref vdac master vmid nbias nlim vcas out vdd vldchip 0 bias
+Xload out vld laser_load
+"""
+
+
+def limiter_deck(corner):
+    """Limiter AC at balance and its levels at full input, loaded by the core."""
+    return (
+        deck_head(corner, "limiter")
+        + top_cell()
+        + f"""
+
+* balanced inputs through 50 ohm, differential AC of 1 V
+Vp sp 0 dc {COMMON_MODE} ac 0.5
+Vn sn 0 dc {COMMON_MODE} ac 0.5 180
+Rp sp inp 50
+Rn sn inn 50
+Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
+Xload out vld laser_load
+
+.control
+* balance
+op
+let limiter_p_v = v(xdut.lp)
+let limiter_n_v = v(xdut.ln)
+let laser_balance_a = i(v.xload.vknee)
+print limiter_p_v limiter_n_v laser_balance_a
+
+* response
+ac dec 40 10meg 20g
+let limiter = v(xdut.lp) - v(xdut.ln)
+write limiter.raw limiter
+
+* full input
+alter vp dc = {COMMON_MODE + INPUT_AMPLITUDE}
+alter vn dc = {COMMON_MODE - INPUT_AMPLITUDE}
+op
+let limiter_high_v = v(xdut.lp)
+let limiter_low_v = v(xdut.ln)
+print limiter_high_v limiter_low_v
+.endc
+.end
+"""
+    )
+
+
+def core_deck(corner, levels):
+    """Core AC at balance, the output pole at balance, and the steering transfer."""
+    block = CORE_BLOCK.format(lp=levels["limiter_p_v"], ln=levels["limiter_n_v"], x=0)
+    return (
+        deck_head(corner, "core at balance")
+        + block
+        + """
+.control
+* balance
+op
+let laser_balance_a = i(v.xload.vknee)
+let vmid_v = v(vmid)
+let out_balance_v = v(out)
+print laser_balance_a vmid_v out_balance_v
+
+* input to gates and laser
+ac dec 40 100k 20g
+let gate = v(xcore.gp) - v(xcore.gn)
+let laser = i(v.xload.vknee)
+write core.raw gate laser
+
+* current into out
+alter @vlp[acmag] = 0
+alter @vln[acmag] = 0
+alter @iout[acmag] = 1
+ac dec 40 10meg 20g
+let laser = i(v.xload.vknee)
+write out_balance.raw laser
+
+* steering transfer, x is half the gate difference
+dc vx -0.45 0.45 0.005
+let laser = i(v.xload.vknee)
+write steering.raw laser
+.endc
+.end
+"""
+    )
+
+
+def state_deck(corner, levels, swing):
+    """On and off states: levels and output poles."""
+    on = CORE_BLOCK.format(lp=levels["limiter_high_v"], ln=levels["limiter_low_v"], x=swing)
+    return (
+        deck_head(corner, "core in the on and off states")
+        + on
+        + """
+.control
+* on state
+op
+let laser_on_a = i(v.xload.vknee)
+let out_on_v = v(out)
+let tail_on_v = v(xcore.tail)
+let gate_p_on_v = v(xcore.gp)
+let gate_n_on_v = v(xcore.gn)
+print laser_on_a out_on_v tail_on_v gate_p_on_v gate_n_on_v
+
+* current into out
+alter @vlp[acmag] = 0
+alter @vln[acmag] = 0
+alter @iout[acmag] = 1
+ac dec 40 10meg 20g
+let laser = i(v.xload.vknee)
+write out_on.raw laser
+"""
+        + f"""
+* off state
+alter vx dc = {-swing}
+alter vlp dc = {levels["limiter_low_v"]}
+alter vln dc = {levels["limiter_high_v"]}
+op
+let laser_off_a = i(v.xload.vknee)
+let out_off_v = v(out)
+print laser_off_a out_off_v
+
+* current into out
+ac dec 40 10meg 20g
+let laser = i(v.xload.vknee)
+write out_off.raw laser
+.endc
+.end
+"""
+    )
+
+
+def dac_deck(corner, levels, swing):
+    """Laser current of every code in the on and off states, each from its own operating point."""
+    lines = [deck_head(corner, "DAC levels"), CORE_BLOCK.format(lp=levels["limiter_high_v"], ln=levels["limiter_low_v"], x=swing), ".control"]
+    for code in range(16):
+        lines.append(f"* code {code}")
+        for bit in (3, 2, 1, 0):
+            lines.append(f"alter vb{bit} dc = {corner.vdd if code >> bit & 1 else 0}")
+        lines += [
+            f"alter vx dc = {swing}",
+            f"alter vlp dc = {levels['limiter_high_v']}",
+            f"alter vln dc = {levels['limiter_low_v']}",
+            "op",
+            f"let laser_on_{code}_a = i(v.xload.vknee)",
+            f"print laser_on_{code}_a",
+            f"alter vx dc = {-swing}",
+            f"alter vlp dc = {levels['limiter_low_v']}",
+            f"alter vln dc = {levels['limiter_high_v']}",
+            "op",
+            f"let laser_off_{code}_a = i(v.xload.vknee)",
+            f"print laser_off_{code}_a",
+            "",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_deck(corner, levels, swing):
+    """Laser current noise in the on state."""
+    on = CORE_BLOCK.format(lp=levels["limiter_high_v"], ln=levels["limiter_low_v"], x=swing)
+    return (
+        deck_head(corner, "laser current noise in the on state")
+        + on
+        + """
+* laser current as a voltage on sense, 1 V per ampere, noiseless
+Hsense sense 0 v.xload.vknee 1
+
+* Sparse, because KLU breaks .noise
+.options sparse
+
+.control
+op
+let laser_on_a = i(v.xload.vknee)
+print laser_on_a
+noise v(sense) vlp dec 20 1meg 10g
+setplot noise1
+write noise.raw onoise_spectrum
+setplot noise2
+let noise_total_a = onoise_total
+print noise_total_a
+.endc
+.end
+"""
+    )
+
+
+def transient_deck(corner):
+    """Whole circuit at full scale, the model's transistor reference."""
+    return (
+        deck_head(corner, "transistor transient at full scale")
+        + top_cell()
+        + f"""
+
+* driver and load
+Xclk inp inn clock_drive start=2n
+Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
+Xload out vld laser_load
+
+.control
+save i(v.xload.vknee)
+tran 5p {TRAN_STOP * 1e9:g}n 0 20p
+write transient.raw i(v.xload.vknee)
+.endc
+.end
+"""
+    )
+
+
+def vector(plot, name):
+    """A vector by its name, as written or as ngspice renames a derived voltage or current."""
+    for key in (name, f"v({name})", f"i({name})"):
+        if key.lower() in plot.vectors:
+            return plot.vectors[key.lower()]
+    return plot.vector(name)
+
+
+def on_grid(frequency, plot, name):
+    """A complex response interpolated onto another sweep, in log frequency."""
+    decades = numpy.log10(plot.axis.real)
+    values = vector(plot, name)
+    target = numpy.log10(frequency)
+    if target[0] < decades[0] - 1e-9 or target[-1] > decades[-1] + 1e-9:
+        raise BenchError(f"{plot.path}: the sweep does not cover {frequency[0]:.3g} Hz to {frequency[-1]:.3g} Hz")
+    return numpy.interp(target, decades, values.real) + 1j * numpy.interp(target, decades, values.imag)
+
+
+def check_current(name, value, target):
+    """Fail a run whose laser current is more than 10% from its intended value."""
+    progress(f"{name}: laser {value * 1e3:.3f} mA, intended {target * 1e3:.3f} mA")
+    if not abs(value - target) <= CURRENT_TOLERANCE * target:
+        raise BenchError(f"{name}: laser current {value * 1e3:.3f} mA is more than 10% from {target * 1e3:.3f} mA")
+
+
+def simulate(corner, name, text, expected=()):
+    """Write a deck into the run folder and run it."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    progress(f"{name}: running ngspice")
+    return spice.run(path, expected)
+
+
+def progress(message):
+    """Report a step of the bench."""
+    print(f"model: {message}", flush=True)
+
+
+def characterise(corner):
+    """Run the block simulations and build the model of the corner."""
+    full_scale = FULL_SCALE_CODE * STEP
+
+    # Limiter, loaded by the core, at balance and at full input.
+    levels = simulate(corner, "limiter", limiter_deck(corner), ["limiter_p_v", "limiter_n_v", "laser_balance_a", "limiter_high_v", "limiter_low_v"])
+    check_current("limiter at balance", levels["laser_balance_a"], PRE_BIAS + full_scale / 2)
+    limiter_plot = raw.read(corner.folder / "limiter.raw")
+    frequency = limiter_plot.axis.real
+    limiter_response = vector(limiter_plot, "limiter")
+    limiter_gain = float(numpy.abs(numpy.interp(model.FIT_REFERENCE, frequency, numpy.abs(limiter_response))))
+    limiter_swing = levels["limiter_high_v"] - levels["limiter_low_v"]
+    if limiter_swing <= 0:
+        raise BenchError(f"limiter: full input gives {limiter_swing:.3f} V differential, not a positive swing")
+
+    # Core at balance: gates, coupling, output pole and steering transfer.
+    balance = simulate(corner, "core", core_deck(corner, levels), ["laser_balance_a", "vmid_v", "out_balance_v"])
+    check_current("core at balance", balance["laser_balance_a"], PRE_BIAS + full_scale / 2)
+    core_plot = raw.read(corner.folder / "core.raw")
+    gate_response = vector(core_plot, "gate")
+    follower_gain = float(numpy.interp(model.FIT_REFERENCE, core_plot.axis.real, numpy.abs(gate_response)))
+    corner_frequency = model.coupling_corner(core_plot.axis.real, gate_response)
+    input_pole = model.equivalent_pole(frequency, limiter_response * on_grid(frequency, core_plot, "gate"))
+    out_plot = raw.read(corner.folder / "out_balance.raw")
+    output_pole_balance = model.equivalent_pole(out_plot.axis.real, vector(out_plot, "laser"))
+    steering_plot = raw.read(corner.folder / "steering.raw")
+    steering_gate = 2 * steering_plot.axis.real
+    steering_current = vector(steering_plot, "laser").real
+    span = steering_current[-1] - steering_current[0]
+    if not span > 0:
+        raise BenchError("steering: the laser current does not rise with the gate difference")
+    steering_share = (steering_current - steering_current[0]) / span
+    progress(f"limiter gain {limiter_gain:.3f}, swing {limiter_swing:.3f} V, follower gain {follower_gain:.3f}")
+    progress(f"input pole {input_pole / 1e6:.0f} MHz, output pole at balance {output_pole_balance / 1e6:.0f} MHz, coupling corner {corner_frequency / 1e6:.2f} MHz")
+
+    # On and off states at the gate levels that the limiter's swing gives.
+    swing = follower_gain * limiter_swing / 2
+    states = simulate(corner, "states", state_deck(corner, levels, swing), ["laser_on_a", "out_on_v", "gate_p_on_v", "gate_n_on_v", "laser_off_a", "out_off_v"])
+    progress(f"on state: gates {states['gate_p_on_v']:.3f} V and {states['gate_n_on_v']:.3f} V, out {states['out_on_v']:.3f} V")
+    check_current("on state", states["laser_on_a"], PRE_BIAS + full_scale)
+    on_plot = raw.read(corner.folder / "out_on.raw")
+    output_pole_on = model.equivalent_pole(on_plot.axis.real, vector(on_plot, "laser"))
+    off_plot = raw.read(corner.folder / "out_off.raw")
+    output_pole_off = model.equivalent_pole(off_plot.axis.real, vector(off_plot, "laser"))
+    progress(f"output pole {output_pole_off / 1e6:.0f} MHz with the laser off, {output_pole_on / 1e6:.0f} MHz with it on")
+
+    # DAC levels of every code.
+    names = [f"laser_{state}_{code}_a" for code in range(16) for state in ("on", "off")]
+    dac = simulate(corner, "dac", dac_deck(corner, levels, swing), names)
+    code_on = numpy.array([dac[f"laser_on_{code}_a"] for code in range(16)])
+    code_off = numpy.array([dac[f"laser_off_{code}_a"] for code in range(16)])
+
+    # Noise in the on state.
+    noise = simulate(corner, "noise", noise_deck(corner, levels, swing), ["laser_on_a", "noise_total_a"])
+    check_current("noise run", noise["laser_on_a"], PRE_BIAS + full_scale)
+    noise_plot = raw.read(corner.folder / "noise.raw")
+    noise_density = vector(noise_plot, "onoise_spectrum").real
+
+    return model.Model(
+        limiter_gain=limiter_gain,
+        limiter_swing=limiter_swing,
+        input_pole=input_pole,
+        follower_gain=follower_gain,
+        steering_gate=steering_gate,
+        steering_share=steering_share,
+        output_pole_off=output_pole_off,
+        output_pole_on=output_pole_on,
+        output_pole_balance=output_pole_balance,
+        code_on=code_on,
+        code_off=code_off,
+        noise_frequency=noise_plot.axis.real,
+        noise_density=noise_density,
+        coupling_corner=corner_frequency,
+    )
+
+
+def transistor_edges(corner):
+    """Rise and fall of the whole circuit's transient, extracted core included."""
+    simulate(corner, "transient", transient_deck(corner))
+    plot = raw.read(corner.folder / "transient.raw")
+    return edges.measure(plot.axis.real, vector(plot, "i(v.xload.vknee)").real, TRAN_START, PERIOD, PERIODS)
+
+
+def figure(name, value):
+    """Print a figure for signoff."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def depth_record(driver):
+    """Cyclic depth error of the modelled full-scale current, with the .noise estimate as seeded noise."""
+
+    # Take the last modelled period on a coarser grid.
+    time, current = model.laser_current(driver)
+    stride = model.SAMPLES_PER_PERIOD // DEPTH_SAMPLES
+    period = current[-model.SAMPLES_PER_PERIOD - 1 : -1 : stride]
+    grid = numpy.arange(DEPTH_SAMPLES) * (model.PERIOD / DEPTH_SAMPLES)
+
+    # Demodulate at distances across the range.
+    density = model.noise_in_band(driver.noise_frequency, driver.noise_density, *NOISE_BAND)
+    distances = numpy.arange(DISTANCE_POINTS) / DISTANCE_POINTS * depth.unambiguous_range(model.CLOCK_FREQUENCY)
+    sweep = depth.cyclic_error(grid, period, model.CLOCK_FREQUENCY, distances, density, RECORD_PERIODS, NOISE_SEED)
+    return density, sweep
+
+
+def main():
+    """Command line: python3 -m cruvel.characterise, under signoff; return the exit status."""
+    try:
+        corner = corner_from_environment()
+        progress(f"corner {corner.name}, {corner.vdd} V, {corner.temperature} C, in {corner.folder}")
+        driver = characterise(corner)
+        measured = transistor_edges(corner)
+        modelled = model.edges_of(driver)
+        balance_only = model.edges_of(driver, poles=(driver.output_pole_balance,) * 2)
+        on_state_only = model.edges_of(driver, poles=(driver.output_pole_on,) * 2)
+        density, sweep = depth_record(driver)
+        errors = model.dac_errors(driver.code_on, driver.code_off)
+    except (BenchError, spice.SimulationError, raw.RawError, model.ModelError, edges.EdgeError, depth.DepthError) as error:
+        print(f"Error: model: {error}", file=sys.stderr)
+        return 1
+
+    # Report the codes and the edges.
+    for code in range(16):
+        progress(f"code {code}: on {driver.code_on[code] * 1e3:.4f} mA, off {driver.code_off[code] * 1e3:.4f} mA, error {errors[code]:+.2f}%")
+    rise = measured.rise[0]
+    for name, result in (("model", modelled), ("balance-only pole", balance_only), ("on-state pole", on_state_only), ("transistors", measured)):
+        progress(f"{name}: rise {result.rise[0] * 1e12:.1f} ps ({100 * (result.rise[0] - rise) / rise:+.1f}%), fall {result.fall[0] * 1e12:.1f} ps")
+    progress(f"depth: noise {density * 1e12:.1f} pA per root Hz, cyclic error {sweep.error_pct:.3f}% of {sweep.range:.4f} m")
+
+    # Print the figures.
+    figure("rise_error_pct", 100 * abs(modelled.rise[0] - rise) / rise)
+    figure("rise_error_balance_pct", 100 * abs(balance_only.rise[0] - rise) / rise)
+    figure("rise_error_onstate_pct", 100 * abs(on_state_only.rise[0] - rise) / rise)
+    figure("rise_model_ps", modelled.rise[0] * 1e12)
+    figure("rise_transistor_ps", rise * 1e12)
+    figure("fall_model_ps", modelled.fall[0] * 1e12)
+    figure("fall_transistor_ps", measured.fall[0] * 1e12)
+    figure("input_pole_mhz", driver.input_pole / 1e6)
+    figure("output_pole_off_mhz", driver.output_pole_off / 1e6)
+    figure("output_pole_on_mhz", driver.output_pole_on / 1e6)
+    figure("output_pole_balance_mhz", driver.output_pole_balance / 1e6)
+    figure("coupling_corner_mhz", driver.coupling_corner / 1e6)
+    figure("pre_bias_ma", driver.pre_bias * 1e3)
+    figure("dac_error_max_pct", float(numpy.max(numpy.abs(errors))))
+    figure("noise_density_pa", density * 1e12)
+    figure("depth_error_pct", sweep.error_pct)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

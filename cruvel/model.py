@@ -1,0 +1,288 @@
+"""Cruvel driver model."""
+
+import math
+from dataclasses import dataclass
+
+import numpy
+from scipy import optimize, signal
+
+from cruvel import edges
+from cruvel.bandwidth import BandwidthError, upper_3db
+
+
+CLOCK_FREQUENCY = 250e6
+
+PERIOD = 1 / CLOCK_FREQUENCY
+
+# Clock of the specification: 400 mV peak to peak differential, 100 ps 10-90% edges
+INPUT_AMPLITUDE = 0.2
+
+INPUT_EDGE = 100e-12
+
+STEP = 2e-3
+
+FULL_SCALE_CODE = 15
+
+# Time grid of the large-signal model: 1 ps, a thousandth of the period
+SAMPLES_PER_PERIOD = 4000
+
+SETTLING_PERIODS = 6
+
+MEASURED_PERIODS = 4
+
+# Pole fits: levels against 50 MHz
+FIT_REFERENCE = 50e6
+
+
+class ModelError(ValueError):
+    """Inputs from which the model cannot be built."""
+
+
+class FitError(ModelError):
+    """A response that no pole fit describes."""
+
+
+@dataclass(frozen=True)
+class Model:
+    """Parameters of the driver at one corner, each from a block simulation.
+
+    limiter_gain         differential small-signal gain of the limiter, loaded by the core (V/V)
+    limiter_swing        differential limiter output at full input (V)
+    input_pole           pole from the input to the switch gates (Hz)
+    follower_gain        gain from the limiter output to the switch gates, coupling included (V/V)
+    steering_gate        gate difference of the steering transfer, increasing (V)
+    steering_share       share of the DAC current in the laser at each gate difference (0 to 1)
+    output_pole_off      output pole with the laser off, which the rising edge starts from (Hz)
+    output_pole_on       output pole with the laser on, which the falling edge starts from (Hz)
+    output_pole_balance  output pole at balance, the small-signal state (Hz)
+    code_on, code_off    laser current of codes 0 to 15 with the laser on and off (A)
+    noise_frequency      frequencies of the noise density (Hz)
+    noise_density        laser current noise density in the on state (A per root Hz)
+    coupling_corner      high-pass corner of the gate coupling (Hz)
+    """
+
+    limiter_gain: float
+    limiter_swing: float
+    input_pole: float
+    follower_gain: float
+    steering_gate: numpy.ndarray
+    steering_share: numpy.ndarray
+    output_pole_off: float
+    output_pole_on: float
+    output_pole_balance: float
+    code_on: numpy.ndarray
+    code_off: numpy.ndarray
+    noise_frequency: numpy.ndarray
+    noise_density: numpy.ndarray
+    coupling_corner: float
+
+    @property
+    def pre_bias(self):
+        """Laser current with the laser off at full scale, leakage included (A)."""
+        return float(self.code_off[FULL_SCALE_CODE])
+
+    @property
+    def gain(self):
+        """Small-signal gain from the input difference to the laser current at balance (A/V)."""
+        slope = numpy.gradient(self.steering_share, self.steering_gate)
+        middle = float(numpy.interp(0.0, self.steering_gate, slope))
+        full_scale = self.code_on[FULL_SCALE_CODE] - self.code_off[FULL_SCALE_CODE]
+        return self.limiter_gain * self.follower_gain * middle * full_scale
+
+
+def equivalent_pole(frequency, response, reference=FIT_REFERENCE):
+    """The real pole with the response's own 3 dB frequency: p such that |H(p)| = |H(f_ref)| / sqrt(2).
+
+    A block response holds more than one pole, a delay (the laser line) and some peaking (the
+    followers, about 2 dB); one real pole at its 3 dB frequency stands for it, so the peaking
+    and the shape beyond the 3 dB point are left out.
+    """
+    try:
+        return upper_3db(frequency, response, reference)
+    except BandwidthError as error:
+        raise FitError(f"no pole fits the response: {error}") from None
+
+
+def response(model, frequency, output_pole=None):
+    """Small-signal response from the input difference to the laser current at balance.
+
+    H(f) = K (j f / f_c) / (1 + j f / f_c) / ((1 + j f / p_in) (1 + j f / p_out)), with K the
+    balance gain, f_c the coupling corner, p_in the input pole and p_out the output pole at
+    balance. The laser line's delay and the followers' peaking are left out.
+    """
+    output_pole = model.output_pole_balance if output_pole is None else output_pole
+    jf = 1j * numpy.asarray(frequency, dtype=float)
+    coupling = (jf / model.coupling_corner) / (1 + jf / model.coupling_corner)
+    return model.gain * coupling / ((1 + jf / model.input_pole) * (1 + jf / output_pole))
+
+
+def step_rise(poles):
+    """20-80% rise of the unit step response of one or two real poles (s).
+
+    One pole: y = 1 - exp(-t / tau). Two: y = 1 - (tau1 exp(-t / tau1) - tau2 exp(-t / tau2)) / (tau1 - tau2),
+    or 1 - (1 + t / tau) exp(-t / tau) when they are equal. Each threshold is solved numerically.
+    """
+
+    # Build the step response.
+    taus = [1 / (2 * math.pi * pole) for pole in poles]
+    if len(taus) == 1 and taus[0] > 0:
+        (tau,) = taus
+
+        def step(time):
+            return 1 - math.exp(-time / tau)
+
+    elif len(taus) == 2 and min(taus) > 0:
+        first, second = taus
+        if math.isclose(first, second, rel_tol=1e-9):
+
+            def step(time):
+                return 1 - (1 + time / first) * math.exp(-time / first)
+
+        else:
+
+            def step(time):
+                return 1 - (first * math.exp(-time / first) - second * math.exp(-time / second)) / (first - second)
+
+    else:
+        raise ModelError("step_rise takes one or two positive poles")
+
+    # Solve for the thresholds.
+    span = 50 * sum(taus)
+    low = optimize.brentq(lambda time: step(time) - edges.EDGE_LOW, 0, span)
+    high = optimize.brentq(lambda time: step(time) - edges.EDGE_HIGH, 0, span)
+    return high - low
+
+
+def clock(time, amplitude=INPUT_AMPLITUDE, edge=INPUT_EDGE):
+    """Differential input clock: +-amplitude, linear edges of the given 10-90% time, rising at t = 0."""
+    ramp = edge / 0.8
+    phase = numpy.mod(numpy.asarray(time, dtype=float) + ramp / 2, PERIOD)
+    rising = phase / ramp * 2 - 1
+    falling = (PERIOD / 2 + ramp - phase) / ramp * 2 - 1
+    return amplitude * numpy.clip(numpy.minimum(rising, falling), -1, 1)
+
+
+def limit(voltage, gain, swing, amplitude=INPUT_AMPLITUDE):
+    """Limiter: v_out = V_s tanh(A v_in / V_s), with A its small-signal gain.
+
+    V_s is solved so that the full input amplitude gives the measured output swing,
+    V_s tanh(A a / V_s) = V_full. A limiter that does not compress (A a at or under V_full) is linear.
+    """
+    if gain * amplitude <= swing:
+        return gain * numpy.asarray(voltage, dtype=float)
+    ceiling = optimize.brentq(lambda level: level * math.tanh(gain * amplitude / level) - swing, swing, 1e3 * swing)
+    return ceiling * numpy.tanh(gain * numpy.asarray(voltage, dtype=float) / ceiling)
+
+
+def low_pass(samples, pole, step):
+    """First-order low-pass, y' = 2 pi p (x - y), held exactly over each step of a sampled input.
+
+    y[n] = y[n-1] + (1 - exp(-2 pi p dt)) (x[n] - y[n-1]), started at x[0].
+    """
+    decay = math.exp(-2 * math.pi * pole * step)
+    samples = numpy.asarray(samples, dtype=float)
+    filtered, _ = signal.lfilter([1 - decay], [1, -decay], samples, zi=[decay * samples[0]])
+    return filtered
+
+
+def output_stage(samples, rising_pole, falling_pole, step):
+    """First-order output whose pole follows the edge: p_off while the current rises, p_on while it falls.
+
+    y[n] = y[n-1] + (1 - exp(-2 pi p dt)) (x[n] - y[n-1]), with p = p_off where x[n] > y[n-1].
+    A rising edge starts with the laser off and the cascode saturated, a falling one with the
+    cascode in triode and the switch drain joined to out.
+    """
+    rising = 1 - math.exp(-2 * math.pi * rising_pole * step)
+    falling = 1 - math.exp(-2 * math.pi * falling_pole * step)
+    samples = numpy.asarray(samples, dtype=float)
+    output = numpy.empty_like(samples)
+    level = samples[0]
+    for index, sample in enumerate(samples):
+        level += (rising if sample > level else falling) * (sample - level)
+        output[index] = level
+    return output
+
+
+def laser_current(model, code=FULL_SCALE_CODE, poles=None, samples_per_period=SAMPLES_PER_PERIOD):
+    """Large-signal laser current under the clock; returns time and current over whole periods.
+
+    v_lim = V_s tanh(A v_in / V_s)
+    v_g = a_f LP_in(v_lim)
+    i_laser = I_off + OUT((I_on - I_off) S(v_g))
+
+    S is the steering share from a DC sweep of the gate difference at full scale, and I_on and
+    I_off are the code's DC levels. OUT is the output stage with the off-state pole on rising
+    and the on-state pole on falling current, unless poles gives (rising, falling). Left out:
+    slewing and peaking of the followers, which make the modelled gate edge faster than the
+    transistors', the charge of the tail node as it follows the gates, which makes their
+    laser edge faster, and the laser line's delay.
+    """
+    rising, falling = (model.output_pole_off, model.output_pole_on) if poles is None else poles
+    if not 0 <= code <= FULL_SCALE_CODE:
+        raise ModelError(f"no code {code}")
+
+    # Drive the limiter and the gates.
+    step = PERIOD / samples_per_period
+    count = (SETTLING_PERIODS + MEASURED_PERIODS) * samples_per_period + 1
+    time = numpy.arange(count) * step
+    gate = model.follower_gain * low_pass(limit(clock(time), model.limiter_gain, model.limiter_swing), model.input_pole, step)
+
+    # Steer the code's current and shape it at the output.
+    share = numpy.interp(gate, model.steering_gate, model.steering_share)
+    on, off = model.code_on[code], model.code_off[code]
+    return time, off + output_stage((on - off) * share, rising, falling, step)
+
+
+def edges_of(model, code=FULL_SCALE_CODE, poles=None):
+    """Rise, fall and duty distortion of the modelled laser current over the measured periods."""
+    time, current = laser_current(model, code, poles)
+    start = SETTLING_PERIODS * PERIOD
+    return edges.measure(time, current, start, PERIOD, MEASURED_PERIODS)
+
+
+def dac_errors(code_on, code_off, step=STEP):
+    """Error of each code in percent: 100 (I_on - I_off - n I_step) / (n I_step); code 0 against one step."""
+    code_on = numpy.asarray(code_on, dtype=float)
+    code_off = numpy.asarray(code_off, dtype=float)
+    if code_on.shape != (16,) or code_off.shape != (16,):
+        raise ModelError("the DAC levels must hold the 16 codes")
+    if not (numpy.all(numpy.isfinite(code_on)) and numpy.all(numpy.isfinite(code_off))):
+        raise ModelError("a DAC level is NaN or infinite")
+    steered = code_on - code_off
+    codes = numpy.arange(16)
+    target = numpy.where(codes == 0, step, codes * step)
+    return numpy.where(codes == 0, 100 * steered / step, 100 * (steered - codes * step) / target)
+
+
+def noise_in_band(frequency, density, low, high):
+    """Root-mean-square density between two frequencies: sqrt(integral S(f) df / (f_high - f_low)) (A per root Hz).
+
+    ngspice has no periodic noise analysis and its devices are silent in transient, so this is
+    an estimate from a .noise run at one operating point (the on state), not the noise of the
+    switching circuit.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    if not (numpy.all(numpy.isfinite(density)) and numpy.all(density >= 0)):
+        raise ModelError("the noise density holds NaN or negative values")
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise ModelError(f"the band {low:.3g} Hz to {high:.3g} Hz is outside the noise sweep")
+    grid = numpy.geomspace(low, high, 400)
+    power = numpy.interp(numpy.log10(grid), numpy.log10(frequency), density**2)
+    return math.sqrt(numpy.trapezoid(power, grid) / (high - low))
+
+
+def coupling_corner(frequency, response, reference=FIT_REFERENCE):
+    """Lower 3 dB frequency of the gate response: highest frequency below the reference 3 dB down (Hz)."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    magnitude = numpy.abs(numpy.asarray(response))
+    level = numpy.interp(reference, frequency, magnitude)
+    below = numpy.flatnonzero((frequency < reference) & (magnitude < level / math.sqrt(2)))
+    if below.size == 0:
+        raise ModelError(f"the response does not fall 3 dB below its level at {reference:.3g} Hz within the sweep")
+    index = below[-1]
+    target = 20 * math.log10(level / math.sqrt(2))
+    decibels = 20 * numpy.log10(magnitude[index : index + 2])
+    share = (target - decibels[0]) / (decibels[1] - decibels[0])
+    decades = numpy.log10(frequency[index : index + 2])
+    return float(10 ** (decades[0] + share * (decades[1] - decades[0])))

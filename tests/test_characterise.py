@@ -1,0 +1,92 @@
+"""Model bench tests: block runs and their failures."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cruvel import characterise, spice
+
+
+CASES = Path(__file__).parent / "cases"
+
+def copy_case(name, folder):
+    """Copy a test deck into a folder of its own."""
+    target = folder / name
+    shutil.copy(CASES / name, target)
+    return target
+
+
+def test_run_returns_printed_values(tmp_path):
+    values = spice.run(copy_case("divider.sp", tmp_path), ["mid_v"])
+    assert values["mid_v"] == pytest.approx(1.2, rel=1e-9)
+    assert (tmp_path / "divider.log").is_file()
+
+
+def test_run_fails_on_a_missing_value(tmp_path):
+    with pytest.raises(spice.SimulationError, match="printed no out_v"):
+        spice.run(copy_case("divider.sp", tmp_path), ["mid_v", "out_v"])
+
+
+def test_run_fails_on_an_error_in_the_log(tmp_path):
+    with pytest.raises(spice.SimulationError, match="unknown_model.sp failed"):
+        spice.run(copy_case("unknown_model.sp", tmp_path), ["drain_a"])
+
+
+def test_run_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="not installed"):
+        spice.run(copy_case("divider.sp", tmp_path))
+
+
+def test_bench_fails_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert characterise.main() == 1
+    assert "not run by signoff" in capsys.readouterr().err
+
+
+def test_bench_fails_when_a_block_run_fails(tmp_path, monkeypatch, capsys):
+    # An empty header and netlist leave every block without its cells, so the first run fails.
+    (tmp_path / "header.spice").write_text("* no models\n.param vdd=1.8\n.param vld=3.3\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    environment = {
+        "SIGNOFF_CORNER": "tt",
+        "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_TEMP": "27",
+        "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+    }
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    assert characterise.main() == 1
+    error = capsys.readouterr().err
+    assert "Error: model: limiter.sp failed" in error
+    assert not (tmp_path / "core.sp").exists()
+
+
+def test_bench_refuses_a_corner_without_numbers(tmp_path):
+    environment = {
+        "SIGNOFF_CORNER": "tt",
+        "SIGNOFF_VDD": "high",
+        "SIGNOFF_TEMP": "27",
+        "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_HEADER": str(tmp_path),
+        "SIGNOFF_NETLIST": str(tmp_path),
+    }
+    with pytest.raises(characterise.BenchError, match="must be numbers"):
+        characterise.corner_from_environment(environment)
+
+
+def test_top_cell_is_the_cruvel_subcircuit_alone():
+    text = characterise.top_cell()
+    assert text.lower().startswith(".subckt cruvel ")
+    assert text.lower().rstrip().endswith(".ends cruvel")
+    assert ".include" not in text
+
+
+def test_operating_point_check_allows_10_percent():
+    characterise.check_current("test", 33.9e-3, 31e-3)
+    with pytest.raises(characterise.BenchError, match="more than 10%"):
+        characterise.check_current("test", 34.2e-3, 31e-3)

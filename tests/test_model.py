@@ -1,0 +1,212 @@
+"""Driver model tests."""
+
+import math
+
+import numpy
+import pytest
+from scipy.special import lambertw
+
+from cruvel import depth, model
+
+
+FREQUENCY = numpy.geomspace(1e5, 2e10, 2001)
+
+INPUT_POLE = 1.4e9
+
+OUTPUT_POLE = 3.6e9
+
+
+def single_pole(pole):
+    """Response of one real pole on the test sweep."""
+    return 1 / (1 + 1j * FREQUENCY / pole)
+
+
+def driver(**changes):
+    """A model with round parameters: full steering over +-0.1 V, 30 mA on 1 mA."""
+    gate = numpy.linspace(-0.9, 0.9, 361)
+    parameters = dict(
+        limiter_gain=4.0,
+        limiter_swing=0.56,
+        input_pole=INPUT_POLE,
+        follower_gain=0.9,
+        steering_gate=gate,
+        steering_share=numpy.clip(0.5 + gate / 0.2, 0, 1),
+        output_pole_off=4.5e9,
+        output_pole_on=1.8e9,
+        output_pole_balance=OUTPUT_POLE,
+        code_on=1e-3 + 2e-3 * numpy.arange(16),
+        code_off=numpy.full(16, 1e-3),
+        noise_frequency=numpy.geomspace(1e6, 1e10, 81),
+        noise_density=numpy.full(81, 100e-12),
+        coupling_corner=1e3,
+    )
+    parameters.update(changes)
+    return model.Model(**parameters)
+
+
+def rise_of_step(samples, step):
+    """20-80% time of a rising step response sampled from zero to one."""
+    low = numpy.interp(0.2, samples, numpy.arange(samples.size) * step)
+    high = numpy.interp(0.8, samples, numpy.arange(samples.size) * step)
+    return high - low
+
+
+def test_equivalent_pole_of_one_pole_is_the_pole():
+    # The level at 50 MHz is 0.006 dB down already, so the pole reads 0.13% high.
+    assert model.equivalent_pole(FREQUENCY, single_pole(INPUT_POLE)) == pytest.approx(INPUT_POLE, rel=2e-3)
+
+
+def test_two_pole_response_from_block_poles_and_its_bandwidth():
+    # Fit each block, then compare the model's response with the known one.
+    input_pole = model.equivalent_pole(FREQUENCY, single_pole(INPUT_POLE))
+    output_pole = model.equivalent_pole(FREQUENCY, single_pole(OUTPUT_POLE))
+    fitted = driver(input_pole=input_pole, output_pole_balance=output_pole)
+    known = fitted.gain * single_pole(INPUT_POLE) * single_pole(OUTPUT_POLE)
+    assert numpy.allclose(model.response(fitted, FREQUENCY[FREQUENCY > 1e7]), known[FREQUENCY > 1e7], rtol=3e-3)
+
+    # Check the 3 dB bandwidth against (1 + f^2/a)(1 + f^2/b) = 2.
+    a, b = INPUT_POLE**2, OUTPUT_POLE**2
+    inverse = 1 / a + 1 / b
+    closed = math.sqrt((-inverse + math.sqrt(inverse**2 + 4 / (a * b))) * a * b / 2)
+    assert model.equivalent_pole(FREQUENCY, model.response(fitted, FREQUENCY)) == pytest.approx(closed, rel=4e-3)
+
+
+def test_balance_gain_is_the_product_of_the_stages():
+    # Steering slope 5 per volt of gate difference on 30 mA.
+    fitted = driver()
+    assert fitted.gain == pytest.approx(4.0 * 0.9 * 5.0 * 30e-3, rel=1e-6)
+
+
+def test_step_rise_of_one_pole_is_ln4_tau():
+    tau = 1 / (2 * math.pi * OUTPUT_POLE)
+    assert model.step_rise([OUTPUT_POLE]) == pytest.approx(math.log(4) * tau, rel=1e-9)
+
+
+def test_step_rise_of_two_equal_poles_against_lambert_w():
+    # 1 - (1 + x) exp(-x) = y gives x = -1 - W_-1(-(1 - y) / e).
+    tau = 1 / (2 * math.pi * INPUT_POLE)
+    crossing = [-1 - lambertw(-(1 - level) / math.e, -1).real for level in (0.2, 0.8)]
+    assert model.step_rise([INPUT_POLE, INPUT_POLE]) == pytest.approx((crossing[1] - crossing[0]) * tau, rel=1e-9)
+    assert model.step_rise([INPUT_POLE, INPUT_POLE * (1 + 1e-6)]) == pytest.approx(model.step_rise([INPUT_POLE] * 2), rel=1e-5)
+
+
+def test_low_pass_step_rises_in_ln4_tau():
+    step = 0.1e-12
+    samples = model.low_pass(numpy.r_[0.0, numpy.ones(20000)], OUTPUT_POLE, step)
+    assert rise_of_step(samples, step) == pytest.approx(math.log(4) / (2 * math.pi * OUTPUT_POLE), rel=1e-3)
+
+
+def test_output_stage_takes_the_off_pole_rising_and_the_on_pole_falling():
+    step = 0.1e-12
+    up = model.output_stage(numpy.r_[0.0, numpy.ones(40000)], 4.5e9, 1.8e9, step)
+    down = 1 - model.output_stage(numpy.r_[1.0, numpy.zeros(40000)], 4.5e9, 1.8e9, step)
+    assert rise_of_step(up, step) == pytest.approx(math.log(4) / (2 * math.pi * 4.5e9), rel=1e-3)
+    assert rise_of_step(down, step) == pytest.approx(math.log(4) / (2 * math.pi * 1.8e9), rel=1e-3)
+
+
+def test_limiter_reaches_its_swing_at_full_input_with_its_gain_at_zero():
+    assert model.limit(model.INPUT_AMPLITUDE, 4.0, 0.56) == pytest.approx(0.56, rel=1e-9)
+    assert model.limit(1e-6, 4.0, 0.56) == pytest.approx(4e-6, rel=1e-6)
+    assert model.limit(-model.INPUT_AMPLITUDE, 4.0, 0.56) == pytest.approx(-0.56, rel=1e-9)
+
+
+def test_limiter_that_does_not_compress_is_linear():
+    assert model.limit(0.2, 2.0, 0.56) == pytest.approx(0.4, rel=1e-12)
+
+
+def test_clock_edges_period_and_phase():
+    step = 0.1e-12
+    time = numpy.arange(-model.PERIOD / 4, model.PERIOD / 4, step)
+    rising = model.clock(time)
+    assert numpy.interp(0.0, rising, time) == pytest.approx(0.0, abs=step)
+    assert numpy.interp(0.16, rising, time) - numpy.interp(-0.16, rising, time) == pytest.approx(100e-12, rel=1e-3)
+    whole = model.clock(numpy.arange(0, model.PERIOD, step))
+    assert whole.max() == pytest.approx(0.2) and whole.min() == pytest.approx(-0.2)
+    assert numpy.mean(whole) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_modelled_edges_follow_the_output_poles_when_the_input_is_fast():
+    fast = driver(input_pole=1e12, limiter_gain=100.0)
+    result = model.edges_of(fast)
+    assert result.rise[0] == pytest.approx(math.log(4) / (2 * math.pi * 4.5e9), rel=0.05)
+    assert result.fall[0] == pytest.approx(math.log(4) / (2 * math.pi * 1.8e9), rel=0.05)
+    assert result.periods[0].high == pytest.approx(31e-3, rel=1e-3)
+    assert result.periods[0].low == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_modelled_edges_slow_down_with_the_input_pole():
+    assert model.edges_of(driver(input_pole=0.7e9)).rise[0] > 1.2 * model.edges_of(driver()).rise[0]
+
+
+def depth_error(fitted):
+    """Cyclic depth error of a model's last period, without noise."""
+    time, current = model.laser_current(fitted)
+    grid = numpy.arange(model.SAMPLES_PER_PERIOD) * (model.PERIOD / model.SAMPLES_PER_PERIOD)
+    distances = numpy.linspace(0, 0.59, 60)
+    return depth.cyclic_error(grid, current[-model.SAMPLES_PER_PERIOD - 1 : -1], model.CLOCK_FREQUENCY, distances).error_pct
+
+
+def test_fast_model_gives_the_square_wave_depth_error():
+    # A square wave gives 1.13% of the range; only a band limit well under the third harmonic lowers it.
+    assert depth_error(driver(input_pole=1e12, limiter_gain=100.0, output_pole_off=1e12, output_pole_on=1e12)) == pytest.approx(1.13, abs=0.02)
+    assert depth_error(driver(input_pole=1e12, limiter_gain=100.0, output_pole_off=0.3e9, output_pole_on=0.3e9)) < 1.0
+
+
+def test_dac_errors_against_code_steps():
+    on = 1e-3 + 2e-3 * numpy.arange(16) * 1.02
+    on[0] = 1.1e-3
+    errors = model.dac_errors(on, numpy.full(16, 1e-3))
+    assert errors[0] == pytest.approx(5.0)
+    assert numpy.allclose(errors[1:], 2.0)
+
+
+@pytest.mark.parametrize("levels", [numpy.zeros(15), numpy.full(16, numpy.nan)])
+def test_dac_errors_refuse_bad_levels(levels):
+    with pytest.raises(model.ModelError):
+        model.dac_errors(levels, numpy.zeros(levels.size))
+
+
+def test_noise_in_band_of_white_and_flicker_densities():
+    frequency = numpy.geomspace(1e6, 1e10, 401)
+    assert model.noise_in_band(frequency, numpy.full(401, 1e-10), 1e8, 2.5e9) == pytest.approx(1e-10, rel=1e-6)
+    flicker = numpy.sqrt(1e-12 / frequency)
+    closed = math.sqrt(1e-12 * math.log(2.5e9 / 1e8) / (2.5e9 - 1e8))
+    assert model.noise_in_band(frequency, flicker, 1e8, 2.5e9) == pytest.approx(closed, rel=1e-3)
+
+
+@pytest.mark.parametrize("density", [numpy.full(5, numpy.nan), -numpy.ones(5)])
+def test_noise_in_band_refuses_nan_and_negative_densities(density):
+    with pytest.raises(model.ModelError):
+        model.noise_in_band(numpy.geomspace(1e6, 1e10, 5), density, 1e8, 1e9)
+
+
+def test_noise_band_outside_the_sweep_fails():
+    with pytest.raises(model.ModelError):
+        model.noise_in_band(numpy.geomspace(1e6, 1e9, 5), numpy.ones(5), 1e8, 2.5e9)
+
+
+def test_coupling_corner_of_a_high_pass():
+    high_pass = (1j * FREQUENCY / 2.3e6) / (1 + 1j * FREQUENCY / 2.3e6)
+    assert model.coupling_corner(FREQUENCY, high_pass) == pytest.approx(2.3e6, rel=5e-3)
+
+
+def test_coupling_corner_fails_without_a_low_frequency_drop():
+    with pytest.raises(model.ModelError):
+        model.coupling_corner(FREQUENCY, single_pole(INPUT_POLE))
+
+
+def test_pole_fit_fails_on_a_response_that_does_not_fall():
+    with pytest.raises(model.FitError, match="no pole fits"):
+        model.equivalent_pole(FREQUENCY, numpy.ones(FREQUENCY.size))
+
+
+def test_pole_fit_fails_on_nan():
+    response = single_pole(INPUT_POLE)
+    response[100] = numpy.nan
+    with pytest.raises(model.FitError):
+        model.equivalent_pole(FREQUENCY, response)
+
+
+def test_no_such_code():
+    with pytest.raises(model.ModelError):
+        model.laser_current(driver(), code=16)
