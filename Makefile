@@ -58,15 +58,20 @@ signoff: $(VENV)/ready extract
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
-# run the typical transient and plot its laser current
+# run the typical transient and the model, and plot the laser current with the model over it
+MODEL_RECORD := $(RUNS)/cruvel.sim.model/spec/model/tt/model.json
+
 transient: $(VENV)/ready extract
 	signoff sim $(CONFIG) tran --corner tt
-	$(PYTHON) -m cruvel.plot tran $(RUNS)/cruvel.sim.tran/spec/tran/tt/tran.raw build/laser_tt.png
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m cruvel.plot tran $(RUNS)/cruvel.sim.tran/spec/tran/tt/tran.raw build/laser_tt.png --model $(MODEL_RECORD)
 
 # regenerate the datasheet plots
 plots: transient layout-plot
 	signoff sim $(CONFIG) ac --corner tt
-	$(PYTHON) -m cruvel.plot ac $(RUNS)/cruvel.sim.ac/spec/ac/tt/ac.raw doc/ac_tt.png
+	$(PYTHON) -m cruvel.plot ac $(RUNS)/cruvel.sim.ac/spec/ac/tt/ac.raw doc/ac_tt.png --model $(MODEL_RECORD)
+	$(PYTHON) -m cruvel.plot dac $(MODEL_RECORD) doc/dac_tt.png
+	$(PYTHON) -m cruvel.plot depth $(MODEL_RECORD) doc/depth_tt.png
 	cp build/laser_tt.png doc/laser_tt.png
 
 # compare laser and limiter-output bandwidths with M1's drain on vdd instead of the bootstrap

@@ -1,6 +1,6 @@
 """Model bench: block simulations, fit and transistor check."""
 
-import math
+import json
 import os
 import sys
 from dataclasses import dataclass
@@ -520,6 +520,17 @@ def main():
     for name, result in (("model", modelled), ("balance-only pole", balance_only), ("on-state pole", on_state_only), ("transistors", measured)):
         progress(f"{name}: rise {result.rise[0] * 1e12:.1f} ps ({100 * (result.rise[0] - rise) / rise:+.1f}%), fall {result.fall[0] * 1e12:.1f} ps")
     progress(f"depth: noise {density * 1e12:.1f} pA per root Hz, cyclic error {sweep.error_pct:.3f}% of {sweep.range:.4f} m")
+
+    # Keep a record of the run for the datasheet plots.
+    time, current = model.laser_current(driver)
+    record = {
+        "corner": corner.name,
+        "model": driver.to_record(),
+        "modelled_period": {"time": (time[-model.SAMPLES_PER_PERIOD - 1 :] - time[-model.SAMPLES_PER_PERIOD - 1]).tolist(), "current": current[-model.SAMPLES_PER_PERIOD - 1 :].tolist()},
+        "depth": {"distances": sweep.distances.tolist(), "errors": sweep.errors.tolist(), "error_pct": sweep.error_pct, "noise_density": density},
+        "dac_errors": errors.tolist(),
+    }
+    (corner.folder / "model.json").write_text(json.dumps(record))
 
     # Print the figures.
     figure("rise_error_pct", 100 * abs(modelled.rise[0] - rise) / rise)

@@ -76,6 +76,18 @@ class Model:
     noise_density: numpy.ndarray
     coupling_corner: float
 
+    def to_record(self):
+        """The parameters as plain lists and numbers, for a JSON record of the run."""
+        return {name: (value.tolist() if isinstance(value, numpy.ndarray) else value) for name, value in vars(self).items()}
+
+    @classmethod
+    def from_record(cls, record):
+        """Rebuild a model from to_record's output."""
+        try:
+            return cls(**{name: (numpy.asarray(value, dtype=float) if isinstance(value, list) else float(value)) for name, value in record.items()})
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"not a model record: {error}") from None
+
     @property
     def pre_bias(self):
         """Laser current with the laser off at full scale, leakage included (A)."""
