@@ -517,7 +517,7 @@ def main():
     for code in range(16):
         progress(f"code {code}: on {driver.code_on[code] * 1e3:.4f} mA, off {driver.code_off[code] * 1e3:.4f} mA, error {errors[code]:+.2f}%")
     rise = measured.rise[0]
-    for name, result in (("model", modelled), ("balance-only pole", balance_only), ("on-state pole", on_state_only), ("transistors", measured)):
+    for name, result in (("as built", modelled), ("balance-only pole", balance_only), ("on-state pole", on_state_only), ("transistors", measured)):
         progress(f"{name}: rise {result.rise[0] * 1e12:.1f} ps ({100 * (result.rise[0] - rise) / rise:+.1f}%), fall {result.fall[0] * 1e12:.1f} ps")
     progress(f"depth: noise {density * 1e12:.1f} pA per root Hz, cyclic error {sweep.error_pct:.3f}% of {sweep.range:.4f} m")
 

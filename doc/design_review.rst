@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases through it by hand
 (headroom, range, stability and start-up at the worst corner, with real loads) and reported only faults they
 could show. A later read of the plan added two cases about the test conditions and the clock restart, and a
-pass over the plan of the drawn core added R10 to R17. This table keeps every finding with the fix that was
+pass over the plan of the drawn core added R10 to R17, and the model added R18. This table keeps every finding with the fix that was
 taken and the test or run that covers it. A run named ``BENCH at CORNER`` is
 ``signoff sim signoff/cruvel.toml BENCH --corner CORNER``, which simulates the core as drawn and extracted and
 the limiter and bias cell as schematics.
@@ -45,8 +45,12 @@ Findings
      - A model fitted at balance misses the on-state output pole (about 3.3 pF on out) and predicts rise
        times about 24% short.
      - serious
-     - The model fits its output pole from a core AC run with the gates at their on-state levels.
-     - Lands with the model. The model and model_agreement stand in signoff/pending.
+     - The model fits its output pole from a core AC run with the gates at their on-state levels. The drawn
+       core showed that this state sets the fall and not the rise (R18), so the model takes the
+       off-state pole on rising current and the on-state pole on falling current.
+     - The model bench at every corner prints the rise error of the model as built, of a balance-only output
+       pole and of an on-state output pole. At ss_cold (run F of the datasheet): balance-only 74%
+       long, on-state 114% long, as built 4.7% short.
    * - R5
      - At ff_hot with the laser at pre-bias, out reaches 2.08 V (3.58 V with a shorted laser), which would
        overstress any 1.8 V device on out or fed from vld.
@@ -73,7 +77,9 @@ Findings
        ports.
      - serious
      - Each gate-bias resistor has its own core port (biasp, biasn), tied to vmid in the top cell.
-     - The ports exist in circuits/core.spice. The on-state model runs land with the model.
+     - The model bench drives biasp and biasn from bench sources at vmid plus and minus the gate swing that
+       the limiter's full-input level and the follower gain give, prints the on-state laser current and
+       fails when it is more than 10% from 31 mA. Its .noise run is in that state.
    * - R9
      - At ss_hot the cascode and switch drops grow, and with 0.35 V of gate swing the dummy leaks about 1% of
        full scale.
@@ -151,6 +157,17 @@ Findings
      - The master sits in the array in place of a unit, on the units' source strap. The return resistance was
        worked by hand from the drawn metal: 0.31 mV worst between the master's source and a unit's at 31 mA.
      - dac on the extracted core at every corner; the datasheet's return resistance.
+   * - R18
+     - On the drawn core the laser's rising edge starts with the laser off, out high and the main cascode
+       saturated, and it is over before the cascode enters triode. The on-state output pole of R4 (1247 MHz
+       at ss_cold) sets the fall instead, and a rise modelled with it is 114% long at ss_cold, a balance-only
+       pole 74% long.
+     - serious
+     - The model's output stage takes the pole of an AC current into out with the laser off on rising
+       current, and the on-state pole on falling current.
+     - The model bench at every corner (run F): rise error 5.7, 4.7, 2.9 and 16.7% at tt, ss_cold, ss_hot and
+       ff_hot. ff_hot misses the 15% of model_agreement, which stands in signoff/pending with the attempts in
+       the design failures.
 
 Lesser findings
 ---------------

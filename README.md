@@ -25,7 +25,9 @@ stopping and restarting the clock.
 
 The core (followers, switching pair, cascodes and DAC) is drawn and extracted, and every row below is measured
 with the extracted core and the limiter and bias cell as schematics, by `signoff run signoff/cruvel.toml` on
-commit 6cb0934. The datasheet lists every figure at every corner with its run.
+commit 6cb0934, except the model's rows, which come from the model bench at each corner on commit fb5ab8c
+(`signoff sim signoff/cruvel.toml model --corner C`). The datasheet lists every figure at every corner with
+its run and its source.
 
 | Row | Limit | Worst value | Corner | Bench |
 |---|---|---|---|---|
@@ -39,11 +41,19 @@ commit 6cb0934. The datasheet lists every figure at every corner with its run.
 | Smallest step between codes | 0 mA min | 1.69 mA | ss_hot | dac |
 | vdd current at typical | 30 mA max | 9.75 mA | tt | tran |
 | Follower M1 Vds minus Vdsat | 100 mV min | 222 mV | ss_cold | headroom |
-| Model rise time against transistors | 15% max | not built | | model |
+| Model rise time against transistors | 15% max | 16.7%, missed | ff_hot | model |
+| Cyclic depth error, model (stretch) | 1% max | 1.12%, missed | ff_hot | model |
 
-The stretch row of 1.2 GHz at the slow corners is missed at ss_hot (1074 MHz). `signoff run signoff/core.toml`
-holds the drawn core to zero DRC errors and an LVS match, and simulates the core alone. The model is not built
-yet, and signoff/pending lists it with every other open item.
+The model's rise is within 5.7% of the transistors' at tt, ss_cold and ss_hot and 16.7% long at ff_hot, so
+model_agreement stands in signoff/pending with the attempts in doc/failures.md. The stretch rows of 1.2 GHz at
+the slow corners (1074 MHz at ss_hot) and of 1% depth error (1.07 to 1.12%) are missed and gate nothing.
+`signoff run signoff/core.toml` holds the drawn core to zero DRC errors and an LVS match, and simulates the core
+alone.
+
+The model (cruvel/model.py) is a two-pole response with the limiter's limiting and the pair's steering
+transfer between the poles, each code's DAC level, the pre-bias and a .noise estimate of the laser current
+noise. Its bench runs the block simulations at the corner of the run through signoff, fits the model, compares
+its rise with a transient of the whole circuit, and demodulates the modelled current for the depth error.
 
 ## Quick start
 
@@ -51,7 +61,8 @@ You need ngspice, Magic, KLayout, Netgen, make, python3 with venv, the sky130A k
 `signoff`, the project's sign-off command, which is installed on the design machines. Python packages (numpy, scipy, pytest,
 matplotlib) are installed into build/venv by the Makefile.
 
-Run the typical-corner transient and plot its laser current into build/laser_tt.png:
+Run the typical-corner transient and the model, and plot the laser current with the model over it into
+build/laser_tt.png:
 
 ```
 make transient
@@ -82,7 +93,7 @@ raises the code together with a clock restart.
 | benches/ | ngspice decks: tran, ac, dac, headroom, restart, core and shorted, with the shared sources and laser load, and the crossings configuration |
 | layout/ | Magic scripts for the follower, steering, DAC and core cells, the layout picture script |
 | rules/ | the project's KLayout deck for capm.10 |
-| cruvel/ | Python measurement code: raw file reader, edge, bandwidth and overstress extractors, finger merge, marker report check, plots |
-| tests/ | pytest tests of the measurement code; test inputs in tests/cases, planted faults in tests/faults |
+| cruvel/ | Python: raw file reader, edge, bandwidth and overstress extractors, the model, its bench and the depth demodulation, finger merge, marker report check, plots |
+| tests/ | pytest tests of the Python code; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (cruvel and core), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |

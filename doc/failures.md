@@ -165,3 +165,27 @@ and the worst 1.8 V device at that crossing is a device on the rail itself (1.98
 KLayout resolved a relative report path against the input layout's folder, so the first capm check wrote no
 report and the check failed. make capm-drc passes absolute paths.
 
+
+## Model rise 17% long at ff_hot
+
+model_agreement allows the model's rise 15% from the extracted transistors' at every corner. Four output stages
+were tried on the same block simulations (the model bench's own decks on the extracted core, run outside signoff
+on copies of its header and netlist; run F of the datasheet repeats the third through signoff). The rise error
+at tt, ss_cold, ss_hot and ff_hot:
+
+| Attempt | Output stage | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 1 | Balance pole on both edges | +19% | +74% | +46% | +17% |
+| 2 | On-state pole on both edges (R4) | +96% | +114% | +108% | +38% |
+| 3 | Off-state pole rising, on-state pole falling (kept) | +6% | -5% | -3% | +17% |
+| 4 | Attempt 3 plus the tail's charge, 4.3 to 4.6 pF from an AC current into the tail at code 0 | -14% | -20% | -12% | -4% |
+
+At the slow corners the balance point already has out low and the cascode close to triode, so both the balance
+and the on-state poles belong to the fall. The rising edge starts with the laser off and the cascode
+saturated. Attempt 3 keeps two errors that cancel at three corners. Its gate edge is faster than the
+transistors' (4.4 against 2.9 V/ns at the crossing at tt, because the followers slew and peak), and it leaves out
+the tail's charge, which the on device draws from out while the tail follows the rising gate and which makes the
+transistors' laser edge faster than their own gate through the steering transfer. Put through the model's
+output stage, the transistors' own gate waveform still gives +19% at ff_hot, so the miss is in the output stage.
+Attempt 4 measures the tail at code 0, where it floats at vmid and the pair's gate capacitance counts in full,
+and overshoots at ss_cold. model_agreement stays in signoff/pending at 16.7% (ff_hot).
