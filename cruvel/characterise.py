@@ -40,6 +40,9 @@ PERIOD = 4e-9
 
 PERIODS = 4
 
+# Tail capacitance: read at 200 MHz, far above the coupling corner and below the poles
+TAIL_FREQUENCY = 200e6
+
 # Depth-error record: 60 distances, 2000 periods each, 10 ps samples
 DISTANCE_POINTS = 60
 
@@ -195,12 +198,15 @@ print limiter_high_v limiter_low_v
 
 
 def core_deck(corner, levels):
-    """Core AC at balance, the output pole at balance, and the steering transfer."""
+    """Core AC at balance, the output pole at balance, the steering transfer and the tail's capacitance."""
     block = CORE_BLOCK.format(lp=levels["limiter_p_v"], ln=levels["limiter_n_v"], x=0)
     return (
         deck_head(corner, "core at balance")
         + block
         + """
+* test current into the tail
+Itail 0 xcore.tail dc 0 ac 0
+
 .control
 * balance
 op
@@ -226,7 +232,20 @@ write out_balance.raw laser
 * steering transfer, x is half the gate difference
 dc vx -0.45 0.45 0.005
 let laser = i(v.xload.vknee)
-write steering.raw laser
+let tail = v(xcore.tail)
+write steering.raw laser tail
+
+* tail admittance at code 0, where the pair carries no current and the tail is its capacitance
+alter vb3 dc = 0
+alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = 0
+op
+alter @iout[acmag] = 0
+alter @itail[acmag] = 1
+ac dec 40 10meg 20g
+let tail = v(xcore.tail)
+write tail.raw tail
 .endc
 .end
 """
@@ -425,8 +444,13 @@ def characterise(corner):
     if not span > 0:
         raise BenchError("steering: the laser current does not rise with the gate difference")
     steering_share = (steering_current - steering_current[0]) / span
+    steering_tail = vector(steering_plot, "tail").real
+    tail_plot = raw.read(corner.folder / "tail.raw")
+    tail_admittance = numpy.interp(TAIL_FREQUENCY, tail_plot.axis.real, (1 / vector(tail_plot, "tail")).imag)
+    tail_capacitance = float(tail_admittance / (2 * numpy.pi * TAIL_FREQUENCY))
     progress(f"limiter gain {limiter_gain:.3f}, swing {limiter_swing:.3f} V, follower gain {follower_gain:.3f}")
     progress(f"input pole {input_pole / 1e6:.0f} MHz, output pole at balance {output_pole_balance / 1e6:.0f} MHz, coupling corner {corner_frequency / 1e6:.2f} MHz")
+    progress(f"tail capacitance {tail_capacitance * 1e12:.3f} pF, gates at {balance['vmid_v']:.4f} V")
 
     # On and off states at the gate levels that the limiter's swing gives.
     swing = follower_gain * limiter_swing / 2
@@ -458,6 +482,9 @@ def characterise(corner):
         follower_gain=follower_gain,
         steering_gate=steering_gate,
         steering_share=steering_share,
+        steering_tail=steering_tail,
+        gate_bias=balance["vmid_v"],
+        tail_capacitance=tail_capacitance,
         output_pole_off=output_pole_off,
         output_pole_on=output_pole_on,
         output_pole_balance=output_pole_balance,

@@ -28,6 +28,12 @@ SAMPLES_PER_PERIOD = 4000
 
 SETTLING_PERIODS = 6
 
+# Explicit tail steps: at most a fifth of the tail's time constant
+TAIL_STEP_LIMIT = 0.2
+
+# Switch curve from the sweep: points 1 uV apart at least
+DEVICE_RESOLUTION = 1e-6
+
 MEASURED_PERIODS = 4
 
 # Pole fits: levels against 50 MHz
@@ -52,6 +58,9 @@ class Model:
     follower_gain        gain from the limiter output to the switch gates, coupling included (V/V)
     steering_gate        gate difference of the steering transfer, increasing (V)
     steering_share       share of the DAC current in the laser at each gate difference (0 to 1)
+    steering_tail        tail voltage at each gate difference (V)
+    gate_bias            common level of the switch gates, vmid (V)
+    tail_capacitance     capacitance of the tail node (F)
     output_pole_off      output pole with the laser off, which the rising edge starts from (Hz)
     output_pole_on       output pole with the laser on, which the falling edge starts from (Hz)
     output_pole_balance  output pole at balance, the small-signal state (Hz)
@@ -67,6 +76,9 @@ class Model:
     follower_gain: float
     steering_gate: numpy.ndarray
     steering_share: numpy.ndarray
+    steering_tail: numpy.ndarray
+    gate_bias: float
+    tail_capacitance: float
     output_pole_off: float
     output_pole_on: float
     output_pole_balance: float
@@ -215,19 +227,41 @@ def output_stage(samples, rising_pole, falling_pole, step):
     return output
 
 
+def switch_device(model):
+    """Drain current of one switch against its gate-source voltage, from the steering sweep.
+
+    At half gate difference x the laser-side device carries S(x) (I_on - I_off) at full scale
+    and v_gs = V_mid + x - T(x), so the sweep traces the device's own curve. The other device is
+    taken to follow the same curve, though its drain sits at another voltage. Returns v_gs
+    (increasing) and the current.
+    """
+    gate_source = model.gate_bias + model.steering_gate / 2 - model.steering_tail
+    current = model.steering_share * (model.code_on[FULL_SCALE_CODE] - model.code_off[FULL_SCALE_CODE])
+
+    # Keep the points where the gate voltage still rises; fully on, the tail follows the gate.
+    kept = gate_source > numpy.maximum.accumulate(numpy.concatenate([[-numpy.inf], gate_source[:-1]])) + DEVICE_RESOLUTION
+    gate_source, current = gate_source[kept], current[kept]
+    if gate_source.size < 8:
+        raise ModelError("the steering sweep gives fewer than 8 points of the switch's curve")
+    if numpy.any(numpy.diff(current) < 0):
+        raise ModelError("the steering sweep gives a switch current that falls as its gate-source voltage rises")
+    return gate_source, current
+
+
 def laser_current(model, code=FULL_SCALE_CODE, poles=None, samples_per_period=SAMPLES_PER_PERIOD):
     """Large-signal laser current under the clock; returns time and current over whole periods.
 
     v_lim = V_s tanh(A v_in / V_s)
-    v_g = a_f LP_in(v_lim)
-    i_laser = I_off + OUT((I_on - I_off) S(v_g))
+    v_g = a_f LP_in(v_lim), v_p = V_mid + v_g / 2, v_n = V_mid - v_g / 2
+    C_t dv_t/dt = i_d(v_p - v_t) + i_d(v_n - v_t) - (I_on - I_off)
+    i_laser = I_off + OUT(i_d(v_p - v_t))
 
-    S is the steering share from a DC sweep of the gate difference at full scale, and I_on and
-    I_off are the code's DC levels. OUT is the output stage with the off-state pole on rising
-    and the on-state pole on falling current, unless poles gives (rising, falling). Left out:
-    slewing and peaking of the followers, which make the modelled gate edge faster than the
-    transistors', the charge of the tail node as it follows the gates, which makes their
-    laser edge faster, and the laser line's delay.
+    i_d is one switch's current from the steering sweep, and the tail node's capacitance C_t
+    holds the common source through a fast edge, which the DC steering transfer does not show.
+    OUT is the output stage with the off-state pole on rising and the on-state pole on falling
+    current, unless poles gives (rising, falling). I_on and I_off are the code's DC levels.
+    Left out: slewing and peaking of the followers, which make the modelled gate edge faster
+    than the transistors', and the laser line's delay.
     """
     rising, falling = (model.output_pole_off, model.output_pole_on) if poles is None else poles
     if not 0 <= code <= FULL_SCALE_CODE:
@@ -239,10 +273,24 @@ def laser_current(model, code=FULL_SCALE_CODE, poles=None, samples_per_period=SA
     time = numpy.arange(count) * step
     gate = model.follower_gain * low_pass(limit(clock(time), model.limiter_gain, model.limiter_swing), model.input_pole, step)
 
-    # Steer the code's current and shape it at the output.
-    share = numpy.interp(gate, model.steering_gate, model.steering_share)
-    on, off = model.code_on[code], model.code_off[code]
-    return time, off + output_stage((on - off) * share, rising, falling, step)
+    # Check that the tail's explicit steps are short against its time constant.
+    gate_source, device = switch_device(model)
+    steepest = float(numpy.max(numpy.diff(device) / numpy.diff(gate_source)))
+    if not model.tail_capacitance > 0 or 2 * steepest * step / model.tail_capacitance > TAIL_STEP_LIMIT:
+        raise ModelError(f"a tail capacitance of {model.tail_capacitance:.3g} F is too small for steps of {step:.3g} s")
+
+    # Integrate the tail node and take the laser-side current.
+    dac = model.code_on[code] - model.code_off[code]
+    tail = float(numpy.interp(0.0, model.steering_gate, model.steering_tail))
+    laser_side = numpy.empty(count)
+    for index, difference in enumerate(gate):
+        main = numpy.interp(model.gate_bias + difference / 2 - tail, gate_source, device)
+        dummy = numpy.interp(model.gate_bias - difference / 2 - tail, gate_source, device)
+        tail += step * (main + dummy - dac) / model.tail_capacitance
+        laser_side[index] = main
+
+    # Shape it at the output.
+    return time, model.code_off[code] + output_stage(laser_side, rising, falling, step)
 
 
 def edges_of(model, code=FULL_SCALE_CODE, poles=None):

@@ -4,6 +4,7 @@ import math
 
 import numpy
 import pytest
+from scipy.optimize import brentq
 from scipy.special import lambertw
 
 from cruvel import depth, model
@@ -21,16 +22,50 @@ def single_pole(pole):
     return 1 / (1 + 1j * FREQUENCY / pole)
 
 
-def driver(**changes):
-    """A model with round parameters: full steering over +-0.1 V, 30 mA on 1 mA."""
+# Square-law switches: i = k (v_gs - v_t)^2, 30 mA on 1 mA, gates at 1.07 V
+TRANSCONDUCTANCE = 0.25
+
+THRESHOLD = 0.45
+
+GATE_BIAS = 1.07
+
+FULL_SCALE = 30e-3
+
+
+def device(gate_source):
+    """Square-law switch current."""
+    return TRANSCONDUCTANCE * numpy.maximum(numpy.asarray(gate_source) - THRESHOLD, 0) ** 2
+
+
+def pair_sweep():
+    """Steering sweep of a square-law pair on a fixed current: gate difference, share and tail."""
     gate = numpy.linspace(-0.9, 0.9, 361)
+    tail = []
+    for half in gate / 2:
+
+        # Solve the tail so that both devices carry the full current.
+        def excess(level):
+            return float(device(GATE_BIAS + half - level) + device(GATE_BIAS - half - level)) - FULL_SCALE
+
+        top = GATE_BIAS + abs(half) - THRESHOLD
+        tail.append(brentq(excess, top - 2, top))
+    tail = numpy.array(tail)
+    return gate, device(GATE_BIAS + gate / 2 - tail) / FULL_SCALE, tail
+
+
+def driver(**changes):
+    """A model with round parameters on a square-law pair."""
+    gate, share, tail = pair_sweep()
     parameters = dict(
         limiter_gain=4.0,
         limiter_swing=0.56,
         input_pole=INPUT_POLE,
         follower_gain=0.9,
         steering_gate=gate,
-        steering_share=numpy.clip(0.5 + gate / 0.2, 0, 1),
+        steering_share=share,
+        steering_tail=tail,
+        gate_bias=GATE_BIAS,
+        tail_capacitance=4e-12,
         output_pole_off=4.5e9,
         output_pole_on=1.8e9,
         output_pole_balance=OUTPUT_POLE,
@@ -72,9 +107,35 @@ def test_two_pole_response_from_block_poles_and_its_bandwidth():
 
 
 def test_balance_gain_is_the_product_of_the_stages():
-    # Steering slope 5 per volt of gate difference on 30 mA.
-    fitted = driver()
-    assert fitted.gain == pytest.approx(4.0 * 0.9 * 5.0 * 30e-3, rel=1e-6)
+    # A square-law pair at balance gives gm / 2 per volt of gate difference, gm = 2 sqrt(k I / 2).
+    transconductance = 2 * math.sqrt(TRANSCONDUCTANCE * FULL_SCALE / 2)
+    assert driver().gain == pytest.approx(4.0 * 0.9 * transconductance / 2, rel=1e-3)
+
+
+def test_switch_curve_from_the_sweep_is_the_device():
+    gate_source, current = model.switch_device(driver())
+    conducting = (current > 0.01 * FULL_SCALE) & (current < 0.99 * FULL_SCALE)
+    assert numpy.count_nonzero(conducting) > 20
+    assert numpy.allclose(current[conducting], device(gate_source[conducting]), rtol=1e-6)
+
+
+def test_tail_holds_its_balance_without_a_gate_signal():
+    time, current = model.laser_current(driver(follower_gain=0.0))
+    assert numpy.allclose(current, 1e-3 + FULL_SCALE / 2, rtol=1e-6)
+
+
+def test_tail_capacitance_speeds_the_rise():
+    assert model.edges_of(driver(tail_capacitance=8e-12)).rise[0] < model.edges_of(driver(tail_capacitance=2e-12)).rise[0]
+
+
+def test_tail_too_small_for_the_time_step_is_refused():
+    with pytest.raises(model.ModelError, match="too small"):
+        model.laser_current(driver(tail_capacitance=1e-14))
+
+
+def test_switch_curve_that_falls_is_refused():
+    with pytest.raises(model.ModelError, match="falls"):
+        model.switch_device(driver(steering_share=numpy.linspace(1, 0, 361)))
 
 
 def test_step_rise_of_one_pole_is_ln4_tau():
