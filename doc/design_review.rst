@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases through it by hand
 (headroom, range, stability and start-up at the worst corner, with real loads) and reported only faults they
-could show. A later read of the plan added two cases about the test conditions and the clock restart, and a
-pass over the plan of the drawn core added R10 to R17, and the model added R18. This table keeps every finding with the fix that was
-taken and the test or run that covers it. A run named ``BENCH at CORNER`` is
+could show. A later read of the plan added two cases about the test conditions and the clock restart, a pass
+over the plan of the drawn core added R10 to R17, and the model added R18. This table keeps every finding with
+the fix that was taken and the test or run that covers it. A run named ``BENCH at CORNER`` is
 ``signoff sim signoff/cruvel.toml BENCH --corner CORNER``, which simulates the core as drawn and extracted and
 the limiter and bias cell as schematics.
 
@@ -49,8 +49,8 @@ Findings
        core showed that this state sets the fall and not the rise (R18), so the model takes the
        off-state pole on rising current and the on-state pole on falling current.
      - The model bench at every corner prints the rise error of the model as built, of a balance-only output
-       pole and of an on-state output pole. At ss_cold (run F of the datasheet): balance-only 74%
-       long, on-state 114% long, as built 4.7% short.
+       pole and of an on-state output pole. At ss_cold (run G of the datasheet): balance-only 68.9%
+       long, on-state 109.0% long, as built 10.8% short.
    * - R5
      - At ff_hot with the laser at pre-bias, out reaches 2.08 V (3.58 V with a shorted laser), which would
        overstress any 1.8 V device on out or fed from vld.
@@ -159,15 +159,14 @@ Findings
      - dac on the extracted core at every corner; the datasheet's return resistance.
    * - R18
      - On the drawn core the laser's rising edge starts with the laser off, out high and the main cascode
-       saturated, and it is over before the cascode enters triode. The on-state output pole of R4 (1247 MHz
-       at ss_cold) sets the fall instead, and a rise modelled with it is 114% long at ss_cold, a balance-only
-       pole 74% long.
+       saturated. A rise modelled with the on-state output pole of R4 (1247 MHz at ss_cold) is 109% long at
+       ss_cold, and one with a balance-only pole 69% long (run G of the datasheet), while the off-state pole
+       gives a rise within 11% at every corner. The on-state pole belongs to the fall.
      - serious
      - The model's output stage takes the pole of an AC current into out with the laser off on rising
        current, and the on-state pole on falling current.
-     - The model bench at every corner (run F): rise error 5.7, 4.7, 2.9 and 16.7% at tt, ss_cold, ss_hot and
-       ff_hot. ff_hot misses the 15% of model_agreement, which stands in signoff/pending with the attempts in
-       the design failures.
+     - The model bench at every corner (run G): rise error 5.7, 10.8, 8.3 and 0.6% at tt, ss_cold, ss_hot and
+       ff_hot. The attempts on the way are in the design failures.
 
 Lesser findings
 ---------------

@@ -25,7 +25,7 @@ stopping and restarting the clock.
 
 The core (followers, switching pair, cascodes and DAC) is drawn and extracted, and every row below is measured
 with the extracted core and the limiter and bias cell as schematics, by `signoff run signoff/cruvel.toml` on
-commit 6cb0934, except the model's rows, which come from the model bench at each corner on commit fb5ab8c
+commit 6cb0934, except the model's rows, which come from the model bench at each corner on commit 20244c1
 (`signoff sim signoff/cruvel.toml model --corner C`). The datasheet lists every figure at every corner with
 its run and its source.
 
@@ -41,18 +41,17 @@ its run and its source.
 | Smallest step between codes | 0 mA min | 1.69 mA | ss_hot | dac |
 | vdd current at typical | 30 mA max | 9.75 mA | tt | tran |
 | Follower M1 Vds minus Vdsat | 100 mV min | 222 mV | ss_cold | headroom |
-| Model rise time against transistors | 15% max | 16.7%, missed | ff_hot | model |
+| Model rise time against transistors | 15% max | 10.8% | ss_cold | model |
 | Cyclic depth error, model (stretch) | 1% max | 1.12%, missed | ff_hot | model |
 
-The model's rise is within 5.7% of the transistors' at tt, ss_cold and ss_hot and 16.7% long at ff_hot, so
-model_agreement stands in signoff/pending with the attempts in doc/failures.md. The stretch rows of 1.2 GHz at
-the slow corners (1074 MHz at ss_hot) and of 1% depth error (1.07 to 1.12%) are missed and gate nothing.
+The stretch rows of 1.2 GHz at the slow corners (1074 MHz at ss_hot) and of 1% depth error (1.07 to 1.12%) are
+missed and gate nothing.
 `signoff run signoff/core.toml` holds the drawn core to zero DRC errors and an LVS match, and simulates the core
 alone.
 
-The model (cruvel/model.py) is a two-pole response with the limiter's limiting and the pair's steering
-transfer between the poles, each code's DAC level, the pre-bias and a .noise estimate of the laser current
-noise. Its bench runs the block simulations at the corner of the run through signoff, fits the model, compares
+The model (cruvel/model.py) is a two-pole response with the limiter's limiting and the switching pair, its
+tail node integrated through each edge, between the poles, each code's DAC level, the pre-bias and a .noise
+estimate of the laser current noise. Its bench runs the block simulations at the corner of the run through signoff, fits the model, compares
 its rise with a transient of the whole circuit, and demodulates the modelled current for the depth error.
 
 ## Quick start

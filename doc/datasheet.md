@@ -16,9 +16,9 @@ The runs behind the figures:
 | C | `make crossings` and `make shorted-laser` | ed0edb7 | extracted |
 | D | `make dac-mismatch` (30 samples of dac at ff_hot) | 9a77167 | extracted |
 | E | `make bootstrap` (ac with the schematic core, with and without the bootstrap) | 9a77167 | schematic |
-| F | `signoff sim signoff/cruvel.toml model --corner C` at each corner (the model and its own transistor transient) | fb5ab8c | extracted |
+| G | `signoff sim signoff/cruvel.toml model --corner C` at each corner (the model and its own transistor transient) | 20244c1 | extracted |
 
-Commits 6cb0934, ed0edb7 and fb5ab8c carry the same circuits and layout, and 9a77167 differs from them only in a
+Commits 6cb0934, ed0edb7 and 20244c1 carry the same circuits and layout, and 9a77167 differs from them only in a
 planted fault's patch. Commit 90caada lacks the limiter's bleed, which run B does not simulate.
 
 ## Operating conditions
@@ -83,9 +83,9 @@ The stretch goal of 1.2 GHz at the slow corners is met at ss_cold and missed at 
 extraction costs 15 to 16% of the bandwidth at every corner. The schematic core of run E (no wire loads)
 reaches 1623, 1491, 1267 and 1687 MHz.
 
-![Laser current at tt, code 15, extracted core (tran of make transient), with the model of run F aligned on the first rising edge](laser_tt.png)
+![Laser current at tt, code 15, extracted core (tran of make transient), with the model of run G aligned on the first rising edge](laser_tt.png)
 
-![Response from input to laser current at tt, code 10, extracted core (ac of make plots), with the model's two-pole response of run F normalised at 50 MHz](ac_tt.png)
+![Response from input to laser current at tt, code 10, extracted core (ac of make plots), with the model's two-pole response of run G normalised at 50 MHz](ac_tt.png)
 
 ### Bootstrap
 
@@ -135,12 +135,12 @@ Steered current at tt by code (run A), in mA:
 |---|---|---|---|---|---|---|---|---|
 | mA | 16.25 | 18.26 | 20.26 | 22.26 | 24.25 | 26.23 | 28.20 | 30.16 |
 
-The model's bench (run F) reads every code's laser current from operating points with the gates held at
+The model's bench (run G) reads every code's laser current from operating points with the gates held at
 their on and off levels, so its DAC levels carry no settling. Its worst code error is 2.30% at tt, 0.97% at
 ss_cold, 1.45% at ss_hot and 3.40% at ff_hot, code 1 at each corner. The pre-bias (code 15, laser off, leakage
 included) is 1.022, 1.031, 1.024 and 1.019 mA.
 
-![DAC transfer at tt, model of run F (static levels of the extracted core): steered current and error per code](dac_tt.png)
+![DAC transfer at tt, model of run G (static levels of the extracted core): steered current and error per code](dac_tt.png)
 
 ## Model
 
@@ -159,41 +159,44 @@ schematics:
 | Output pole, balance | AC current into out, balance | 3610 | 1577 | 1644 | 4542 | MHz |
 | Output pole, laser on | AC current into out, on state | 1759 | 1247 | 1027 | 3236 | MHz |
 | Coupling corner | core AC at balance | 2.33 | 1.90 | 1.80 | 2.92 | MHz |
+| Gate bias, vmid | core operating point | 1.069 | 1.179 | 1.159 | 0.946 | V |
+| Tail capacitance | AC current into the tail at code 0 | 4.43 | 4.59 | 4.63 | 4.28 | pF |
 | Laser current in the on state | core operating point | 31.27 | 30.88 | 30.59 | 31.46 | mA |
 
 Each pole is the real pole with the block's own 3 dB frequency. The on state holds biasp and biasn at vmid
 plus and minus half the gate swing that the limiter's full-input output and the follower gain give (1.321 and
-0.816 V at tt), because the coupling capacitors are open in an operating point. The steering transfer is a DC
-sweep of the gate difference. The limiter is a tanh with the measured gain and full-input output, followed
-by the input pole, and the output is a first-order stage that takes the off-state pole while the current rises
-and the on-state pole while it falls. The small-signal response is the two-pole
-H(f) = K (jf/fc) / (1 + jf/fc) / ((1 + jf/p_in)(1 + jf/p_out)) at balance. The model leaves out the followers'
-slewing and peaking, the charge of the tail node, and the laser line's delay.
+0.816 V at tt), because the coupling capacitors are open in an operating point. The limiter is a tanh with the
+measured gain and full-input output, followed by the input pole. A DC sweep of the gate difference gives the
+steering transfer and the tail voltage, and from them each switch's current against its gate-source voltage.
+Through an edge the tail node is integrated between the two switches and the DAC current, because its
+capacitance holds the common source and the switching is sharper than the DC transfer. The output is a
+first-order stage that takes the off-state pole while the current rises and the on-state pole while it falls.
+The small-signal response is the two-pole H(f) = K (jf/fc) / (1 + jf/fc) / ((1 + jf/p_in)(1 + jf/p_out)) at
+balance. The model leaves out the followers' slewing and peaking and the laser line's delay.
 
 The bench then runs its own transient of the whole circuit at code 15 and compares the 20-80% rise
-(run F):
+(run G):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Rise, model | | 74.9 | 82.8 | 110.4 | 81.9 | ps |
+| Rise, model | | 66.8 | 77.4 | 104.3 | 70.6 | ps |
 | Rise, transistors | | 70.8 | 86.8 | 113.7 | 70.2 | ps |
-| Rise error, model against transistors | 15 max | 5.7 | 4.7 | 2.9 | 16.7 | % |
-| Rise error with the balance pole on both edges | | 18.7 | 74.0 | 45.5 | 17.5 | % |
-| Rise error with the on-state pole on both edges | | 95.9 | 113.6 | 108.1 | 38.1 | % |
-| Fall, model | | 134.6 | 181.5 | 228.3 | 92.8 | ps |
+| Rise error, model against transistors | 15 max | 5.7 | 10.8 | 8.3 | 0.6 | % |
+| Rise error with the balance pole on both edges | | 7.5 | 68.9 | 40.2 | 1.3 | % |
+| Rise error with the on-state pole on both edges | | 85.9 | 109.0 | 103.3 | 22.1 | % |
+| Fall, model | | 142.5 | 187.2 | 240.9 | 108.1 | ps |
 | Fall, transistors | | 150.6 | 162.0 | 179.2 | 154.3 | ps |
 
-The model misses the specification's 15% at ff_hot, and model_agreement stands in signoff/pending. The two
-errors that it leaves in (a gate edge faster than the transistors' and no tail charge) cancel at the other
-corners. At the slow corners, where vld is 3.0 V, out sits low enough at balance that the cascode is close to
-triode, so a model fitted only at balance, or only in the on state, gives the fall's time constant to the rise.
-The model's fall is 11% short at tt, 12% long at ss_cold, 27% long at ss_hot and 40% short at ff_hot. The
-transistors' fall ends in a slow tail of 1 to 2 mA (see the laser current plot), which the model does not have.
+The model's rise is within 10.8% of the transistors' at every corner and short at three of them, since its gate edge is faster than the transistors'. At the
+slow corners, where vld is 3.0 V, out sits low enough at balance that the cascode is close to triode, so a
+model fitted only at balance, or only in the on state, gives the fall's time constant to the rise. The model's
+fall is 5% short at tt, 16% long at ss_cold, 34% long at ss_hot and 30% short at ff_hot. The transistors' fall
+ends in a slow tail of 1 to 2 mA (see the laser current plot), which the model does not have.
 
 ### Noise estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the laser current noise is
-an estimate from a .noise run at one operating point, the on state (run F). The figure is the root-mean-square
+an estimate from a .noise run at one operating point, the on state (run G). The figure is the root-mean-square
 density from 100 MHz to 2.5 GHz, the clock and its first harmonics.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
@@ -205,20 +208,20 @@ density from 100 MHz to 2.5 GHz, the clock and its first harmonics.
 An indirect time-of-flight pixel integrates the returned light against four square gates a quarter period
 apart. The model bench demodulates the modelled full-scale current, delayed as a target at 60 distances across
 the 0.6 m unambiguous range at 250 MHz, each over a record of 2000 periods with the noise estimate added as
-white noise from a fixed seed (run F). The figure is the largest error about its mean, which calibration
+white noise from a fixed seed (run G). The figure is the largest error about its mean, which calibration
 removes as an offset, as a share of the range.
 
 | Figure | Stretch limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Cyclic depth error | 1 max | 1.118 | 1.110 | 1.075 | 1.119 | % of 0.6 m |
+| Cyclic depth error | 1 max | 1.116 | 1.108 | 1.071 | 1.122 | % of 0.6 m |
 
 An ideal square wave demodulated by four square gates gives 1.13% of the range, which a closed form confirms
-(tests/test_depth.py). The driver's own band limit is what lowers the figure, and its modelled edges of 75 to 230 ps
+(tests/test_depth.py). The driver's own band limit is what lowers the figure, and its modelled edges of 67 to 241 ps
 leave the current close to square, so the stretch goal is missed at every corner. A response with both output
 poles at 300 MHz gives less than 1% in the model's tests. The error repeats four times over the range, as the
 third and fifth harmonics of the light alias onto the fundamental.
 
-![Depth error against distance at tt, model of run F](depth_tt.png)
+![Depth error against distance at tt, model of run G](depth_tt.png)
 
 ## Stack and bias
 

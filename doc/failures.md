@@ -168,24 +168,25 @@ report and the check failed. make capm-drc passes absolute paths.
 
 ## Model rise 17% long at ff_hot
 
-model_agreement allows the model's rise 15% from the extracted transistors' at every corner. Four output stages
+model_agreement allows the model's rise 15% from the extracted transistors' at every corner. Five output stages
 were tried on the same block simulations (the model bench's own decks on the extracted core, run outside signoff
-on copies of its header and netlist; run F of the datasheet repeats the third through signoff). The rise error
+on copies of its header and netlist; run G of the datasheet repeats the fifth through signoff). The rise error
 at tt, ss_cold, ss_hot and ff_hot:
 
-| Attempt | Output stage | tt | ss_cold | ss_hot | ff_hot |
+| Attempt | Switch and output stage | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| 1 | Balance pole on both edges | +19% | +74% | +46% | +17% |
-| 2 | On-state pole on both edges (R4) | +96% | +114% | +108% | +38% |
-| 3 | Off-state pole rising, on-state pole falling (kept) | +6% | -5% | -3% | +17% |
-| 4 | Attempt 3 plus the tail's charge, 4.3 to 4.6 pF from an AC current into the tail at code 0 | -14% | -20% | -12% | -4% |
+| 1 | DC steering transfer, balance pole on both edges | +19% | +74% | +46% | +17% |
+| 2 | DC steering transfer, on-state pole on both edges (R4) | +96% | +114% | +108% | +38% |
+| 3 | DC steering transfer, off-state pole rising, on-state pole falling | +6% | -5% | -3% | +17% |
+| 4 | Attempt 3 plus the tail's charge drawn through the conducting device | -14% | -20% | -12% | -4% |
+| 5 | Each switch on its own curve, with the tail node integrated, and the poles of attempt 3 (kept) | -6% | -11% | -8% | +1% |
 
 At the slow corners the balance point already has out low and the cascode close to triode, so both the balance
 and the on-state poles belong to the fall. The rising edge starts with the laser off and the cascode
-saturated. Attempt 3 keeps two errors that cancel at three corners. Its gate edge is faster than the
-transistors' (4.4 against 2.9 V/ns at the crossing at tt, because the followers slew and peak), and it leaves out
-the tail's charge, which the on device draws from out while the tail follows the rising gate and which makes the
-transistors' laser edge faster than their own gate through the steering transfer. Put through the model's
-output stage, the transistors' own gate waveform still gives +19% at ff_hot, so the miss is in the output stage.
-Attempt 4 measures the tail at code 0, where it floats at vmid and the pair's gate capacitance counts in full,
-and overshoots at ss_cold. model_agreement stays in signoff/pending at 16.7% (ff_hot).
+saturated, hence the state poles of attempt 3. Attempt 3 still missed at ff_hot, because a DC steering transfer
+lets the tail follow the gates at once. In the transistors the tail's 4.3 to 4.6 pF (an AC current into the tail
+at code 0) holds the common source through the edge, so the device that turns on conducts harder and the
+other one turns off sooner than the DC transfer says. Attempt 5 takes each switch's current against its
+gate-source voltage from the steering sweep and integrates the tail node between them, and it meets every corner.
+Its gate edge is still faster than the transistors' (4.4 against 2.9 V/ns at the crossing at tt), because the
+followers' slewing and peaking are left out.
