@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -54,6 +55,10 @@ NOISE_SEED = 1
 
 # Noise band of the depth record: the clock's first harmonics, 100 MHz to 2.5 GHz
 NOISE_BAND = (100e6, 2.5e9)
+
+
+# One term of the .noise summary
+NOISE_TERM = re.compile(r"^\s*onoise_total[._](\S+)\s*=?\s*(\S+)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -340,10 +345,11 @@ Hsense sense 0 v.xload.vknee 1
 op
 let laser_on_a = i(v.xload.vknee)
 print laser_on_a
-noise v(sense) vlp dec 20 1meg 10g
+noise v(sense) vlp dec 20 1meg 10g 1
 setplot noise1
 write noise.raw onoise_spectrum
 setplot noise2
+print all
 let noise_total_a = onoise_total
 print noise_total_a
 .endc
@@ -472,6 +478,9 @@ def characterise(corner):
     # Noise in the on state.
     noise = simulate(corner, "noise", noise_deck(corner, levels, swing), ["laser_on_a", "noise_total_a"])
     check_current("noise run", noise["laser_on_a"], PRE_BIAS + full_scale)
+    negative = negative_noise(corner.folder / "noise.log")
+    if negative:
+        raise BenchError(f"noise: negative output noise from {', '.join(negative[:3])}, so .noise reads low")
     noise_plot = raw.read(corner.folder / "noise.raw")
     noise_density = vector(noise_plot, "onoise_spectrum").real
 
@@ -494,6 +503,23 @@ def characterise(corner):
         noise_density=noise_density,
         coupling_corner=corner_frequency,
     )
+
+
+def negative_noise(log_path):
+    """Devices whose integrated output noise in the .noise summary is negative or NaN.
+
+    The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which would pull the total low.
+    """
+    found = []
+    for line in log_path.read_text().splitlines():
+        match = NOISE_TERM.match(line)
+        if match:
+            try:
+                if not float(match[2]) >= 0:
+                    found.append(match[1])
+            except ValueError:
+                found.append(match[1])
+    return found
 
 
 def transistor_edges(corner):
@@ -565,6 +591,7 @@ def main():
     figure("rise_error_onstate_pct", 100 * abs(on_state_only.rise[0] - rise) / rise)
     figure("rise_model_ps", modelled.rise[0] * 1e12)
     figure("rise_transistor_ps", rise * 1e12)
+    figure("rise_linear_ps", model.step_rise([driver.input_pole, driver.output_pole_off]) * 1e12)
     figure("fall_model_ps", modelled.fall[0] * 1e12)
     figure("fall_transistor_ps", measured.fall[0] * 1e12)
     figure("input_pole_mhz", driver.input_pole / 1e6)

@@ -90,3 +90,20 @@ def test_operating_point_check_allows_10_percent():
     characterise.check_current("test", 33.9e-3, 31e-3)
     with pytest.raises(characterise.BenchError, match="more than 10%"):
         characterise.check_current("test", 34.2e-3, 31e-3)
+
+
+def test_negative_noise_terms_are_found(tmp_path):
+    log = tmp_path / "noise.log"
+    log.write_text(
+        "onoise_total = 8.9e-06\n"
+        "onoise_total.m.xcore.xm0.msky130_fd_pr__nfet_g5v0d10v5 = -1.2e-07\n"
+        "onoise_total.m.xcore.xm3.msky130_fd_pr__nfet_01v8 = 2.9e-06\n"
+        "onoise_total_r.xload.rterm_thermal = nan\n"
+    )
+    assert characterise.negative_noise(log) == ["m.xcore.xm0.msky130_fd_pr__nfet_g5v0d10v5", "r.xload.rterm_thermal"]
+
+
+def test_positive_noise_terms_pass(tmp_path):
+    log = tmp_path / "noise.log"
+    log.write_text("onoise_total = 8.9e-06\nonoise_total.m.xcore.xm3.msky130_fd_pr__nfet_01v8 = 2.9e-06\n")
+    assert characterise.negative_noise(log) == []
