@@ -25,7 +25,7 @@ stopping and restarting the clock.
 
 The core (followers, switching pair, cascodes and DAC) is drawn and extracted, and every row below is measured
 with the extracted core and the limiter and bias cell as schematics, by `signoff run signoff/cruvel.toml` on
-commit 6cb0934, except the model's rows, which come from the model bench at each corner on commit 20244c1
+commit 6cb0934, except the model's rows, which come from the model bench at each corner on commit 2e4a022
 (`signoff sim signoff/cruvel.toml model --corner C`). The datasheet lists every figure at every corner with
 its run and its source.
 

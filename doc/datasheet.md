@@ -16,9 +16,9 @@ The runs behind the figures:
 | C | `make crossings` and `make shorted-laser` | ed0edb7 | extracted |
 | D | `make dac-mismatch` (30 samples of dac at ff_hot) | 9a77167 | extracted |
 | E | `make bootstrap` (ac with the schematic core, with and without the bootstrap) | 9a77167 | schematic |
-| G | `signoff sim signoff/cruvel.toml model --corner C` at each corner (the model and its own transistor transient) | 20244c1 | extracted |
+| G | `signoff sim signoff/cruvel.toml model --corner C` at each corner (the model and its own transistor transient) | 2e4a022 | extracted |
 
-Commits 6cb0934, ed0edb7 and 20244c1 carry the same circuits and layout, and 9a77167 differs from them only in a
+Commits 6cb0934, ed0edb7 and 2e4a022 carry the same circuits and layout, and 9a77167 differs from them only in a
 planted fault's patch. Commit 90caada lacks the limiter's bleed, which run B does not simulate.
 
 ## Operating conditions
@@ -83,9 +83,9 @@ The stretch goal of 1.2 GHz at the slow corners is met at ss_cold and missed at 
 extraction costs 15 to 16% of the bandwidth at every corner. The schematic core of run E (no wire loads)
 reaches 1623, 1491, 1267 and 1687 MHz.
 
-![Laser current at tt, code 15, extracted core (tran of make transient), with the model of run G aligned on the first rising edge](laser_tt.png)
+![Laser current at tt, code 15, extracted core, with the model aligned on the first rising edge (make plots, whose model bench at tt is the same run as run G's)](laser_tt.png)
 
-![Response from input to laser current at tt, code 10, extracted core (ac of make plots), with the model's two-pole response of run G normalised at 50 MHz](ac_tt.png)
+![Response from input to laser current at tt, code 10, extracted core, with the model's two-pole response normalised at 50 MHz (make plots)](ac_tt.png)
 
 ### Bootstrap
 
@@ -140,7 +140,7 @@ their on and off levels, so its DAC levels carry no settling. Its worst code err
 ss_cold, 1.45% at ss_hot and 3.40% at ff_hot, code 1 at each corner. The pre-bias (code 15, laser off, leakage
 included) is 1.022, 1.031, 1.024 and 1.019 mA.
 
-![DAC transfer at tt, model of run G (static levels of the extracted core): steered current and error per code](dac_tt.png)
+![DAC transfer at tt from the model's static levels of the extracted core: steered current and error per code (make plots)](dac_tt.png)
 
 ## Model
 
@@ -184,10 +184,13 @@ The bench then runs its own transient of the whole circuit at code 15 and compar
 | Rise error, model against transistors | 15 max | 5.7 | 10.8 | 8.3 | 0.6 | % |
 | Rise error with the balance pole on both edges | | 7.5 | 68.9 | 40.2 | 1.3 | % |
 | Rise error with the on-state pole on both edges | | 85.9 | 109.0 | 103.3 | 22.1 | % |
+| Rise of the linear two-pole response (input and off-state poles) | | 170.7 | 184.7 | 212.9 | 165.2 | ps |
 | Fall, model | | 142.5 | 187.2 | 240.9 | 108.1 | ps |
 | Fall, transistors | | 150.6 | 162.0 | 179.2 | 154.3 | ps |
 
-The model's rise is within 10.8% of the transistors' at every corner and short at three of them, since its gate edge is faster than the transistors'. At the
+The model's rise is within 10.8% of the transistors' at every corner and short at three of them, since its gate
+edge is faster than the transistors'. The limiter and the switching pair make the laser edge more than twice as
+fast as the linear two-pole response alone. At the
 slow corners, where vld is 3.0 V, out sits low enough at balance that the cascode is close to triode, so a
 model fitted only at balance, or only in the on state, gives the fall's time constant to the rise. The model's
 fall is 5% short at tt, 16% long at ss_cold, 34% long at ss_hot and 30% short at ff_hot. The transistors' fall
@@ -221,7 +224,7 @@ leave the current close to square, so the stretch goal is missed at every corner
 poles at 300 MHz gives less than 1% in the model's tests. The error repeats four times over the range, as the
 third and fifth harmonics of the light alias onto the fundamental.
 
-![Depth error against distance at tt, model of run G](depth_tt.png)
+![Depth error against distance at tt, model (make plots)](depth_tt.png)
 
 ## Stack and bias
 
