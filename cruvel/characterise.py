@@ -474,6 +474,9 @@ def characterise(corner):
     dac = simulate(corner, "dac", dac_deck(corner, levels, swing), names)
     code_on = numpy.array([dac[f"laser_on_{code}_a"] for code in range(16)])
     code_off = numpy.array([dac[f"laser_off_{code}_a"] for code in range(16)])
+    for code in range(16):
+        check_current(f"code {code} on", code_on[code], PRE_BIAS + code * STEP)
+        check_current(f"code {code} off", code_off[code], PRE_BIAS)
 
     # Noise in the on state.
     noise = simulate(corner, "noise", noise_deck(corner, levels, swing), ["laser_on_a", "noise_total_a"])

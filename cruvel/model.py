@@ -214,7 +214,8 @@ def output_stage(samples, rising_pole, falling_pole, step):
 
     y[n] = y[n-1] + (1 - exp(-2 pi p dt)) (x[n] - y[n-1]), with p = p_off where x[n] > y[n-1].
     A rising edge starts with the laser off and the cascode saturated, a falling one with the
-    cascode in triode and the switch drain joined to out.
+    cascode in triode and the switch drain joined to out. The laser line and the laser's own
+    capacitance are folded into the two poles.
     """
     rising = 1 - math.exp(-2 * math.pi * rising_pole * step)
     falling = 1 - math.exp(-2 * math.pi * falling_pole * step)
@@ -301,7 +302,10 @@ def edges_of(model, code=FULL_SCALE_CODE, poles=None):
 
 
 def dac_errors(code_on, code_off, step=STEP):
-    """Error of each code in percent: 100 (I_on - I_off - n I_step) / (n I_step); code 0 against one step."""
+    """Error of each code in percent: 100 (I_on - I_off - n I_step) / (n I_step); code 0 against one step.
+
+    The levels are operating points, so a code's settling and the units' mismatch are left out.
+    """
     code_on = numpy.asarray(code_on, dtype=float)
     code_off = numpy.asarray(code_off, dtype=float)
     if code_on.shape != (16,) or code_off.shape != (16,):
