@@ -422,7 +422,7 @@ def characterise(corner):
     """Run the block simulations and build the model of the corner."""
     full_scale = FULL_SCALE_CODE * STEP
 
-    # Limiter, loaded by the core, at balance and at full input.
+    # Run the limiter, loaded by the core, at balance and at full input.
     levels = simulate(corner, "limiter", limiter_deck(corner), ["limiter_p_v", "limiter_n_v", "laser_balance_a", "limiter_high_v", "limiter_low_v"])
     check_current("limiter at balance", levels["laser_balance_a"], PRE_BIAS + full_scale / 2)
     limiter_plot = raw.read(corner.folder / "limiter.raw")
@@ -433,7 +433,7 @@ def characterise(corner):
     if limiter_swing <= 0:
         raise BenchError(f"limiter: full input gives {limiter_swing:.3f} V differential, not a positive swing")
 
-    # Core at balance: gates, coupling, output pole and steering transfer.
+    # Run the core at balance for its gates, coupling, output pole, steering transfer and tail.
     balance = simulate(corner, "core", core_deck(corner, levels), ["laser_balance_a", "vmid_v", "out_balance_v"])
     check_current("core at balance", balance["laser_balance_a"], PRE_BIAS + full_scale / 2)
     core_plot = raw.read(corner.folder / "core.raw")
@@ -458,7 +458,7 @@ def characterise(corner):
     progress(f"input pole {input_pole / 1e6:.0f} MHz, output pole at balance {output_pole_balance / 1e6:.0f} MHz, coupling corner {corner_frequency / 1e6:.2f} MHz")
     progress(f"tail capacitance {tail_capacitance * 1e12:.3f} pF, gates at {balance['vmid_v']:.4f} V")
 
-    # On and off states at the gate levels that the limiter's swing gives.
+    # Run the on and off states at the gate levels that the limiter's swing gives.
     swing = follower_gain * limiter_swing / 2
     states = simulate(corner, "states", state_deck(corner, levels, swing), ["laser_on_a", "out_on_v", "gate_p_on_v", "gate_n_on_v", "laser_off_a", "out_off_v"])
     progress(f"on state: gates {states['gate_p_on_v']:.3f} V and {states['gate_n_on_v']:.3f} V, out {states['out_on_v']:.3f} V")
@@ -469,7 +469,7 @@ def characterise(corner):
     output_pole_off = model.equivalent_pole(off_plot.axis.real, vector(off_plot, "laser"))
     progress(f"output pole {output_pole_off / 1e6:.0f} MHz with the laser off, {output_pole_on / 1e6:.0f} MHz with it on")
 
-    # DAC levels of every code.
+    # Read the DAC levels of every code.
     names = [f"laser_{state}_{code}_a" for code in range(16) for state in ("on", "off")]
     dac = simulate(corner, "dac", dac_deck(corner, levels, swing), names)
     code_on = numpy.array([dac[f"laser_on_{code}_a"] for code in range(16)])
@@ -478,7 +478,7 @@ def characterise(corner):
         check_current(f"code {code} on", code_on[code], PRE_BIAS + code * STEP)
         check_current(f"code {code} off", code_off[code], PRE_BIAS)
 
-    # Noise in the on state.
+    # Estimate the noise in the on state.
     noise = simulate(corner, "noise", noise_deck(corner, levels, swing), ["laser_on_a", "noise_total_a"])
     check_current("noise run", noise["laser_on_a"], PRE_BIAS + full_scale)
     negative = negative_noise(corner.folder / "noise.log")
