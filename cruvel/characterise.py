@@ -161,6 +161,11 @@ Xload out vld laser_load
 """
 
 
+def on_state(levels, swing):
+    """Core and bias in the on state: limiter outputs at full input, gates at vmid plus and minus the swing."""
+    return CORE_BLOCK.format(lp=levels["limiter_high_v"], ln=levels["limiter_low_v"], x=swing)
+
+
 def limiter_deck(corner):
     """Limiter AC at balance and its levels at full input, loaded by the core."""
     return (
@@ -259,10 +264,9 @@ write tail.raw tail
 
 def state_deck(corner, levels, swing):
     """On and off states: levels and output poles."""
-    on = CORE_BLOCK.format(lp=levels["limiter_high_v"], ln=levels["limiter_low_v"], x=swing)
     return (
         deck_head(corner, "core in the on and off states")
-        + on
+        + on_state(levels, swing)
         + """
 .control
 * on state
@@ -304,7 +308,7 @@ write out_off.raw laser
 
 def dac_deck(corner, levels, swing):
     """Laser current of every code in the on and off states, each from its own operating point."""
-    lines = [deck_head(corner, "DAC levels"), CORE_BLOCK.format(lp=levels["limiter_high_v"], ln=levels["limiter_low_v"], x=swing), ".control"]
+    lines = [deck_head(corner, "DAC levels"), on_state(levels, swing), ".control"]
     for code in range(16):
         lines.append(f"* code {code}")
         for bit in (3, 2, 1, 0):
@@ -330,10 +334,9 @@ def dac_deck(corner, levels, swing):
 
 def noise_deck(corner, levels, swing):
     """Laser current noise in the on state."""
-    on = CORE_BLOCK.format(lp=levels["limiter_high_v"], ln=levels["limiter_low_v"], x=swing)
     return (
         deck_head(corner, "laser current noise in the on state")
-        + on
+        + on_state(levels, swing)
         + """
 * laser current as a voltage on sense, 1 V per ampere, noiseless
 Hsense sense 0 v.xload.vknee 1
