@@ -23,10 +23,6 @@ COMMON_MODE = 1.2
 
 INPUT_AMPLITUDE = 0.1
 
-FULL_SCALE_CODE = 15
-
-STEP = 2e-3
-
 PRE_BIAS = 1e-3
 
 # Operating-point checks: within 10% of the intended laser current
@@ -36,8 +32,6 @@ CURRENT_TOLERANCE = 0.1
 TRAN_START = 102e-9
 
 TRAN_STOP = 118e-9
-
-PERIOD = 4e-9
 
 PERIODS = 4
 
@@ -55,7 +49,6 @@ NOISE_SEED = 1
 
 # Noise band of the depth record: the clock's first harmonics, 100 MHz to 2.5 GHz
 NOISE_BAND = (100e6, 2.5e9)
-
 
 # One term of the .noise summary
 NOISE_TERM = re.compile(r"^\s*onoise_total[._](\S+)\s*=?\s*(\S+)\s*$")
@@ -121,7 +114,7 @@ def code_sources(code):
     return "\n".join(f"Vb{bit} b{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in (3, 2, 1, 0))
 
 
-def deck_head(corner, title, code=FULL_SCALE_CODE):
+def deck_head(corner, title, code=model.FULL_SCALE_CODE):
     """Title, models, cells, fixture, supplies and code of a block deck."""
     return f"""* Cruvel model: {title}
 
@@ -423,7 +416,7 @@ def progress(message):
 
 def characterise(corner):
     """Run the block simulations and build the model of the corner."""
-    full_scale = FULL_SCALE_CODE * STEP
+    full_scale = model.FULL_SCALE_CODE * model.STEP
 
     # Run the limiter, loaded by the core, at balance and at full input.
     levels = simulate(corner, "limiter", limiter_deck(corner), ["limiter_p_v", "limiter_n_v", "laser_balance_a", "limiter_high_v", "limiter_low_v"])
@@ -478,7 +471,7 @@ def characterise(corner):
     code_on = numpy.array([dac[f"laser_on_{code}_a"] for code in range(16)])
     code_off = numpy.array([dac[f"laser_off_{code}_a"] for code in range(16)])
     for code in range(16):
-        check_current(f"code {code} on", code_on[code], PRE_BIAS + code * STEP)
+        check_current(f"code {code} on", code_on[code], PRE_BIAS + code * model.STEP)
         check_current(f"code {code} off", code_off[code], PRE_BIAS)
 
     # Estimate the noise in the on state.
@@ -532,7 +525,7 @@ def transistor_edges(corner):
     """Rise and fall of the whole circuit's transient, extracted core included."""
     simulate(corner, "transient", transient_deck(corner))
     plot = raw.read(corner.folder / "transient.raw")
-    return edges.measure(plot.axis.real, vector(plot, "i(v.xload.vknee)").real, TRAN_START, PERIOD, PERIODS)
+    return edges.measure(plot.axis.real, vector(plot, "i(v.xload.vknee)").real, TRAN_START, model.PERIOD, PERIODS)
 
 
 def figure(name, value):

@@ -28,13 +28,13 @@ SAMPLES_PER_PERIOD = 4000
 
 SETTLING_PERIODS = 6
 
+MEASURED_PERIODS = 4
+
 # Explicit tail steps: at most a fifth of the tail's time constant
 TAIL_STEP_LIMIT = 0.2
 
 # Switch curve from the sweep: points 1 uV apart at least
 DEVICE_RESOLUTION = 1e-6
-
-MEASURED_PERIODS = 4
 
 # Pole fits: levels against 50 MHz
 FIT_REFERENCE = 50e6
@@ -127,17 +127,16 @@ def equivalent_pole(frequency, response, reference=FIT_REFERENCE):
         raise FitError(f"no pole fits the response: {error}") from None
 
 
-def response(model, frequency, output_pole=None):
+def response(model, frequency):
     """Small-signal response from the input difference to the laser current at balance.
 
     H(f) = K (j f / f_c) / (1 + j f / f_c) / ((1 + j f / p_in) (1 + j f / p_out)), with K the
     balance gain, f_c the coupling corner, p_in the input pole and p_out the output pole at
     balance. The laser line's delay and the followers' peaking are left out.
     """
-    output_pole = model.output_pole_balance if output_pole is None else output_pole
     jf = 1j * numpy.asarray(frequency, dtype=float)
     coupling = (jf / model.coupling_corner) / (1 + jf / model.coupling_corner)
-    return model.gain * coupling / ((1 + jf / model.input_pole) * (1 + jf / output_pole))
+    return model.gain * coupling / ((1 + jf / model.input_pole) * (1 + jf / model.output_pole_balance))
 
 
 def step_rise(poles):
