@@ -154,6 +154,25 @@ Xload out vld laser_load
 """
 
 
+def out_response(name):
+    """AC run of a test current into out, with the AC stimulus moved to Iout, written as NAME.raw."""
+    return f"""
+* current into out
+alter @vlp[acmag] = 0
+alter @vln[acmag] = 0
+alter @iout[acmag] = 1
+ac dec 40 10meg 20g
+let laser = i(v.xload.vknee)
+write {name}.raw laser
+"""
+
+
+def state_alters(levels, swing, on):
+    """Alter lines that set the gates and limiter outputs to the on or the off state."""
+    sign, high, low = (1, "limiter_high_v", "limiter_low_v") if on else (-1, "limiter_low_v", "limiter_high_v")
+    return [f"alter vx dc = {sign * swing}", f"alter vlp dc = {levels[high]}", f"alter vln dc = {levels[low]}"]
+
+
 def on_state(levels, swing):
     """Core and bias in the on state: limiter outputs at full input, gates at vmid plus and minus the swing."""
     return CORE_BLOCK.format(lp=levels["limiter_high_v"], ln=levels["limiter_low_v"], x=swing)
@@ -223,15 +242,9 @@ ac dec 40 100k 20g
 let gate = v(xcore.gp) - v(xcore.gn)
 let laser = i(v.xload.vknee)
 write core.raw gate laser
-
-* current into out
-alter @vlp[acmag] = 0
-alter @vln[acmag] = 0
-alter @iout[acmag] = 1
-ac dec 40 10meg 20g
-let laser = i(v.xload.vknee)
-write out_balance.raw laser
-
+"""
+        + out_response("out_balance")
+        + """
 * steering transfer, x is half the gate difference
 dc vx -0.45 0.45 0.005
 let laser = i(v.xload.vknee)
@@ -270,30 +283,18 @@ let tail_on_v = v(xcore.tail)
 let gate_p_on_v = v(xcore.gp)
 let gate_n_on_v = v(xcore.gn)
 print laser_on_a out_on_v tail_on_v gate_p_on_v gate_n_on_v
-
-* current into out
-alter @vlp[acmag] = 0
-alter @vln[acmag] = 0
-alter @iout[acmag] = 1
-ac dec 40 10meg 20g
-let laser = i(v.xload.vknee)
-write out_on.raw laser
 """
-        + f"""
-* off state
-alter vx dc = {-swing}
-alter vlp dc = {levels["limiter_low_v"]}
-alter vln dc = {levels["limiter_high_v"]}
+        + out_response("out_on")
+        + "\n* off state\n"
+        + "\n".join(state_alters(levels, swing, on=False))
+        + """
 op
 let laser_off_a = i(v.xload.vknee)
 let out_off_v = v(out)
 print laser_off_a out_off_v
-
-* current into out
-ac dec 40 10meg 20g
-let laser = i(v.xload.vknee)
-write out_off.raw laser
-.endc
+"""
+        + out_response("out_off")
+        + """.endc
 .end
 """
     )
@@ -306,21 +307,10 @@ def dac_deck(corner, levels, swing):
         lines.append(f"* code {code}")
         for bit in (3, 2, 1, 0):
             lines.append(f"alter vb{bit} dc = {corner.vdd if code >> bit & 1 else 0}")
-        lines += [
-            f"alter vx dc = {swing}",
-            f"alter vlp dc = {levels['limiter_high_v']}",
-            f"alter vln dc = {levels['limiter_low_v']}",
-            "op",
-            f"let laser_on_{code}_a = i(v.xload.vknee)",
-            f"print laser_on_{code}_a",
-            f"alter vx dc = {-swing}",
-            f"alter vlp dc = {levels['limiter_low_v']}",
-            f"alter vln dc = {levels['limiter_high_v']}",
-            "op",
-            f"let laser_off_{code}_a = i(v.xload.vknee)",
-            f"print laser_off_{code}_a",
-            "",
-        ]
+        for state, on in (("on", True), ("off", False)):
+            lines += state_alters(levels, swing, on)
+            lines += ["op", f"let laser_{state}_{code}_a = i(v.xload.vknee)", f"print laser_{state}_{code}_a"]
+        lines.append("")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -533,11 +523,10 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def depth_record(driver):
+def depth_record(driver, current):
     """Cyclic depth error of the modelled full-scale current, with the .noise estimate as seeded noise."""
 
     # Take the last modelled period on a coarser grid.
-    time, current = model.laser_current(driver)
     stride = model.SAMPLES_PER_PERIOD // DEPTH_SAMPLES
     period = current[-model.SAMPLES_PER_PERIOD - 1 : -1 : stride]
     grid = numpy.arange(DEPTH_SAMPLES) * (model.PERIOD / DEPTH_SAMPLES)
@@ -556,10 +545,12 @@ def main():
         progress(f"corner {corner.name}, {corner.vdd} V, {corner.temperature} C, in {corner.folder}")
         driver = characterise(corner)
         measured = transistor_edges(corner)
-        modelled = model.edges_of(driver)
-        balance_only = model.edges_of(driver, poles=(driver.output_pole_balance,) * 2)
-        on_state_only = model.edges_of(driver, poles=(driver.output_pole_on,) * 2)
-        density, sweep = depth_record(driver)
+        time, switched = model.switch_current(driver)
+        current = model.output_current(driver, time, switched)
+        modelled = model.measure_edges(time, current)
+        balance_only = model.measure_edges(time, model.output_current(driver, time, switched, poles=(driver.output_pole_balance,) * 2))
+        on_state_only = model.measure_edges(time, model.output_current(driver, time, switched, poles=(driver.output_pole_on,) * 2))
+        density, sweep = depth_record(driver, current)
         errors = model.dac_errors(driver.code_on, driver.code_off)
     except (BenchError, spice.SimulationError, raw.RawError, model.ModelError, edges.EdgeError, depth.DepthError) as error:
         print(f"Error: model: {error}", file=sys.stderr)
@@ -574,13 +565,11 @@ def main():
     progress(f"depth: noise {density * 1e12:.1f} pA per root Hz, cyclic error {sweep.error_pct:.3f}% of {sweep.range:.4f} m")
 
     # Keep a record of the run for the datasheet plots.
-    time, current = model.laser_current(driver)
     record = {
         "corner": corner.name,
         "model": driver.to_record(),
         "modelled_period": {"time": (time[-model.SAMPLES_PER_PERIOD - 1 :] - time[-model.SAMPLES_PER_PERIOD - 1]).tolist(), "current": current[-model.SAMPLES_PER_PERIOD - 1 :].tolist()},
         "depth": {"distances": sweep.distances.tolist(), "errors": sweep.errors.tolist(), "error_pct": sweep.error_pct, "noise_density": density},
-        "dac_errors": errors.tolist(),
     }
     (corner.folder / "model.json").write_text(json.dumps(record))
 

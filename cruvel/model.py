@@ -248,22 +248,19 @@ def switch_device(model):
     return gate_source, current
 
 
-def laser_current(model, code=FULL_SCALE_CODE, poles=None, samples_per_period=SAMPLES_PER_PERIOD):
-    """Large-signal laser current under the clock; returns time and current over whole periods.
+def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_PERIOD):
+    """Laser-side switch current under the clock, before the output stage; returns time and current.
 
     v_lim = V_s tanh(A v_in / V_s)
     v_g = a_f LP_in(v_lim), v_p = V_mid + v_g / 2, v_n = V_mid - v_g / 2
     C_t dv_t/dt = i_d(v_p - v_t) + i_d(v_n - v_t) - (I_on - I_off)
-    i_laser = I_off + OUT(i_d(v_p - v_t))
+    i_sw = i_d(v_p - v_t)
 
     i_d is one switch's current from the steering sweep, and the tail node's capacitance C_t
     holds the common source through a fast edge, which the DC steering transfer does not show.
-    OUT is the output stage with the off-state pole on rising and the on-state pole on falling
-    current, unless poles gives (rising, falling). I_on and I_off are the code's DC levels.
-    Left out: slewing and peaking of the followers, which make the modelled gate edge faster
-    than the transistors', and the laser line's delay.
+    I_on and I_off are the code's DC levels. Left out: slewing and peaking of the followers,
+    which make the modelled gate edge faster than the transistors'.
     """
-    rising, falling = (model.output_pole_off, model.output_pole_on) if poles is None else poles
     if not 0 <= code <= FULL_SCALE_CODE:
         raise ModelError(f"no code {code}")
 
@@ -288,16 +285,33 @@ def laser_current(model, code=FULL_SCALE_CODE, poles=None, samples_per_period=SA
         dummy = numpy.interp(model.gate_bias - difference / 2 - tail, gate_source, device)
         tail += step * (main + dummy - dac) / model.tail_capacitance
         laser_side[index] = main
+    return time, laser_side
 
-    # Shape it at the output.
-    return time, model.code_off[code] + output_stage(laser_side, rising, falling, step)
+
+def output_current(model, time, switched, code=FULL_SCALE_CODE, poles=None):
+    """Laser current from the switch current: i_laser = I_off + OUT(i_sw).
+
+    OUT is the output stage with the off-state pole on rising and the on-state pole on falling
+    current, unless poles gives (rising, falling). The laser line's delay is left out.
+    """
+    rising, falling = (model.output_pole_off, model.output_pole_on) if poles is None else poles
+    return model.code_off[code] + output_stage(switched, rising, falling, time[1] - time[0])
+
+
+def laser_current(model, code=FULL_SCALE_CODE, poles=None, samples_per_period=SAMPLES_PER_PERIOD):
+    """Large-signal laser current under the clock over whole periods: switch_current, then output_current."""
+    time, switched = switch_current(model, code, samples_per_period)
+    return time, output_current(model, time, switched, code, poles)
+
+
+def measure_edges(time, current):
+    """Rise, fall and duty distortion of a modelled laser current over the measured periods."""
+    return edges.measure(time, current, SETTLING_PERIODS * PERIOD, PERIOD, MEASURED_PERIODS)
 
 
 def edges_of(model, code=FULL_SCALE_CODE, poles=None):
     """Rise, fall and duty distortion of the modelled laser current over the measured periods."""
-    time, current = laser_current(model, code, poles)
-    start = SETTLING_PERIODS * PERIOD
-    return edges.measure(time, current, start, PERIOD, MEASURED_PERIODS)
+    return measure_edges(*laser_current(model, code, poles))
 
 
 def dac_errors(code_on, code_off, step=STEP):

@@ -97,7 +97,7 @@ def dac_transfer(record, png_path):
     axes.set_ylabel("laser current, on minus off (mA)")
     axes.grid(True, linewidth=0.3)
     errors = axes.twinx()
-    errors.bar(codes, record["dac_errors"], width=0.4, alpha=0.3, color="tab:red", label="error")
+    errors.bar(codes, model.dac_errors(fitted.code_on, fitted.code_off), width=0.4, alpha=0.3, color="tab:red", label="error")
     errors.set_ylabel("error (%)")
     axes.legend(loc="upper left", fontsize="small")
     _save(figure, png_path)
