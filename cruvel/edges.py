@@ -29,6 +29,8 @@ RESAMPLE_POINTS = 301
 
 WINDOW_SLACK = 1e-6
 
+TAIL_BAND = 0.3e-3
+
 
 class EdgeError(ValueError):
     """A waveform on which an edge measurement cannot be made."""
@@ -63,6 +65,9 @@ class Period:
     high: float
     rising: Edge
     falling: Edge
+    peak: float
+    tail: float
+    tail_settled: bool
 
     @property
     def swing(self):
@@ -78,6 +83,11 @@ class Period:
     def distortion(self):
         """Distance of the high time from half the period."""
         return abs(self.high_time - self.length / 2)
+
+    @property
+    def overshoot(self):
+        """Peak of the high stretch above the high level, in percent of the high level."""
+        return 100 * (self.peak - self.high) / self.high
 
 
 @dataclass(frozen=True)
@@ -107,6 +117,16 @@ class Measurement:
         value, index = worst([-period.swing for period in self.periods])
         return -value, index
 
+    @property
+    def overshoot(self):
+        """Worst overshoot in percent of the high level and the index of its period."""
+        return worst([period.overshoot for period in self.periods])
+
+    @property
+    def fall_tail(self):
+        """Worst fall tail and the index of its period."""
+        return worst([period.tail for period in self.periods])
+
 
 def worst(values):
     """Return the largest value and its index (the first one on a tie)."""
@@ -123,16 +143,21 @@ def worst(values):
     return float(values[index]), index
 
 
-def measure(time, current, start, period, count):
-    """Measure rise, fall, duty distortion and swing over count periods from start."""
+def measure(time, current, start, period, count, band=TAIL_BAND):
+    """Measure edges, duty distortion, swing, overshoot and fall tail over count periods from start.
+
+    The fall tail ends where the current stays within band (amperes) of the period's low level.
+    """
 
     # Check the inputs and the window.
     time, current = _check_inputs(time, current, start, period, count)
+    if not numpy.isfinite(band) or band <= 0:
+        raise EdgeInputError(f"the tail band {band} must be a finite current above zero")
 
     # Measure each period on its own levels.
     periods = []
     for index in range(count):
-        periods.append(_measure_period(time, current, index, start + index * period, period))
+        periods.append(_measure_period(time, current, index, start + index * period, period, band))
     return Measurement(tuple(periods))
 
 
@@ -167,7 +192,7 @@ def _check_inputs(time, current, start, period, count):
     return time, current
 
 
-def _measure_period(time, current, index, start, length):
+def _measure_period(time, current, index, start, length, band):
     """Find the levels and edges of one period by iterating to settled levels."""
 
     # Estimate the levels from the spread of the period.
@@ -191,7 +216,13 @@ def _measure_period(time, current, index, start, length):
 
     # Measure the edges on the settled levels.
     rising, falling = _period_edges(time, current, index, start, end, low, high)
-    return Period(index, start, length, float(low), float(high), rising, falling)
+
+    # Find the peak of the high stretch and the tail of the low one.
+    _, high_stretch = _stretch(time, current, rising.middle, falling.middle, start, end)
+    tail, settled = _fall_tail(time, current, falling.middle, rising.first, start, end, low, band)
+    return Period(
+        index, start, length, float(low), float(high), rising, falling, float(numpy.max(high_stretch)), tail, settled
+    )
 
 
 def _check_levels(index, low, high, samples):
@@ -332,6 +363,60 @@ def _settled_level(time, current, begin, end, window_start, window_end):
     else:
         intervals = [(window_start, end), (window_end - (span - (end - window_start)), window_end)]
     return float(numpy.median(_resample(time, current, intervals)))
+
+
+def _fall_tail(time, current, begin, end, window_start, window_end, low, band):
+    """Time from begin until the current stays within band of low, and whether it settled.
+
+    The stretch runs to the next rise's first threshold, wrapped into the window. That rise leaves
+    the band upwards, so the band is held only up to its last upward crossing of the band's top.
+    A current that is out of the band just before the rise leaves it has not settled, and its
+    tail is the whole stretch.
+    """
+
+    # Cut the stretch where the next rise leaves the band.
+    times, currents = _stretch(time, current, begin, end, window_start, window_end)
+    whole = float(times[-1] - begin)
+    under_top = numpy.flatnonzero(currents <= low + band)
+    if under_top.size == 0 or currents[under_top[-1]] < low - band:
+        return whole, False
+    departure = int(under_top[-1])
+
+    # Find the last entry into the band before the departure.
+    outside = numpy.flatnonzero(numpy.abs(currents[: departure + 1] - low) > band)
+    if outside.size == 0:
+        return 0.0, True
+    sample = int(outside[-1])
+    edge = low + band if currents[sample] > low else low - band
+    return float(_interpolate(times, currents, sample, edge) - begin), True
+
+
+def _stretch(time, current, begin, end, window_start, window_end):
+    """Samples from begin to end with interpolated ends, wrapped into the window.
+
+    A stretch that runs past the window's end continues from the window's start, shifted by one
+    period, so its times keep increasing.
+    """
+
+    # Wrap the end into the window and split the stretch where it wraps.
+    length = window_end - window_start
+    end = window_start + (end - window_start) % length
+    if end > begin:
+        pieces = [(begin, end, 0.0)]
+    else:
+        pieces = [(begin, window_end, 0.0), (window_start, end, length)]
+
+    # Join the samples inside each piece, with the current interpolated at the ends.
+    times, currents = [], []
+    for number, (first, last, shift) in enumerate(pieces):
+        inside = (time > first) & (time < last)
+        points = [numpy.array([first]), time[inside], numpy.array([last])]
+        if number < len(pieces) - 1:
+            points.pop()
+        piece = numpy.concatenate(points)
+        times.append(piece + shift)
+        currents.append(numpy.interp(piece, time, current))
+    return numpy.concatenate(times), numpy.concatenate(currents)
 
 
 def _resample(time, current, intervals):

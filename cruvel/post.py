@@ -7,7 +7,7 @@ from pathlib import Path
 
 from cruvel import raw, stress
 from cruvel.bandwidth import BandwidthError, BandwidthInputError, upper_3db
-from cruvel.edges import EdgeError, EdgeInputError, measure
+from cruvel.edges import TAIL_BAND, EdgeError, EdgeInputError, measure
 from cruvel.notation import spice_number
 
 
@@ -38,7 +38,7 @@ def main(arguments=None):
 
 
 def run_tran(options):
-    """Measure rise, fall, duty distortion and smallest swing of a laser current."""
+    """Measure rise, fall, duty distortion, smallest swing, overshoot and fall tail of a laser current."""
 
     # Read the signal.
     plot = _read_plot(options)
@@ -53,28 +53,40 @@ def run_tran(options):
     )
 
     # Measure the window and report each period.
-    result = measure(plot.axis, current, options.start, options.period, options.count)
+    result = measure(plot.axis, current, options.start, options.period, options.count, options.tail_band)
     for period in result.periods:
         _progress(
             options,
             f"period {period.index}: low {period.low * 1e3:.4f} mA, high {period.high * 1e3:.4f} mA,"
             f" rise {period.rising.duration * 1e12:.2f} ps, fall {period.falling.duration * 1e12:.2f} ps,"
-            f" high time {period.high_time * 1e12:.2f} ps",
+            f" high time {period.high_time * 1e12:.2f} ps, peak {period.peak * 1e3:.4f} mA"
+            f" ({period.overshoot:+.2f}%), fall tail {period.tail * 1e12:.2f} ps",
         )
+        if not period.tail_settled:
+            _progress(
+                options,
+                f"period {period.index}: the current does not stay within {options.tail_band * 1e3:.4g} mA"
+                " of the low level before the next rise; the fall tail is the whole low stretch",
+            )
 
     # Print the worst cases.
     rise, rise_index = result.rise
     fall, fall_index = result.fall
     dcd, dcd_index = result.dcd
     swing, swing_index = result.swing_min
+    overshoot, overshoot_index = result.overshoot
+    tail, tail_index = result.fall_tail
     _progress(
         options,
-        f"worst periods: rise {rise_index}, fall {fall_index}, dcd {dcd_index}, swing {swing_index}",
+        f"worst periods: rise {rise_index}, fall {fall_index}, dcd {dcd_index}, swing {swing_index},"
+        f" overshoot {overshoot_index}, fall tail {tail_index}",
     )
     _figure("rise_ps", rise * 1e12)
     _figure("fall_ps", fall * 1e12)
     _figure("dcd_ps", dcd * 1e12)
     _figure("swing_ma", swing * 1e3)
+    _figure("overshoot_pct", overshoot)
+    _figure("fall_tail_ps", tail * 1e12)
     return 0
 
 
@@ -119,6 +131,12 @@ def _parser():
     tran.add_argument("--period", required=True, type=_positive, help="seconds, clock period")
     tran.add_argument("--count", required=True, type=_count, help="number of periods")
     tran.add_argument("--negate", action="store_true", help="negate the signal (when the vector is negative with the laser on)")
+    tran.add_argument(
+        "--tail-band",
+        type=_positive,
+        default=TAIL_BAND,
+        help="amperes, distance from the low level that ends the fall tail (default 0.3m)",
+    )
     tran.set_defaults(run=run_tran)
 
     # Describe the AC kind.

@@ -92,6 +92,35 @@ def single_pole(time, low, high, delay, rise_tau, fall_tau, high_time, period=PE
     return current
 
 
+def bump(time, height, center, width, period=PERIOD):
+    """Periodic Gaussian bump of a height at phase center, standard deviation width."""
+    phase = (time - center + period / 2) % period - period / 2
+    return height * numpy.exp(-0.5 * (phase / width) ** 2)
+
+
+def sagging_low(time, low, high, sag, period=PERIOD):
+    """Square wave whose low half slides from low + sag down to low - sag and jumps into a 10 ps rise.
+
+    The rise starts at each period's start and the 100 ps fall at half the period, so the current
+    never rests near one level while it is low.
+    """
+
+    # Rise from the end of the slide, hold, fall to the top of the slide.
+    phase = time % period
+    half = period / 2
+    bottom = low - sag
+    current = numpy.full_like(time, high, dtype=float)
+    up = phase < 10e-12
+    current[up] = bottom + (high - bottom) * phase[up] / 10e-12
+    down = (phase >= half) & (phase < half + 100e-12)
+    current[down] = high - (high - low - sag) * (phase[down] - half) / 100e-12
+
+    # Slide down through the low level until the next rise.
+    sliding = phase >= half + 100e-12
+    current[sliding] = low + sag - 2 * sag * (phase[sliding] - half - 100e-12) / (half - 100e-12)
+    return current
+
+
 STRESS_DECK = """* stress test deck: the first line is the title
 .lib sky130.lib.spice tt
 .include cells.spice

@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from cruvel.edges import EdgeError, EdgeInputError, measure, worst
-from synthetic import PERIOD, single_pole, trapezoid
+from synthetic import PERIOD, bump, sagging_low, single_pole, trapezoid
 
 
 STEP = 1e-12
@@ -145,6 +145,106 @@ def test_smallest_swing_is_picked_first_or_last(small):
     builders = [lambda times, high=high: trapezoid(times, LOW, high, 0.3e-9, 100e-12, 100e-12, 2e-9) for high in highs]
     result = measure(time, per_period(time, builders), 4e-9, PERIOD, 4)
     assert result.swing_min == (pytest.approx(24e-3, rel=1e-6), small)
+
+
+def test_overshoot_is_the_peak_over_the_high_level_in_percent_of_the_high_level():
+    time = grid()
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 100e-12, 200e-12, 2e-9) + bump(time, 3.1e-3, 0.6e-9, 30e-12)
+    result = measure(time, current, 4e-9, PERIOD, 4)
+    assert result.overshoot[0] == pytest.approx(10.0, abs=0.01)
+    for period in result.periods:
+        assert period.peak == pytest.approx(HIGH + 3.1e-3, rel=1e-6)
+        assert period.high == pytest.approx(HIGH, rel=1e-6)
+
+
+def test_ringing_low_level_is_no_overshoot():
+    time = grid()
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 100e-12, 200e-12, 2e-9) + bump(time, 5e-3, 3.2e-9, 30e-12)
+    result = measure(time, current, 4e-9, PERIOD, 4)
+    assert result.overshoot[0] == pytest.approx(0, abs=1e-9)
+
+
+def test_window_starting_in_the_high_half_finds_the_same_overshoot_and_tail():
+    time = grid()
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 100e-12, 200e-12, 2e-9) + bump(time, 3.1e-3, 0.6e-9, 30e-12)
+    result = measure(time, current, 5.3e-9, PERIOD, 4)
+    assert result.overshoot[0] == pytest.approx(10.0, abs=0.01)
+    assert result.fall_tail[0] == pytest.approx(98e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("large", [0, 3])
+def test_largest_overshoot_is_picked_first_or_last(large):
+    time = grid()
+    heights = [2e-3] * 6
+    heights[large + 1] = 4e-3
+    builders = [
+        lambda times, height=height: trapezoid(times, LOW, HIGH, 0.3e-9, 100e-12, 100e-12, 2e-9)
+        + bump(times, height, 0.6e-9, 30e-12)
+        for height in heights
+    ]
+    result = measure(time, per_period(time, builders), 4e-9, PERIOD, 4)
+    assert result.overshoot == (pytest.approx(100 * 4 / 31, abs=0.01), large)
+
+
+def test_linear_fall_of_200_ps_has_a_tail_of_98_ps():
+    time = grid()
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 100e-12, 200e-12, 2e-9)
+    result = measure(time, current, 4e-9, PERIOD, 4)
+    assert result.fall_tail[0] == pytest.approx(98e-12, abs=0.2e-12)
+    assert all(period.tail_settled for period in result.periods)
+
+
+def test_single_pole_tail_is_tau_times_ln_of_half_the_swing_over_the_band():
+    time = grid()
+    current = single_pole(time, LOW, HIGH, 0.3e-9, 50e-12, 100e-12, 2e-9)
+    result = measure(time, current, 4e-9, PERIOD, 4)
+    assert result.fall_tail[0] == pytest.approx(100e-12 * math.log(50), abs=0.5e-12)
+
+
+def test_wider_band_shortens_the_single_pole_tail():
+    time = grid()
+    current = single_pole(time, LOW, HIGH, 0.3e-9, 50e-12, 100e-12, 2e-9)
+    result = measure(time, current, 4e-9, PERIOD, 4, band=0.6e-3)
+    assert result.fall_tail[0] == pytest.approx(100e-12 * math.log(25), abs=0.5e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_ends_after_the_last_excursion_from_the_band(sign):
+    time = grid()
+    excursion = bump(time, sign * 1e-3, 3.3e-9, 30e-12)
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 100e-12, 200e-12, 2e-9) + excursion
+    result = measure(time, current, 4e-9, PERIOD, 4)
+    leaving = 30e-12 * math.sqrt(2 * math.log(1 / 0.3))
+    assert result.fall_tail[0] == pytest.approx(3.3e-9 + leaving - 2.35e-9, abs=0.2e-12)
+    assert all(period.tail_settled for period in result.periods)
+
+
+@pytest.mark.parametrize("slow", [0, 3])
+def test_longest_fall_tail_is_picked_first_or_last(slow):
+    time = grid()
+    taus = [100e-12] * 6
+    taus[slow + 1] = 150e-12
+    builders = [lambda times, tau=tau: single_pole(times, LOW, HIGH, 0.3e-9, 50e-12, tau, 2e-9) for tau in taus]
+    result = measure(time, per_period(time, builders), 4e-9, PERIOD, 4)
+    assert result.fall_tail == (pytest.approx(150e-12 * math.log(50), abs=0.5e-12), slow)
+
+
+def test_low_level_that_never_settles_reports_the_whole_low_stretch():
+    time = grid()
+    current = sagging_low(time, LOW, HIGH, 1.5e-3)
+    result = measure(time, current, 4e-9, PERIOD, 4)
+    for period in result.periods:
+        assert not period.tail_settled
+        assert period.tail == pytest.approx(period.rising.first + PERIOD - period.falling.middle, abs=1e-15)
+    assert result.fall_tail[0] == pytest.approx(1.948e-9, abs=3e-12)
+
+
+@pytest.mark.parametrize("band", [0, -0.3e-3, float("nan"), float("inf")])
+def test_tail_band_that_is_not_a_positive_current_fails(band):
+    time = grid()
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 100e-12, 100e-12, 2e-9)
+    with pytest.raises(EdgeInputError, match="tail band"):
+        measure(time, current, 4e-9, PERIOD, 4, band=band)
 
 
 def test_worst_returns_the_largest_value_and_its_index():

@@ -10,7 +10,7 @@ import numpy
 import pytest
 
 from cruvel.notation import spice_number
-from synthetic import PERIOD, trapezoid, write_raw, write_stress_case
+from synthetic import PERIOD, sagging_low, trapezoid, write_raw, write_stress_case
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,17 +76,43 @@ write ac.raw
 TRAN = ["tran", "--signal", SIGNAL, "--start", "4n", "--period", "4n", "--count", "4"]
 
 
-def test_tran_prints_rise_fall_dcd_and_swing(tmp_path):
+def test_tran_prints_rise_fall_dcd_swing_overshoot_and_tail(tmp_path):
     write_tran(tmp_path)
     status, figures, errors = post(tmp_path, *TRAN)
     assert status == 0, errors
-    assert set(figures) == {"rise_ps", "fall_ps", "dcd_ps", "swing_ma"}
+    assert set(figures) == {"rise_ps", "fall_ps", "dcd_ps", "swing_ma", "overshoot_pct", "fall_tail_ps"}
     assert figures["rise_ps"] == pytest.approx(60, abs=0.2)
     assert figures["fall_ps"] == pytest.approx(120, abs=0.2)
     assert figures["dcd_ps"] == pytest.approx(100, abs=0.5)
     assert figures["swing_ma"] == pytest.approx(30, rel=1e-4)
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["fall_tail_ps"] == pytest.approx(98, abs=0.2)
     assert "period 3" in errors
     assert not any(line.startswith("Error") for line in errors.splitlines())
+
+
+def test_tran_takes_the_tail_band_in_amperes(tmp_path):
+    write_tran(tmp_path)
+    status, figures, errors = post(tmp_path, *TRAN, "--tail-band", "0.6m")
+    assert status == 0, errors
+    assert figures["fall_tail_ps"] == pytest.approx(96, abs=0.2)
+
+
+def test_tran_says_when_the_low_level_never_settles(tmp_path):
+    time = numpy.arange(0, 6 * PERIOD + 0.5e-12, 1e-12)
+    write_raw(tmp_path / "tran.raw", {"time": time, SIGNAL: sagging_low(time, 1e-3, 31e-3, 1.5e-3)})
+    status, figures, errors = post(tmp_path, *TRAN)
+    assert status == 0, errors
+    assert figures["fall_tail_ps"] == pytest.approx(1948, abs=3)
+    assert "period 0: the current does not stay within 0.3 mA" in errors
+
+
+@pytest.mark.parametrize("band", ["0", "-0.3m", "x", "nan"])
+def test_tail_band_that_is_not_a_positive_number_fails_with_status_2(tmp_path, band):
+    write_tran(tmp_path)
+    status, figures, _ = post(tmp_path, *TRAN, "--tail-band", band)
+    assert status == 2
+    assert figures == {}
 
 
 def test_tran_reads_an_ascii_file_given_by_raw_and_plain_numbers(tmp_path):
@@ -108,13 +134,16 @@ def test_tran_and_ac_on_files_made_by_ngspice(tmp_path):
     (tmp_path / "run.sp").write_text(NGSPICE_DECK)
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    status, figures, errors = post(tmp_path, "tran", "--signal", "i(vknee)", *TRAN[3:])
+    # ngspice's samples skip the corner where the fall ends, so the band sits on the ramp (4 mA).
+    status, figures, errors = post(tmp_path, "tran", "--signal", "i(vknee)", *TRAN[3:], "--tail-band", "3m")
     assert status == 0, errors
     assert figures == {
         "rise_ps": pytest.approx(60, abs=0.5),
         "fall_ps": pytest.approx(120, abs=0.5),
         "dcd_ps": pytest.approx(100, abs=0.5),
         "swing_ma": pytest.approx(30, rel=1e-3),
+        "overshoot_pct": pytest.approx(0, abs=1e-3),
+        "fall_tail_ps": pytest.approx(80, abs=0.5),
     }
     status, figures, errors = post(tmp_path, "ac", "--signal", "v(out)", "--reference", "50meg")
     assert status == 0, errors
