@@ -55,24 +55,49 @@ meas tran gp_high max v(xdut.xcore.gp) from=102n to=118n
 meas tran gp_low min v(xdut.xcore.gp) from=102n to=118n
 meas tran gn_high max v(xdut.xcore.gn) from=102n to=118n
 meas tran gn_low min v(xdut.xcore.gn) from=102n to=118n
-let gate_swing_v = min(gp_high - gp_low, gn_high - gn_low)
+let gate_peak_swing_v = min(gp_high - gp_low, gn_high - gn_low)
+print gate_peak_swing_v
+
+* settled levels of the pair, last 0.8 ns of each half period
+* the laser is on in even halves, where gp is high and the dummy device is off
+let gp_level = vector(8)
+let gn_level = vector(8)
+foreach half 0 1 2 3 4 5 6 7
+  let begin = 103.2n + 2n * $half
+  let end = begin + 0.8n
+  meas tran gp_settled_$half avg v(xdut.xcore.gp) from=$&begin to=$&end
+  meas tran gn_settled_$half avg v(xdut.xcore.gn) from=$&begin to=$&end
+  meas tran main_settled_$half avg v(xdut.xcore.xsw_main) from=$&begin to=$&end
+  meas tran dummy_settled_$half avg v(xdut.xcore.xsw_dummy) from=$&begin to=$&end
+  meas tran tail_settled_$half avg v(xdut.xcore.tail) from=$&begin to=$&end
+  let gp_level[$half] = gp_settled_$half
+  let gn_level[$half] = gn_settled_$half
+end
+
+* settled swing of each gate in each period
+let gate_swings = vector(8)
+let cycle = 0
+while cycle < 4
+  let gate_swings[2 * cycle] = gp_level[2 * cycle] - gp_level[2 * cycle + 1]
+  let gate_swings[2 * cycle + 1] = gn_level[2 * cycle + 1] - gn_level[2 * cycle]
+  let gp_swing = gate_swings[2 * cycle]
+  let gn_swing = gate_swings[2 * cycle + 1]
+  echo period $&cycle: settled gate swing gp $&gp_swing V, gn $&gn_swing V
+  let cycle = cycle + 1
+end
+let gate_swing_v = vecmin(gate_swings)
 print gate_swing_v
 
-* off device terminals, settled last nanosecond of each half period
-* the dummy is off while the laser is on (even halves), the main device in odd halves
+* off device terminals in the same windows
 foreach half 0 2 4 6
-  let begin = 103n + 2n * $half
-  let end = begin + 1n
-  meas tran off_drain_$half avg v(xdut.xcore.xsw_dummy) from=$&begin to=$&end
-  meas tran off_gate_$half avg v(xdut.xcore.gn) from=$&begin to=$&end
-  meas tran off_source_$half avg v(xdut.xcore.tail) from=$&begin to=$&end
+  let off_drain_$half = dummy_settled_$half
+  let off_gate_$half = gn_settled_$half
+  let off_source_$half = tail_settled_$half
 end
 foreach half 1 3 5 7
-  let begin = 103n + 2n * $half
-  let end = begin + 1n
-  meas tran off_drain_$half avg v(xdut.xcore.xsw_main) from=$&begin to=$&end
-  meas tran off_gate_$half avg v(xdut.xcore.gp) from=$&begin to=$&end
-  meas tran off_source_$half avg v(xdut.xcore.tail) from=$&begin to=$&end
+  let off_drain_$half = main_settled_$half
+  let off_gate_$half = gp_settled_$half
+  let off_source_$half = tail_settled_$half
 end
 set tail_low = "$&tail_min_v"
 set unit_gate = "$&unit_gate_v"
@@ -99,7 +124,8 @@ foreach half 0 1 2 3 4 5 6 7
 end
 let off_on_pct = max(max($share_0, $share_2), max($share_4, $share_6))
 let off_off_pct = max(max($share_1, $share_3), max($share_5, $share_7))
-print off_on_pct off_off_pct
+let off_branch_pct = max(off_on_pct, off_off_pct)
+print off_on_pct off_off_pct off_branch_pct
 setplot tran1
 
 * operating point check: 1 mA pre-bias plus half of 30 mA
