@@ -52,6 +52,15 @@ while code < 16
   let code_mean = mean[code]
   echo code $&code: steered $&code_steered mA, laser mean $&code_mean mA, tail $&tail_on V, master drain $&master_on V
 
+  * peak of the high half periods against the settled levels
+  meas tran peak1 max i(v.xload.vknee) from=102n to=104n
+  meas tran peak2 max i(v.xload.vknee) from=106n to=108n
+  meas tran peak3 max i(v.xload.vknee) from=110n to=112n
+  let peak_ma_$&code = 1000 * max(peak1, max(peak2, peak3))
+  let high_ma_$&code = 1000 * (high1 + high2 + high3) / 3
+  let low_ma_$&code = 1000 * (low1 + low2 + low3) / 3
+  print peak_ma_$&code high_ma_$&code low_ma_$&code
+
   * operating point check: 1 mA pre-bias plus half of the code current
   let expected = 1 + code
   if abs(code_mean - expected) > 0.1 * expected
@@ -80,6 +89,16 @@ while code < 15
   let code = code + 1
 end
 let min_step_ma = vecmin(step)
-print error_pct min_step_ma
+
+* code of the largest error, the first on a tie
+let worst_code = 0
+let code = 1
+while code < 16
+  if error[code] > error[worst_code]
+    let worst_code = code
+  end
+  let code = code + 1
+end
+print error_pct min_step_ma worst_code
 .endc
 .end
