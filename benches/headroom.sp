@@ -31,8 +31,18 @@ Eng ngate 0 xdut.ln 0 1
 Ens nsource 0 xdut.xcore.xfn_source 0 1
 Xfn ndrain ngate nsource nsource sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20.3 as=23.2 pd=74.1 ps=84.6
 
+* lone copies of each follower's sink
+* drain on the follower's source, gate on nbias, source and body on vss; the size follows XM3 in the follower
+.param sink_w=180 sink_l=0.5 sink_nf=18 sink_ad=26.1 sink_as=29 sink_pd=95.2 sink_ps=106
+Esg sinkgate 0 xdut.nbias 0 1
+Espd psink 0 xdut.xcore.xfp_source 0 1
+Xsp psink sinkgate 0 0 sky130_fd_pr__nfet_01v8 w={sink_w} l={sink_l} nf={sink_nf} ad={sink_ad} as={sink_as} pd={sink_pd} ps={sink_ps}
+Esnd nsink 0 xdut.xcore.xfn_source 0 1
+Xsn nsink sinkgate 0 0 sky130_fd_pr__nfet_01v8 w={sink_w} l={sink_l} nf={sink_nf} ad={sink_ad} as={sink_as} pd={sink_pd} ps={sink_ps}
+
 .control
 save i(v.xload.vknee) v(pdrain) v(psource) v(ndrain) v(nsource) @m.xfp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save v(psink) v(nsink) @m.xsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xsn.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10p 106n 0 20p
 
 * operating point check: 1 mA pre-bias plus half of 30 mA
@@ -48,5 +58,13 @@ meas tran margin_p_v min margin_p from=102n to=106n
 meas tran margin_n_v min margin_n from=102n to=106n
 let margin_mv = 1000 * min(margin_p_v, margin_n_v)
 print margin_mv
+
+* sink margin over the same period
+let sink_p = v(psink) - @m.xsp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_n = v(nsink) - @m.xsn.msky130_fd_pr__nfet_01v8[vdsat]
+meas tran sink_p_v min sink_p from=102n to=106n
+meas tran sink_n_v min sink_n from=102n to=106n
+let sink_margin_mv = 1000 * min(sink_p_v, sink_n_v)
+print sink_margin_mv
 .endc
 .end
