@@ -1,0 +1,62 @@
+## Settled gate swing under 0.50 V at the slow corners
+
+The settled gate swing at the lvt pair (the last 0.8 ns of each half period) is 0.469 V at ss_cold and
+0.460 V at ss_hot, against the project's row of 0.50 V. It is 0.510 V at tt and 0.504 V at ff_hot, so the
+fast and typical corners meet the row by 10 mV or less. The peak-to-peak swing, which tran printed as the gate
+swing before, is 0.64 to 0.77 V because it includes the ringing after each edge. The off branch still carries
+under 0.5% of 30 mA (0.36% at ss_hot). The swing is set by the limiter's swing and the follower, and it is
+not fixed yet.
+
+| Corner | Settled swing (V) | Peak-to-peak swing (V) | Off branch (% of 30 mA) |
+|---|---|---|---|
+| tt | 0.510 | 0.765 | 0.0057 |
+| ss_cold | 0.469 | 0.678 | 0.0017 |
+| ss_hot | 0.460 | 0.642 | 0.361 |
+| ff_hot | 0.504 | 0.754 | 0.056 |
+
+Figures from `signoff sim signoff/cruvel.toml tran --corner C` on the extracted core, commit 738c820.
+
+## Laser current overshoot of 10 to 16%
+
+The laser current peaks 10.6% above its settled high level at tt and 15.5% at ff_hot (36.15 mA against
+31.30 mA), against the project's 5% row. The switch gates ring near 1 GHz after every edge (gp rises about
+140 mV above its settled level at ff_hot), and the laser current follows. At the slow corners the gates ring as
+well (about 100 mV at ss_hot), but the laser current overshoots by only 2.0% at ss_cold and 0.2% at ss_hot.
+Lower codes overshoot far more in proportion: at ss_hot code 1 peaks at 4.93 mA against a settled 2.88 mA
+(dac bench). The gate drive must be damped at its cause. It is not fixed yet.
+
+Figures from `signoff sim signoff/cruvel.toml tran --corner C` and `... dac --corner C --samples 0` on the
+extracted core, commit 738c820.
+
+## Fall tail of 430 to 500 ps
+
+After the 80 to 20% fall, the laser current slows near 2.5 mA (at ff_hot it pauses at about 2.3 mA) and then
+takes several hundred picoseconds to come within 0.3 mA of its low level of 1.04 to 1.09 mA. The time from the falling 50% crossing to that band is
+435 ps at tt, 431 ps at ss_cold, 503 ps at ss_hot and 465 ps at ff_hot, against the project's 400 ps row.
+Once the switch is off, the main cascode's source charges only through the cascode's subthreshold current.
+Routing the pre-bias through the cascode would keep it conducting. It is not fixed yet.
+
+Figures from `signoff sim signoff/cruvel.toml tran --corner C` on the extracted core, commit 738c820.
+
+## Follower sink in triode at the slow corners
+
+The sink's drain-source voltage minus its Vdsat falls to -37 mV at ss_cold and -103 mV at ss_hot, against the
+project's 50 mV row (55 mV at tt, 241 mV at ff_hot). The worst instant comes just after the falling edge of the
+P follower (104.7 ns at ss_hot), where the follower's source dips below the sink's Vdsat. The sink then gives
+less current just when it must pull the switch gate down. It needs a lower Vdsat and more current at that
+edge. It is not fixed yet.
+
+Figures from `signoff sim signoff/cruvel.toml headroom --corner C` on the extracted core, commit 738c820.
+
+## DAC figures move with the time step
+
+The dac bench runs each code with a 50 ps largest step, against 20 ps in tran. At ff_hot its code-15 peak reads
+37.47 mA against 36.15 mA from tran. The same deck with a 20 ps largest step gives 36.15 mA, so the 1.3 mA
+difference is integration error. At ss_hot the step also moves error_pct from 7.65% to 8.10% (code 1, whose
+settled window sits on the ringing). The figures above come from the bench as committed. A row on the
+per-code peaks, or on settling within 2%, needs the 20 ps step first. The bench takes about 35 s at ss_hot
+with that step, against about 21 s now.
+
+Scratch runs of the deck that `signoff sim signoff/cruvel.toml dac --corner C --samples 0` wrote (commit
+738c820), with only the transient's step changed, run with ngspice outside signoff. The code-15 run covers
+ff_hot, and the full run covers ss_hot.
