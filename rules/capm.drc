@@ -2,7 +2,9 @@
 
 # capm.10 of the kit's rules, missing from sky130A_mr.drc: no nwell, diff, tap, poly, li or met1 edge may run
 # under a MIM capacitor, so only met2 and above pass beneath one
-source($input)
+
+# the cell named on the command line, or the layout's top cell
+$cell ? source($input, $cell) : source($input)
 report("capm.10", $report)
 threads(1)
 
