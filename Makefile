@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # bench post scripts call python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test pytest layout extract capm-drc signoff transient plots layout-plot bootstrap restart-hazard crossings shorted-laser dac-mismatch clean
+.PHONY: all test pytest layout extract capm-drc signoff transient plots layout-plot bootstrap restart-hazard startup crossings shorted-laser dac-mismatch clean
 
 all: test
 
@@ -23,8 +23,8 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# run the tests, the MIM rule and the sign-off of both configurations
-test: pytest capm-drc signoff
+# run the tests and the sign-off of both configurations, the core's with its capm.10 row
+test: pytest signoff
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -48,11 +48,9 @@ $(LAYOUT)/core.spice: $(LAYOUT)/core.gds $(VENV)/ready cruvel/merge.py
 	signoff extract layout/extract.toml core
 	$(PYTHON) -m cruvel.merge build/extracted/core.spice $@
 
-# check capm.10, which the kit's sign-off deck lacks
+# check capm.10 on the drawn core, as the bench capm of signoff/core.toml does inside its verdict
 capm-drc: layout
-	rm -f $(LAYOUT)/capm.lyrdb
-	klayout -b -r rules/capm.drc -rd input=$(abspath $(LAYOUT)/core.gds) -rd report=$(abspath $(LAYOUT)/capm.lyrdb)
-	$(SYSTEM_PYTHON) -m cruvel.markers $(LAYOUT)/capm.lyrdb --rule capm.10 --present capm.count
+	$(SYSTEM_PYTHON) -m cruvel.markers $(LAYOUT)/capm.lyrdb --deck rules/capm.drc --layout $(LAYOUT)/core.gds --rule capm.10 --present capm.count
 
 signoff: $(VENV)/ready extract
 	signoff run $(CONFIG)
@@ -82,28 +80,43 @@ bootstrap: $(VENV)/ready
 	cp -r benches circuits cruvel signoff build/bootstrap/
 	sed -i 's/^XM1 drain inr source source/XM1 vdd inr source source/' build/bootstrap/circuits/follower.spice
 	grep -q '^XM1 vdd inr source source' build/bootstrap/circuits/follower.spice
-	@for corner in tt ss_cold ss_hot ff_hot; do \
+	@failed=0; \
+	for corner in tt ss_cold ss_hot ff_hot; do \
 	  echo "running ac at $$corner, bootstrapped and with the drain on vdd"; \
-	  signoff sim $(CONFIG) ac --corner $$corner --samples 0 --schematic > build/bootstrap/bootstrapped_$$corner.log 2>&1; \
-	  (cd build/bootstrap && signoff sim $(CONFIG) ac --corner $$corner --samples 0 --schematic) > build/bootstrap/drain_on_vdd_$$corner.log 2>&1; \
+	  signoff sim $(CONFIG) ac --corner $$corner --samples 0 --schematic > build/bootstrap/bootstrapped_$$corner.log 2>&1 \
+	    || { echo "Error: signoff failed, see build/bootstrap/bootstrapped_$$corner.log"; failed=1; }; \
+	  (cd build/bootstrap && signoff sim $(CONFIG) ac --corner $$corner --samples 0 --schematic) > build/bootstrap/drain_on_vdd_$$corner.log 2>&1 \
+	    || { echo "Error: signoff failed, see build/bootstrap/drain_on_vdd_$$corner.log"; failed=1; }; \
 	  for variant in bootstrapped drain_on_vdd; do \
 	    log=build/bootstrap/$${variant}_$$corner.log; \
 	    line=$$(grep -m1 "^ac $$corner:" $$log); \
 	    laser=$$(echo "$$line" | grep -oE '\bbw_mhz=[0-9.e+]+'); \
 	    limiter=$$(echo "$$line" | grep -oE '\blimiter_bw_mhz=[0-9.e+]+'); \
-	    if [ -z "$$laser" ] || [ -z "$$limiter" ]; then echo "Error: no bandwidth figures in $$log"; exit 1; fi; \
+	    if [ -z "$$laser" ] || [ -z "$$limiter" ]; then echo "Error: no bandwidth figures in $$log"; failed=1; continue; fi; \
 	    echo "$$variant $$corner: $$laser $$limiter"; \
 	  done; \
-	done
+	done; \
+	exit $$failed
 
-# raise the code together with the clock restart, against the stated sequence
-restart-hazard: $(VENV)/ready
+# raise the code together with the clock restart, against the stated sequence, on the extracted core
+restart-hazard: $(VENV)/ready extract
 	rm -rf build/hazard
-	mkdir -p build/hazard
+	mkdir -p build/hazard/build
 	cp -r benches circuits cruvel signoff build/hazard/
+	cp -r $(LAYOUT) build/hazard/build/
 	sed -i 's/^\.param code_at=302n/.param code_at=2n/' build/hazard/benches/restart.sp
 	grep -q '^\.param code_at=2n' build/hazard/benches/restart.sp
-	cd build/hazard && signoff sim $(CONFIG) restart --corner tt | grep -o '[a-z]*_[0-9]*ns_ma=[0-9.]*'
+	@cd build/hazard && status=0; \
+	signoff sim $(CONFIG) restart --corner tt > restart.log 2>&1 || status=$$?; \
+	grep -o '[a-z]*_[0-9]*ns_ma=[0-9.]*' restart.log || { echo "Error: no levels in build/hazard/restart.log"; status=1; }; \
+	if [ $$status -ne 0 ]; then echo "Error: signoff failed, see build/hazard/restart.log"; fi; \
+	exit $$status
+
+# bring vld up, then vdd with the clock running at code 15, and time the laser swing from vdd at 90%
+STARTUP_CORNERS ?= tt,ss_cold,ss_hot
+
+startup: $(VENV)/ready extract
+	signoff sim -j 2 benches/records.toml startup --corner $(STARTUP_CORNERS)
 
 # picture of the drawn core for the datasheet
 layout-plot: layout
