@@ -1,6 +1,7 @@
 """Model bench: block simulations, fit and transistor check."""
 
 import json
+import math
 import os
 import re
 import sys
@@ -49,6 +50,12 @@ NOISE_SEED = 1
 
 # Noise band of the depth record: the clock's first harmonics, 100 MHz to 2.5 GHz
 NOISE_BAND = (100e6, 2.5e9)
+
+# Burst start: modelled until the coupling offset is a ten-thousandth of the gate swing
+BURST_RESIDUE = 1e-4
+
+# Burst low levels: the restart bench's windows, 50 and 100 ns after the first edge
+BURST_WINDOWS = {"burst_low_50ns_ma": (51.2e-9, 52e-9), "burst_low_100ns_ma": (99.2e-9, 100e-9)}
 
 # One term of the .noise summary
 NOISE_TERM = re.compile(r"^\s*onoise_total[._](\S+)\s*=?\s*(\S+)\s*$")
@@ -529,13 +536,57 @@ def depth_record(driver, current):
     # Take the last modelled period on a coarser grid.
     stride = model.SAMPLES_PER_PERIOD // DEPTH_SAMPLES
     period = current[-model.SAMPLES_PER_PERIOD - 1 : -1 : stride]
-    grid = numpy.arange(DEPTH_SAMPLES) * (model.PERIOD / DEPTH_SAMPLES)
 
     # Demodulate at distances across the range.
     density = model.noise_in_band(driver.noise_frequency, driver.noise_density, *NOISE_BAND)
-    distances = numpy.arange(DISTANCE_POINTS) / DISTANCE_POINTS * depth.unambiguous_range(model.CLOCK_FREQUENCY)
-    sweep = depth.cyclic_error(grid, period, model.CLOCK_FREQUENCY, distances, density, RECORD_PERIODS, NOISE_SEED)
+    sweep = depth.cyclic_error(depth_grid(), period, model.CLOCK_FREQUENCY, depth_distances(), density, RECORD_PERIODS, NOISE_SEED)
     return density, sweep
+
+
+def burst_record(driver, density):
+    """Depth error of a record that begins as the clock restarts from rest at full scale.
+
+    The code is held through the rest, so the laser rests at the balance level, and the record
+    takes the same distances, length, noise and seed as the settled one. Its reference is the
+    record of the burst's own last period, which carries the coupling's droop that the settled
+    model leaves out. Calibration on settled records removes only the reference's offset, so
+    the burst record's error is taken about that offset. Returns the burst's periods, the rest
+    level, the low levels in the restart bench's windows, the offset shift (m), the error and
+    the reference's cyclic error (% of the range).
+    """
+
+    # Model the burst until the coupling offset has gone, and past the last window.
+    last_window = max(stop for _, stop in BURST_WINDOWS.values())
+    periods = max(model.settling_periods(driver.coupling_corner, BURST_RESIDUE), math.ceil(last_window / model.PERIOD))
+    if periods > RECORD_PERIODS:
+        raise BenchError(f"a burst of {periods} periods is longer than the depth record of {RECORD_PERIODS}")
+    progress(f"burst: {periods} periods to a residue of {BURST_RESIDUE:g} at a coupling corner of {driver.coupling_corner / 1e6:.2f} MHz")
+    rest, time, current = model.burst_current(driver, periods)
+
+    # Read the low levels in the restart bench's windows.
+    lows = {name: float(numpy.mean(current[(time >= start) & (time <= stop)])) for name, (start, stop) in BURST_WINDOWS.items()}
+
+    # Demodulate the record from its first edge, and its last period repeated.
+    stride = model.SAMPLES_PER_PERIOD // DEPTH_SAMPLES
+    rows = current.reshape(periods, model.SAMPLES_PER_PERIOD)[:, ::stride]
+    grid, distances = depth_grid(), depth_distances()
+    sweep = depth.burst_error(grid, rows, numpy.full(DEPTH_SAMPLES, rest), model.CLOCK_FREQUENCY, distances, density, RECORD_PERIODS, NOISE_SEED)
+    reference = depth.cyclic_error(grid, rows[-1], model.CLOCK_FREQUENCY, distances, density, RECORD_PERIODS, NOISE_SEED)
+
+    # Take the errors about the reference's offset.
+    shift = (sweep.offset - reference.offset + sweep.range / 2) % sweep.range - sweep.range / 2
+    error_pct = 100 * float(numpy.max(numpy.abs(sweep.errors + shift))) / sweep.range
+    return periods, rest, lows, shift, error_pct, reference.error_pct
+
+
+def depth_grid():
+    """Time grid of one period of the depth record."""
+    return numpy.arange(DEPTH_SAMPLES) * (model.PERIOD / DEPTH_SAMPLES)
+
+
+def depth_distances():
+    """Target distances across the unambiguous range."""
+    return numpy.arange(DISTANCE_POINTS) / DISTANCE_POINTS * depth.unambiguous_range(model.CLOCK_FREQUENCY)
 
 
 def main():
@@ -551,6 +602,7 @@ def main():
         balance_only = model.measure_edges(time, model.output_current(driver, time, switched, poles=(driver.output_pole_balance,) * 2))
         on_state_only = model.measure_edges(time, model.output_current(driver, time, switched, poles=(driver.output_pole_on,) * 2))
         density, sweep = depth_record(driver, current)
+        burst_periods, rest, lows, shift, burst_pct, coupled_pct = burst_record(driver, density)
         errors = model.dac_errors(driver.code_on, driver.code_off)
     except (BenchError, spice.SimulationError, raw.RawError, model.ModelError, edges.EdgeError, depth.DepthError) as error:
         print(f"Error: model: {error}", file=sys.stderr)
@@ -563,6 +615,11 @@ def main():
     for name, result in (("as built", modelled), ("balance-only pole", balance_only), ("on-state pole", on_state_only), ("transistors", measured)):
         progress(f"{name}: rise {result.rise[0] * 1e12:.1f} ps ({100 * (result.rise[0] - rise) / rise:+.1f}%), fall {result.fall[0] * 1e12:.1f} ps")
     progress(f"depth: noise {density * 1e12:.1f} pA per root Hz, cyclic error {sweep.error_pct:.3f}% of {sweep.range:.4f} m")
+    progress(
+        f"burst start: rest {rest * 1e3:.3f} mA, low level {lows['burst_low_50ns_ma'] * 1e3:.3f} mA at 50 ns and"
+        f" {lows['burst_low_100ns_ma'] * 1e3:.3f} mA at 100 ns, offset {shift * 1e3:+.3f} mm from the settled record's,"
+        f" error {burst_pct:.3f}% about the settled offset; settled with the coupling's droop {coupled_pct:.3f}%"
+    )
 
     # Keep a record of the run for the datasheet plots.
     record = {
@@ -570,6 +627,7 @@ def main():
         "model": driver.to_record(),
         "modelled_period": {"time": (time[-model.SAMPLES_PER_PERIOD - 1 :] - time[-model.SAMPLES_PER_PERIOD - 1]).tolist(), "current": current[-model.SAMPLES_PER_PERIOD - 1 :].tolist()},
         "depth": {"distances": sweep.distances.tolist(), "errors": sweep.errors.tolist(), "error_pct": sweep.error_pct, "noise_density": density},
+        "burst": {"periods": burst_periods, "rest": rest, "offset_shift": shift, "error_pct": burst_pct, "coupled_error_pct": coupled_pct, **{name: level * 1e3 for name, level in lows.items()}},
     }
     (corner.folder / "model.json").write_text(json.dumps(record))
 
@@ -591,6 +649,11 @@ def main():
     figure("dac_error_max_pct", float(numpy.max(numpy.abs(errors))))
     figure("noise_density_pa", density * 1e12)
     figure("depth_error_pct", sweep.error_pct)
+    figure("depth_error_burst_pct", burst_pct)
+    figure("depth_error_coupled_pct", coupled_pct)
+    figure("burst_offset_mm", shift * 1e3)
+    for name, level in lows.items():
+        figure(name, level * 1e3)
     return 0
 
 

@@ -126,6 +126,61 @@ def cyclic_error(time, light, frequency, distances, noise_density=0.0, periods=1
     # Sum the periods of each record and add the noise.
     if noise_density > 0:
         charges = periods * charges + _noise_charges(weights, step, distances.size, noise_density, periods, seed)
+    return _sweep(charges, distances, frequency)
+
+
+def burst_error(time, burst, rest, frequency, distances, noise_density=0.0, periods=1, seed=None):
+    """Estimate every distance from a record that begins at a burst start, and return their cyclic error.
+
+    burst holds the first B periods of light after the start, one row per period on the grid time,
+    and the record goes on with the last row repeated until it spans periods periods (B or more).
+    rest is the period of light before the start, which the delayed light of the first period
+    reaches into. The gates integrate from the start of the first row. The delay is exact, as in
+    demodulate, over the rest, the burst and one repeated period, and that stretch repeats as a whole,
+    so the delay must stay under one period. The noise, the errors and the offset are those of
+    cyclic_error, and with every row and the rest equal to one period the result is cyclic_error's.
+    """
+
+    # Check the settled period, then the burst rows and the rest against its grid.
+    burst = numpy.asarray(burst, dtype=float)
+    if burst.ndim != 2 or burst.shape[0] < 1:
+        raise DepthError(f"burst must hold one row of light per period, not shape {burst.shape}")
+    time, settled, step = _check_waveform(time, burst[-1], frequency)
+    rest = numpy.asarray(rest, dtype=float)
+    if burst.shape[1] != time.size or rest.shape != time.shape:
+        raise DepthError(f"burst rows and rest must each hold {time.size} samples, not {burst.shape[1]} and {rest.shape}")
+    if not (numpy.all(numpy.isfinite(burst)) and numpy.all(numpy.isfinite(rest))):
+        raise DepthError("burst or rest holds NaN or infinite values")
+    span = unambiguous_range(frequency)
+    distances = _check_distances(distances, span)
+    noise_density, periods = _check_noise(noise_density, periods, seed)
+    count = burst.shape[0]
+    if periods < count:
+        raise DepthError(f"a record of {periods} periods is shorter than its burst of {count}")
+
+    # Delay the rest, the burst and one settled period as one stretch.
+    stretch = numpy.concatenate([rest, burst.reshape(-1), settled])
+    weights = _gate_weights(time.size) * step
+    tiled = numpy.tile(weights, count + 2)
+    tiled[:, : time.size] = 0
+    if periods == count:
+        tiled[:, -time.size :] = 0
+    charges = _charges(stretch, tiled, frequency / (count + 2), 2 * distances / LIGHT_SPEED)
+
+    # Add the settled periods that follow and check the phase of the whole record.
+    if periods > count + 1:
+        charges += (periods - count - 1) * _charges(settled, weights, frequency, 2 * distances / LIGHT_SPEED)
+    _check_phase(charges, stretch, step)
+
+    # Add the noise of the whole record.
+    if noise_density > 0:
+        charges = charges + _noise_charges(weights, step, distances.size, noise_density, periods, seed)
+    return _sweep(charges, distances, frequency)
+
+
+def _sweep(charges, distances, frequency):
+    """Estimates, errors about their mean and the offset from the charges at each distance."""
+    span = unambiguous_range(frequency)
 
     # Take each error on the branch nearest the circular mean. Errors taken about zero
     # would split across the wrap when the offset (a long driver delay) nears half the range.

@@ -261,14 +261,19 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     I_on and I_off are the code's DC levels. Left out: slewing and peaking of the followers,
     which make the modelled gate edge faster than the transistors'.
     """
-    if not 0 <= code <= FULL_SCALE_CODE:
-        raise ModelError(f"no code {code}")
+    _check_code(code)
 
     # Drive the limiter and the gates.
     step = PERIOD / samples_per_period
     count = (SETTLING_PERIODS + MEASURED_PERIODS) * samples_per_period + 1
     time = numpy.arange(count) * step
     gate = model.follower_gain * low_pass(limit(clock(time), model.limiter_gain, model.limiter_swing), model.input_pole, step)
+    return time, steer(model, gate, step, code)
+
+
+def steer(model, gate, step, code=FULL_SCALE_CODE):
+    """Laser-side switch current for a sampled gate difference, with the tail node integrated from balance."""
+    _check_code(code)
 
     # Check that the tail's explicit steps are short against its time constant.
     gate_source, device = switch_device(model)
@@ -279,13 +284,76 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     # Integrate the tail node and take the laser-side current.
     dac = model.code_on[code] - model.code_off[code]
     tail = float(numpy.interp(0.0, model.steering_gate, model.steering_tail))
-    laser_side = numpy.empty(count)
+    laser_side = numpy.empty(len(gate))
     for index, difference in enumerate(gate):
         main = numpy.interp(model.gate_bias + difference / 2 - tail, gate_source, device)
         dummy = numpy.interp(model.gate_bias - difference / 2 - tail, gate_source, device)
         tail += step * (main + dummy - dac) / model.tail_capacitance
         laser_side[index] = main
-    return time, laser_side
+    return laser_side
+
+
+def burst_gate(model, time):
+    """Gate difference after the clock restarts from rest, its first rising edge crossing at t = 0.
+
+    v_in = -a until t = -T/4, within the clock's low half before its first edge, then the clock
+    y = LP_in(V_s tanh(A v_in / V_s)), v_g = a_f (y - LP_c(y))
+
+    LP_c is a low-pass at the coupling corner started at the rest level, so at rest both gates sit
+    at vmid (balance) and, once the clock runs, each is offset by half the swing toward its own rest
+    level. The offset decays with the coupling corner. The time grid must start at least half a period
+    before zero and be even.
+    """
+
+    # Check the corner and the grid.
+    time = numpy.asarray(time, dtype=float)
+    corner = float(model.coupling_corner)
+    if not (math.isfinite(corner) and corner > 0):
+        raise ModelError(f"coupling corner {corner} Hz must be positive and finite")
+    if time.ndim != 1 or time.size < 2 or time[0] > -PERIOD / 2:
+        raise ModelError("the burst grid must be one-dimensional and start half a period or more before the first edge")
+    step = (time[-1] - time[0]) / (time.size - 1)
+    if not step > 0 or numpy.any(numpy.abs(numpy.diff(time) - step) > 1e-6 * step):
+        raise ModelError("the burst grid is not even and increasing")
+
+    # Hold the input low, then run the clock and drive the gates.
+    driven = numpy.where(time < -PERIOD / 4, -INPUT_AMPLITUDE, clock(time))
+    limited = low_pass(limit(driven, model.limiter_gain, model.limiter_swing), model.input_pole, step)
+    return model.follower_gain * (limited - low_pass(limited, corner, step))
+
+
+def settling_periods(corner, residue):
+    """Whole clock periods until a coupling offset has fallen to residue: exp(-2 pi f_c n T) <= residue."""
+    corner, residue = float(corner), float(residue)
+    if not (math.isfinite(corner) and corner > 0):
+        raise ModelError(f"coupling corner {corner} Hz must be positive and finite")
+    if not 0 < residue < 1:
+        raise ModelError(f"residue {residue} must lie between 0 and 1")
+    return math.ceil(math.log(1 / residue) / (2 * math.pi * corner * PERIOD))
+
+
+def burst_current(model, periods, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_PERIOD):
+    """Laser current at a clock restart from rest; returns its rest level, and time and current from the first edge.
+
+    The rest lasts one period before the first rising edge at t = 0, and the current is returned over
+    whole periods from t = 0. The code is held through the rest, so the rest current is the balance
+    level, about half the code's current above the pre-bias.
+    """
+    if isinstance(periods, bool) or not isinstance(periods, (int, numpy.integer)) or periods < 1:
+        raise ModelError(f"periods {periods} must be a whole number, one or more")
+    _check_code(code)
+
+    # Run one period of rest and then the burst.
+    step = PERIOD / samples_per_period
+    time = numpy.arange(-samples_per_period, periods * samples_per_period) * step
+    current = output_current(model, time, steer(model, burst_gate(model, time), step, code), code)
+    return float(current[0]), time[samples_per_period:], current[samples_per_period:]
+
+
+def _check_code(code):
+    """Refuse a code outside 0 to 15."""
+    if not 0 <= code <= FULL_SCALE_CODE:
+        raise ModelError(f"no code {code}")
 
 
 def output_current(model, time, switched, code=FULL_SCALE_CODE, poles=None):

@@ -3,6 +3,7 @@
 import shutil
 from pathlib import Path
 
+import numpy
 import pytest
 
 from cruvel import characterise, spice
@@ -107,3 +108,34 @@ def test_positive_noise_terms_pass(tmp_path):
     log = tmp_path / "noise.log"
     log.write_text("onoise_total = 8.9e-06\nonoise_total.m.xcore.xm3.msky130_fd_pr__nfet_01v8 = 2.9e-06\n")
     assert characterise.negative_noise(log) == []
+
+
+def test_burst_record_of_a_fast_coupling_is_its_settled_record(monkeypatch):
+    from test_model import driver
+
+    monkeypatch.setattr(characterise, "RECORD_PERIODS", 200)
+    periods, rest, lows, shift, error_pct, reference_pct = characterise.burst_record(driver(coupling_corner=10e6), 0.0)
+    assert periods == 37
+    assert rest == pytest.approx(16e-3, rel=1e-6)
+    assert lows["burst_low_50ns_ma"] == pytest.approx(1e-3, rel=1e-3)
+    assert abs(shift) < 1e-4
+    assert error_pct == pytest.approx(reference_pct, abs=0.02)
+
+
+def test_burst_record_of_a_slow_coupling_moves_the_offset(monkeypatch):
+    from test_model import driver
+
+    monkeypatch.setattr(characterise, "RECORD_PERIODS", 200)
+    fast = characterise.burst_record(driver(coupling_corner=10e6), 0.0)
+    periods, _, lows, shift, error_pct, reference_pct = characterise.burst_record(driver(coupling_corner=2.5e6), 0.0)
+    assert periods == 147
+    assert lows["burst_low_50ns_ma"] > lows["burst_low_100ns_ma"] > 1e-3
+    assert abs(shift) > 3 * abs(fast[3])
+    assert error_pct > reference_pct
+
+
+def test_burst_longer_than_the_record_fails():
+    from test_model import driver
+
+    with pytest.raises(characterise.BenchError, match="longer than the depth record"):
+        characterise.burst_record(driver(coupling_corner=1e5), 0.0)

@@ -6,7 +6,7 @@ import numpy
 import pytest
 from scipy.optimize import brentq
 
-from cruvel.depth import DepthError, LIGHT_SPEED, cyclic_error, demodulate, distance, unambiguous_range
+from cruvel.depth import DepthError, LIGHT_SPEED, burst_error, cyclic_error, demodulate, distance, unambiguous_range
 
 
 FREQUENCY = 250e6
@@ -212,6 +212,32 @@ def test_longer_record_averages_the_noise_down():
     assert 2 < ratio < 8
 
 
+def test_burst_of_settled_periods_is_the_settled_record():
+    distances = numpy.linspace(0, RANGE, 40, endpoint=False)
+    light = filtered_square(64, 1e9)
+    settled = cyclic_error(grid(64), light, FREQUENCY, distances, NOISE, 50, seed=3)
+    burst = burst_error(grid(64), numpy.tile(light, (7, 1)), light, FREQUENCY, distances, NOISE, 50, seed=3)
+    assert numpy.allclose(burst.estimates, settled.estimates, rtol=0, atol=1e-12)
+    assert burst.error_pct == pytest.approx(settled.error_pct, rel=1e-9)
+
+
+@pytest.mark.parametrize("periods", [7, 8, 40])
+def test_burst_periods_weigh_the_phase_of_the_record(periods):
+    # At zero distance no period reaches into another, so the phasors add: six at 1 rad, then 0 rad.
+    phase = 1.0
+    burst = numpy.array([cosine(64, phase)] * 6 + [cosine(64)])
+    result = burst_error(grid(64), burst, cosine(64, phase), FREQUENCY, [0.0], 0.0, periods)
+    expected = math.atan2(6 * math.sin(phase), 6 * math.cos(phase) + periods - 6)
+    assert result.estimates[0] == pytest.approx(RANGE * expected / (2 * math.pi), abs=1e-12)
+
+
+def test_settling_swing_of_a_burst_keeps_the_phase():
+    # A cosine whose swing grows as its low level settles keeps its phase.
+    rows = [(LOW + HIGH) / 2 + (HIGH - LOW) / 2 * (1 - 0.5 * 0.7**row) * numpy.cos(2 * math.pi * numpy.arange(64) / 64) for row in range(12)]
+    result = burst_error(grid(64), numpy.array(rows), numpy.full(64, rows[0][0]), FREQUENCY, [0.0], 0.0, 100)
+    assert result.estimates[0] == pytest.approx(0, abs=1e-12)
+
+
 def bad_inputs():
     """Calls that must fail, each with a word of the message."""
     time = grid(64)
@@ -254,6 +280,15 @@ def bad_inputs():
         ("no periods", lambda: cyclic_error(time, light, FREQUENCY, [0.1], 0.0, 0), "periods"),
         ("fractional periods", lambda: cyclic_error(time, light, FREQUENCY, [0.1], 0.0, 1.5), "periods"),
         ("noise without a seed", lambda: cyclic_error(time, light, FREQUENCY, [0.1], NOISE, 4), "seed"),
+        ("burst of one row", lambda: burst_error(time, light, light, FREQUENCY, [0.1]), "one row of light per period"),
+        ("empty burst", lambda: burst_error(time, numpy.empty((0, 64)), light, FREQUENCY, [0.1]), "one row of light per period"),
+        ("burst rows too short", lambda: burst_error(time, numpy.tile(light[:-4], (3, 1)), light, FREQUENCY, [0.1], 0.0, 3), "same length"),
+        ("rest too short", lambda: burst_error(time, numpy.tile(light, (3, 1)), light[:-4], FREQUENCY, [0.1], 0.0, 3), "64 samples"),
+        ("nan in the burst", lambda: burst_error(time, numpy.stack([holed, light]), light, FREQUENCY, [0.1], 0.0, 3), "NaN"),
+        ("nan rest", lambda: burst_error(time, numpy.tile(light, (3, 1)), holed, FREQUENCY, [0.1], 0.0, 3), "NaN"),
+        ("record shorter than the burst", lambda: burst_error(time, numpy.tile(light, (3, 1)), light, FREQUENCY, [0.1], 0.0, 2), "shorter"),
+        ("burst noise without a seed", lambda: burst_error(time, numpy.tile(light, (3, 1)), light, FREQUENCY, [0.1], NOISE, 4), "seed"),
+        ("flat settled burst", lambda: burst_error(time, numpy.stack([light, numpy.full(64, HIGH)]), light, FREQUENCY, [0.1], 0.0, 3), "flat"),
     ]
 
 

@@ -271,3 +271,87 @@ def test_pole_fit_fails_on_nan():
 def test_no_such_code():
     with pytest.raises(model.ModelError):
         model.laser_current(driver(), code=16)
+
+
+def test_burst_gate_offset_decays_with_the_coupling_corner():
+    # Settled, the limiter and follower give +-0.9 * 0.56 V; after the restart the low half
+    # sits at -0.504 (1 - exp(-2 pi fc t)) V, because the capacitors start from the rest level.
+    fitted = driver(coupling_corner=2e6)
+    step = model.PERIOD / 400
+    time = numpy.arange(-400, 100 * 400) * step
+    gate = model.burst_gate(fitted, time)
+    assert gate[0] == pytest.approx(0, abs=1e-12)
+    for period in (0, 5, 20, 60, 99):
+        low_end = period * model.PERIOD + 0.95 * model.PERIOD
+        settling = math.exp(-2 * math.pi * 2e6 * low_end)
+        assert numpy.interp(low_end, time, gate) == pytest.approx(-0.504 * (1 - settling), abs=0.012)
+        high_end = period * model.PERIOD + 0.45 * model.PERIOD
+        assert numpy.interp(high_end, time, gate) == pytest.approx(0.504 * (1 + math.exp(-2 * math.pi * 2e6 * high_end)), abs=0.012)
+
+
+def test_burst_current_starts_at_balance_and_settles_to_the_model():
+    fitted = driver(coupling_corner=5e6)
+    rest, time, current = model.burst_current(fitted, 80)
+    assert rest == pytest.approx(1e-3 + FULL_SCALE / 2, rel=1e-6)
+    assert time[0] == 0 and time.size == 80 * model.SAMPLES_PER_PERIOD
+    assert numpy.all(numpy.diff(time) > 0)
+
+    # The first low half stays near balance, the last period's levels are the settled model's.
+    def levels(period):
+        return period[int(0.3 * period.size) : period.size // 2].mean(), period[int(0.8 * period.size) :].mean()
+
+    first_high, first_low = levels(current[: model.SAMPLES_PER_PERIOD])
+    assert first_high == pytest.approx(1e-3 + FULL_SCALE, rel=1e-3)
+    assert first_low > 1e-3 + 0.3 * FULL_SCALE
+    _, settled = model.laser_current(fitted)
+    last = levels(current[-model.SAMPLES_PER_PERIOD :])
+    assert last == pytest.approx(levels(settled[-model.SAMPLES_PER_PERIOD - 1 : -1]), abs=1e-4 * FULL_SCALE)
+
+
+def test_slower_coupling_holds_the_low_level_up_longer():
+    lows = []
+    for corner in (2e6, 4e6):
+        _, time, current = model.burst_current(driver(coupling_corner=corner), 30)
+        lows.append(current[(time > 29.8 * model.PERIOD)].mean())
+    assert lows[0] > lows[1] > 1e-3
+
+
+@pytest.mark.parametrize("periods", [0, -1, 1.5, True])
+def test_burst_needs_whole_periods(periods):
+    with pytest.raises(model.ModelError, match="periods"):
+        model.burst_current(driver(coupling_corner=2e6), periods)
+
+
+@pytest.mark.parametrize("corner", [0.0, -2e6, numpy.nan, numpy.inf])
+def test_burst_needs_a_coupling_corner(corner):
+    with pytest.raises(model.ModelError, match="coupling corner"):
+        model.burst_current(driver(coupling_corner=corner), 2)
+
+
+def test_burst_grid_must_start_at_rest_and_be_even():
+    fitted = driver(coupling_corner=2e6)
+    step = model.PERIOD / 400
+    with pytest.raises(model.ModelError, match="half a period"):
+        model.burst_gate(fitted, numpy.arange(-100, 400) * step)
+    uneven = numpy.arange(-400, 400) * step
+    uneven[500] += 0.3 * step
+    with pytest.raises(model.ModelError, match="even"):
+        model.burst_gate(fitted, uneven)
+
+
+def test_burst_of_no_such_code():
+    with pytest.raises(model.ModelError, match="no code"):
+        model.burst_current(driver(coupling_corner=2e6), 2, code=-1)
+
+
+def test_settling_periods_of_the_coupling_corner():
+    # exp(-2 pi 2.5 MHz 4 ns n) = 1e-4 at n = 146.6.
+    assert model.settling_periods(2.5e6, 1e-4) == 147
+    assert model.settling_periods(5e6, 1e-4) == 74
+    assert model.settling_periods(2.5e6, math.exp(-2 * math.pi * 2.5e6 * 4e-9 * 10)) == 10
+
+
+@pytest.mark.parametrize("corner, residue", [(0.0, 1e-4), (numpy.nan, 1e-4), (2e6, 0.0), (2e6, 1.0), (2e6, -1e-4)])
+def test_settling_periods_refuse_bad_inputs(corner, residue):
+    with pytest.raises(model.ModelError):
+        model.settling_periods(corner, residue)
