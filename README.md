@@ -46,13 +46,15 @@ its run and its source.
 
 The stretch rows of 1.2 GHz at the slow corners (1074 MHz at ss_hot) and of 1% depth error (1.07 to 1.12%) are
 missed and gate nothing.
-`signoff run signoff/core.toml` holds the drawn core to zero DRC errors and an LVS match, and simulates the core
-alone.
+`signoff run signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and zero markers of the
+project's capm.10 deck, and simulates the core alone.
 
 The model (cruvel/model.py) is a two-pole response with the limiter's limiting and the switching pair, its
 tail node integrated through each edge, between the poles, each code's DAC level, the pre-bias and a .noise
 estimate of the laser current noise. Its bench runs the block simulations at the corner of the run through signoff, fits the model, compares
-its rise with a transient of the whole circuit, and demodulates the modelled current for the depth error.
+its rise with a transient of the whole circuit, and demodulates the modelled current for the depth error, once
+with a settled clock and once from a clock restart at full scale, where the coupled gates settle with the coupling
+corner.
 
 ## Quick start
 
@@ -67,8 +69,8 @@ build/laser_tt.png:
 make transient
 ```
 
-Run the tests (pytest on the measurement code, the layout with its capm.10 check, then the sign-off of both
-configurations):
+Run the tests (pytest on the measurement code, then the sign-off of both configurations, the core's with its
+capm.10 check):
 
 ```
 make test
@@ -81,18 +83,20 @@ failing item is on the pending list (signoff/pending).
 into build/layout/core.spice, the netlist that both configurations simulate. Other targets: `make plots`
 regenerates the datasheet plots and the layout picture, `make bootstrap` compares the bandwidths with M1's
 drain on vdd, `make crossings` and `make shorted-laser` run the crossing corners and the overstress check with
-a shorted laser, `make dac-mismatch` runs the DAC's mismatch samples at ff_hot, and `make restart-hazard`
-raises the code together with a clock restart.
+a shorted laser, `make dac-mismatch` runs the DAC's mismatch samples at ff_hot, `make restart-hazard`
+raises the code together with a clock restart, `make startup` brings up vld and then vdd with the clock running
+and times the laser swing (tt, ss_cold and ss_hot, about two minutes each), and `make capm-drc` runs the capm.10
+deck on the drawn core alone. Each of these fails when a signoff run in it fails.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block: limiter, follower, steering, dac, bias, core and the top, cruvel |
-| benches/ | ngspice decks: tran, ac, dac, headroom, restart, core and shorted, with the shared sources and laser load, and the crossings configuration |
+| benches/ | ngspice decks: tran, ac, dac, headroom, restart, core, shorted and startup, with the shared sources and laser load, and the configurations of the crossings and of the records run outside CI |
 | layout/ | Magic scripts for the follower, steering, DAC and core cells, the layout picture script |
 | rules/ | the project's KLayout deck for capm.10 |
-| cruvel/ | Python: raw file reader, edge, bandwidth and overstress extractors, the model, its bench and the depth demodulation, finger merge, marker report check, plots |
+| cruvel/ | Python: raw file reader, edge, bandwidth and overstress extractors, the model, its bench and the depth demodulation, finger merge, KLayout deck run and marker report check, plots |
 | tests/ | pytest tests of the Python code; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the sign-off configurations (cruvel and core), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
