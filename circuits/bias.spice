@@ -1,6 +1,6 @@
 * Cruvel bias
 
-.subckt bias iref vdac master vmid nbias nlim vcas out vdd vld vss
+.subckt bias iref vdac master vmid nbias nlim vcas vdd vld vss
 
 * reference diode
 * every bias but vdac is copied from this line
@@ -53,10 +53,6 @@ XM17 vtop vtop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=
 XC1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XC2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* laser pre-bias, 1 mA
-XM18 prebias nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=31.7 ps=42.3
-XM19 out vcas prebias vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.6 ps=21.2
-
 * wire loads
 C1 vdac vss 40f
 C2 vmid vss 40f
@@ -71,5 +67,4 @@ C9 vref vss 5f
 C10 vlim vss 5f
 C11 kref vss 5f
 C12 vtop vss 5f
-C13 prebias vss 5f
 .ends bias

@@ -10,8 +10,8 @@
 XFP inp gp biasp nbias vdd vss follower
 XFN inn gn biasn nbias vdd vss follower
 
-* switch and cascodes
-XSW gp gn tail out vcas vld vss steering
+* switch, cascodes and pre-bias
+XSW gp gn tail out vcas vld nbias vss steering
 
 * current DAC
 XDAC tail vdac master b3 b2 b1 b0 vdd vss dac

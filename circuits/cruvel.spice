@@ -13,5 +13,5 @@ XLIM inp inn lp ln nlim vdd vss limiter
 XCORE lp ln vmid vmid nbias vdac master vcas b3 b2 b1 b0 out vdd vld vss core
 
 * bias
-XBIAS iref vdac master vmid nbias nlim vcas out vdd vld vss bias
+XBIAS iref vdac master vmid nbias nlim vcas vdd vld vss bias
 .ends cruvel

@@ -1,6 +1,6 @@
 * Cruvel steering pair
 
-.subckt steering gp gn tail out vcas vld vss
+.subckt steering gp gn tail out vcas vld nbias vss
 
 * lvt switch pair
 * W 1000 at L 0.15: about 0.85 V of Vgs at 31 mA at ss, -40 C
@@ -12,4 +12,10 @@ XM2 dummy gn tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=165 as
 * thick devices take out and vld; near 0.15 V of triode drop at 31 mA with vcas 2.5 V
 XM3 out vcas main vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=174 as=145 pd=1234.8 ps=1029
 XM4 vld vcas dummy vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=174 as=145 pd=1234.8 ps=1029
+
+* laser pre-bias
+* The pre-bias is drawn through the main cascode, so the cascode keeps 1 mA while the switch is off.
+* Fed from out by its own cascode, the main node crept up on subthreshold current after each fall.
+* ten times the nbias diode at its length: 1 mA
+XM5 main nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=31.7 ps=42.3
 .ends steering

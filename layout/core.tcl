@@ -175,6 +175,12 @@ rect metal4 2.0 [lindex $vss_bus 0] 6.0 [expr {$tap_y + 1.8}]
 set vcas_y [expr {$steering_y + 49.0}]
 rect metal3 0 $vcas_y [expr {$steering_x + 0.5}] [expr {$vcas_y + 2.0}]
 
+# nbias up the left margin to the steering's pre-bias device
+set prebias_gate [expr {$steering_y + 17.9}]
+rect metal3 6.6 [expr {[lindex $nbias_bus 0] - 0.5}] 7.4 [expr {$prebias_gate + 0.65}]
+stack 6.75 [expr {[lindex $nbias_bus 0] + 0.2}] 7.25 [expr {[lindex $nbias_bus 1] - 0.2}] via3
+rect metal3 6.6 $prebias_gate [expr {$steering_x + 0.5}] [expr {$prebias_gate + 0.65}]
+
 # out and vld: met5 over the steering's met4 bars, for 31 mA
 set bar_y1 [expr {$steering_y + 59.0}]
 set bar_y2 [expr {$steering_y + $steering_h}]
