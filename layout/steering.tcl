@@ -37,11 +37,14 @@ set cascode_pad_end 3.785
 set lvt_strip 0.30
 set cascode_strip 0.32
 
-# pre-bias device in the left margin, on the lvt row so its ring lies on the row's vss lines
+# pre-bias device in the left margin, its lower ring on the lvt row's lower vss line
+set prebias_w 9.5
 set prebias_nf 6
 set prebias_l 0.5
 set prebias_x 9.0
+set prebias_y [expr {$lvt_y - 5.785 + $prebias_w / 2.0 + 0.785}]
 set prebias_pitch 0.79
+set prebias_pad_row [expr {$prebias_w / 2.0 + 0.275}]
 set plate_inset 4.5
 set lvt_first [expr {-$column_nf * $lvt_pitch / 2.0}]
 set cascode_first [expr {-$column_nf * $cascode_pitch / 2.0}]
@@ -113,8 +116,8 @@ foreach column $columns {
     place sky130_fd_pr__nfet_01v8_lvt $lvt $x $lvt_y $mirror
     place sky130_fd_pr__nfet_g5v0d10v5 $cascode $x $cascode_y $mirror
 }
-place sky130_fd_pr__nfet_01v8 [list w $finger_w l $prebias_l nf $prebias_nf guard 1 viagb 100 viagt 100] \
-    $prebias_x $lvt_y 1
+place sky130_fd_pr__nfet_01v8 [list w $prebias_w l $prebias_l nf $prebias_nf guard 1 viagb 100 viagt 100] \
+    $prebias_x $prebias_y 1
 puts "steering: placed [llength $columns] lvt and [llength $columns] cascode columns and the pre-bias device"
 
 # drop the outline that the generator leaves on the cell
@@ -223,23 +226,24 @@ foreach column $columns {
 set prebias_first [expr {$prebias_x - $prebias_nf * $prebias_pitch / 2.0}]
 set prebias_last [expr {$prebias_first + $prebias_nf * $prebias_pitch}]
 set drain_riser [expr {$prebias_last - $prebias_pitch}]
-rect m2 2.0 [expr {$lvt_y - 4.2}] [expr {$prebias_last + 0.2}] [expr {$lvt_y - 0.8}]
-rect m2 [expr {$prebias_first + $prebias_pitch - 0.2}] [expr {$lvt_y + 0.8}] \
-    [expr {$drain_riser + 0.2}] [expr {$lvt_y + 4.2}]
-rect m2 [expr {$drain_riser - 0.6}] [expr {$lvt_y + 4.2}] [expr {$drain_riser + 0.2}] $tie_low_top
+rect m2 2.0 [expr {$prebias_y - 4.2}] [expr {$prebias_last + 0.2}] [expr {$prebias_y - 0.8}]
+rect m2 [expr {$prebias_first + $prebias_pitch - 0.2}] [expr {$prebias_y + 0.8}] \
+    [expr {$drain_riser + 0.2}] [expr {$prebias_y + 4.2}]
+rect m2 [expr {$drain_riser - 0.6}] [expr {$prebias_y + 4.2}] [expr {$drain_riser + 0.2}] $tie_low_top
 rect m2 [expr {$drain_riser - 0.6}] $tie_low_bottom [expr {$margin + $pitch / 2.0 - 4.5}] $tie_low_top
 for {set i 0} {$i <= $prebias_nf} {incr i} {
     set x [expr {$prebias_first + $i * $prebias_pitch}]
-    rect m1 [expr {$x - $lvt_strip / 2}] [expr {$lvt_y - 5.0}] [expr {$x + $lvt_strip / 2}] [expr {$lvt_y + 5.0}]
+    rect m1 [expr {$x - $lvt_strip / 2}] [expr {$prebias_y - $prebias_w / 2.0}] \
+        [expr {$x + $lvt_strip / 2}] [expr {$prebias_y + $prebias_w / 2.0}]
     if {$i % 2} {
-        rect via1 [expr {$x - 0.13}] [expr {$lvt_y + 1.0}] [expr {$x + 0.13}] [expr {$lvt_y + 4.0}]
+        rect via1 [expr {$x - 0.13}] [expr {$prebias_y + 1.0}] [expr {$x + 0.13}] [expr {$prebias_y + 4.0}]
     } else {
-        rect via1 [expr {$x - 0.13}] [expr {$lvt_y - 4.0}] [expr {$x + 0.13}] [expr {$lvt_y - 1.0}]
+        rect via1 [expr {$x - 0.13}] [expr {$prebias_y - 4.0}] [expr {$x + 0.13}] [expr {$prebias_y - 1.0}]
     }
 }
 
 # join the pre-bias gates and take them to the nbias line
-set y [expr {$lvt_y - $pad_row}]
+set y [expr {$prebias_y - $prebias_pad_row}]
 set nbias_line [list [expr {$y - 0.325}] [expr {$y + 0.325}]]
 rect m1 [expr {$prebias_x - 4.3}] [expr {$y - 0.115}] [expr {$prebias_x + 2.3}] [expr {$y + 0.115}]
 rect m1 [expr {$prebias_x - 4.3}] [expr {$y - 0.2}] [expr {$prebias_x - 3.5}] [expr {$y + 0.2}]
