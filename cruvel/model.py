@@ -36,6 +36,9 @@ TAIL_STEP_LIMIT = 0.2
 # Switch curve from the sweep: points 1 uV apart at least
 DEVICE_RESOLUTION = 1e-6
 
+# Switch curve from the sweep: dips under 100 nA are the solver's tolerance on the sweep
+CURRENT_RESOLUTION = 1e-7
+
 # Pole fits: levels against 50 MHz
 FIT_REFERENCE = 50e6
 
@@ -243,9 +246,12 @@ def switch_device(model):
     gate_source, current = gate_source[kept], current[kept]
     if gate_source.size < 8:
         raise ModelError("the steering sweep gives fewer than 8 points of the switch's curve")
-    if numpy.any(numpy.diff(current) < 0):
+    # The pre-bias sink on the main node follows that node's voltage, so the sweep can dip by the
+    # solver's tolerance where the switch is off; such dips are flattened, larger ones refused.
+    rising = numpy.maximum.accumulate(current)
+    if numpy.any(rising - current > CURRENT_RESOLUTION):
         raise ModelError("the steering sweep gives a switch current that falls as its gate-source voltage rises")
-    return gate_source, current
+    return gate_source, rising
 
 
 def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_PERIOD):

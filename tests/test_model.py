@@ -138,6 +138,20 @@ def test_switch_curve_that_falls_is_refused():
         model.switch_device(driver(steering_share=numpy.linspace(1, 0, 361)))
 
 
+@pytest.mark.parametrize("dip, refused", [(0.5e-7, False), (2e-7, True)])
+def test_switch_curve_dip_under_the_resolution_is_flattened(dip, refused):
+    gate, share, tail = pair_sweep()
+    share = share.copy()
+    share[100] -= dip / FULL_SCALE
+    if refused:
+        with pytest.raises(model.ModelError, match="falls"):
+            model.switch_device(driver(steering_share=share))
+        return
+    gate_source, current = model.switch_device(driver(steering_share=share))
+    assert numpy.all(numpy.diff(current) >= 0)
+    assert numpy.max(current) == pytest.approx(FULL_SCALE, rel=1e-6)
+
+
 def test_step_rise_of_one_pole_is_ln4_tau():
     tau = 1 / (2 * math.pi * OUTPUT_POLE)
     assert model.step_rise([OUTPUT_POLE]) == pytest.approx(math.log(4) * tau, rel=1e-9)
