@@ -11,15 +11,15 @@ by a 4-bit code, and sinks it from the cathode of an off-chip laser on a 25 ohm 
  iref --> bias ------------+------------+             dac <-- b3 b2 b1 b0  |
                --vdac-----------------------------------+                  |
                --vcas------------------------------------------------------+
-               --1 mA pre-bias into out
 ```
 
 A resistively loaded limiter squares up the clock. Two drain-bootstrapped source followers, each an lvt device
 in its own p-well with its drain driven by a native device, drive the gates of an lvt switching pair through
 20 pF MIM capacitors. The pair steers the DAC current between the laser and a dummy path to vld, each under a
-thick-oxide cascode. The bias block derives every bias from the 100 uA reference and adds a 1 mA laser
-pre-bias. The datasheet (doc/datasheet.md) has the operating conditions, the pins and the sequence for
-stopping and restarting the clock.
+thick-oxide cascode. A 1 mA sink on the laser-side switch drain (main), mirrored from nbias, gives the laser
+its pre-bias through the main cascode, so that cascode keeps conducting while the laser is off. The bias block
+derives every bias from the 100 uA reference. The datasheet (doc/datasheet.md) has the operating conditions,
+the pins and the sequence for stopping and restarting the clock.
 
 ## Results
 
