@@ -78,8 +78,8 @@ bootstrap: $(VENV)/ready
 	rm -rf build/bootstrap
 	mkdir -p build/bootstrap
 	cp -r benches circuits cruvel signoff build/bootstrap/
-	sed -i 's/^XM1 drain inr source source/XM1 vdd inr source source/' build/bootstrap/circuits/follower.spice
-	grep -q '^XM1 vdd inr source source' build/bootstrap/circuits/follower.spice
+	sed -i 's/^XM1 drain in source source/XM1 vdd in source source/' build/bootstrap/circuits/follower.spice
+	grep -q '^XM1 vdd in source source' build/bootstrap/circuits/follower.spice
 	@failed=0; \
 	for corner in tt ss_cold ss_hot ff_hot; do \
 	  echo "running ac at $$corner, bootstrapped and with the drain on vdd"; \

@@ -21,7 +21,7 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 * lone copies of each follower's M1
-* each copies the drain, gate (limiter output) and source of M1, body on source as drawn
+* each copies the drain, gate (limiter output, which is M1's gate) and source of M1, body on source as drawn
 Epd pdrain 0 xdut.xcore.xfp_drain 0 1
 Epg pgate 0 xdut.lp 0 1
 Eps psource 0 xdut.xcore.xfp_source 0 1
@@ -32,8 +32,8 @@ Ens nsource 0 xdut.xcore.xfn_source 0 1
 Xfn ndrain ngate nsource nsource sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14 ad=20.3 as=23.2 pd=74.1 ps=84.6
 
 * lone copies of each follower's sink
-* drain on the follower's source, gate on nbias, source and body on vss; the size follows XM3 in the follower
-.param sink_w=180 sink_l=0.5 sink_nf=18 sink_ad=26.1 sink_as=29 sink_pd=95.2 sink_ps=106
+* drain on the follower's source, gate on nbias, source and body on vss; the size follows one sink half (XM3)
+.param sink_w=300 sink_l=0.25 sink_nf=30 sink_ad=43.5 sink_as=46.4 sink_pd=158.7 sink_ps=169.3
 Esg sinkgate 0 xdut.nbias 0 1
 Espd psink 0 xdut.xcore.xfp_source 0 1
 Xsp psink sinkgate 0 0 sky130_fd_pr__nfet_01v8 w={sink_w} l={sink_l} nf={sink_nf} ad={sink_ad} as={sink_as} pd={sink_pd} ps={sink_ps}

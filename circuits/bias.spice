@@ -26,7 +26,8 @@ XR1 vref vss vss sky130_fd_pr__res_high_po_1p41 l=14
 
 * follower sink bias
 XM7 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 nf=8 ad=23.2 as=29 pd=82.3 ps=103
-XM8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=6.58 ps=6.58
+* wide and short for the sinks' low Vdsat
+XM8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=3.48 as=5.22 pd=13.2 ps=19.8
 
 * limiter tail bias
 * native follower puts about 0.53 V on poly, so the limiter tail goes as 1/Rsheet and its swing holds

@@ -4,11 +4,12 @@
 .include steering.spice
 .include dac.spice
 
-.subckt core inp inn biasp biasn nbias vdac master vcas b3 b2 b1 b0 out vdd vld vss
+.subckt core inp inn bootp bootn biasp biasn nbias vdac master vcas b3 b2 b1 b0 out vdd vld vss
 
 * followers
-XFP inp gp biasp nbias vdd vss follower
-XFN inn gn biasn nbias vdd vss follower
+* both sink halves on in the main side, one in the dummy side
+XFP inp bootp gp biasp nbias nbias vdd vss follower
+XFN inn bootn gn biasn nbias vss vdd vss follower
 
 * switch, cascodes and pre-bias
 XSW gp gn tail out vcas vld nbias vss steering

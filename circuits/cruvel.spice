@@ -7,10 +7,10 @@
 .subckt cruvel inp inn b3 b2 b1 b0 iref out vdd vld vss
 
 * limiter
-XLIM inp inn lp ln nlim vdd vss limiter
+XLIM inp inn lp ln bp bn nlim vdd vss limiter
 
 * core, gates biased from vmid
-XCORE lp ln vmid vmid nbias vdac master vcas b3 b2 b1 b0 out vdd vld vss core
+XCORE lp ln bp bn vmid vmid nbias vdac master vcas b3 b2 b1 b0 out vdd vld vss core
 
 * bias
 XBIAS iref vdac master vmid nbias nlim vcas vdd vld vss bias
