@@ -34,7 +34,7 @@ while code < 16
   reset
 
   * run the clock 100 ns before the three measured periods
-  tran 20p 114n 0 50p
+  tran 20p 114n 0 20p
 
   * settled high and low levels of each period
   meas tran high1 avg i(v.xload.vknee) from=103.2n to=104n

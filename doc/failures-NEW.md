@@ -159,3 +159,58 @@ edge in the model has to follow the followers, which are being redesigned.
 Figures from `signoff sim signoff/cruvel.toml model --corner C`, before on commit e4d04fd (5.7% at tt, 10.8%
 at ss_cold) and after on commit 35fff03; the switch and cascode currents from the tran deck at tt with the
 devices' drain currents saved.
+
+## Follower rang against the bootstrap
+
+The follower inputs and switch gates rang near 1 GHz, and the laser current overshot by up to 15% at ff_hot.
+An AC run of one follower's input admittance at ss_hot (the schematic core, M1's gate driven from an ideal
+source at 1.22 V) showed the cause: M1's load current (the coupling capacitor and switch gate, about 1.8 pF)
+flows through M2, so M1's drain lags its gate by 29 degrees at 500 MHz and 56 degrees at 1 GHz. M2's
+gate-source capacitance and M1's gate-drain capacitance then carry a current in quadrature, a conductance of
+-0.77 mS at 1 GHz and -1.76 mS at 2 GHz at the limiter output, against -0.23 and -0.60 mS with M1's drain on
+vdd. The 440 ohm gate resistors did not damp it: they raise the source impedance that the follower's own
+inductive output sees. Without them the schematic's ringing fell, but the laser still overshot by 13.6% at
+ff_hot and the limiter output rose 90 mV over its level.
+
+Three ways to make the bootstrap pay at its own node were tried on schematic copies (`signoff sim ... ac` and a
+transient of the whole circuit with `--schematic`, at ss_hot, without the gate resistors). The figure is the
+limiter-output bandwidth bootstrapped against M1's drain on vdd:
+
+| Attempt | Change | Bootstrapped | Drain on vdd | Ratio |
+|---|---|---|---|---|
+| 1 | M2 at W 20 um with a pmos source giving 2.5 mA into M1's drain | 1928 MHz | 2782 MHz | 0.69 |
+| 2 | M2 as built (W 100 um) with 500 or 1500 ohm in its gate only | 2013 and 1975 MHz | 2351 MHz | 0.86 and 0.84 |
+| 3 | M2 at W 200 um on a second limiter pair of its own (kept) | 2867 MHz | 2852 MHz | 1.01 |
+
+A small M2 makes the lag worse, because the whole transient load current must still pass through it. Attempt
+3 takes M2's gate capacitance off the outputs that drive M1, so the negative conductance no longer sits on the
+node that the follower input sees, and the ringing at the follower input fell from about 120 to about 50 mV.
+
+## Laser overshoot from the tail's dip
+
+With the followers no longer ringing, the laser current still overshot by 5.8% at ff_hot (schematic, M1's
+drain on vdd, 3 mA sinks). A deck that drove the switch gates from ideal ramps showed why: with both gates
+switching in 100 ps the gates cross at mid swing, the tail follows the falling gate down by about 0.13 V, and
+its 4.4 pF then recharges through the switch that turns on, 8.4% over the settled current at ff_hot. With the
+falling gate three times slower than the rising one the gates cross near the top and the overshoot is 1.3%.
+A follower's falling edge is set by its sink current, so sinks of 1.5, 3 and 5 mA gave 0.3, 5.8 and 7.7% at
+ff_hot, while the laser bandwidth at ss_hot fell with the sink current. The sink is now two halves of
+1.25 mA: the dummy side has one on, so gn falls slowly and the gates cross high at the laser's rising edge,
+and the main side has both, so gp falls fast and the laser's falling edge stays sharp. The laser current
+overshoots by 1.3% at ff_hot (schematic).
+
+## Follower sink in triode
+
+The sink's Vds minus Vdsat was -103 mV at ss_hot: the follower's source sat near 0.2 V in the low state
+against a Vdsat of 0.245 V, and dipped further in the ringing. The sink halves are now at L 0.25 um and a
+quarter of the old current density, from an nbias diode four times wider at the same length, and with the
+ringing gone the source no longer dips. Sinks at L 0.5 um at the same density left 60 mV at ss_hot; L 0.25 um
+left 104 mV (schematic, before the limiter's tail was raised for the swing).
+
+## Limiter pair does not switch fully at the fast corner
+
+At ff_hot the off device of the limiter pair still carries 0.25 of 2.62 mA (9.5%), and 7% at ss_hot
+(schematic), because 200 mV of differential input leaves a pair of W 120 um at 2.6 mA in moderate inversion.
+The limiter swing, and with it the gate swing, is smallest at ff, 85 C and vdd 1.62 V (0.469 V at the gates
+on the schematic). A pair of W 240 um switched more fully but cost 40% of the limiter's bandwidth (1772
+against 2498 MHz at ss_hot), so it was not kept.
