@@ -39,6 +39,15 @@ PERIODS = 4
 # Tail capacitance: read at 200 MHz, far above the coupling corner and below the poles
 TAIL_FREQUENCY = 200e6
 
+# Follower loads: read at 1 GHz, above the pole of nbias, which the sinks' gate-drain overlap ties to
+# the followers' sources. Lower down, that tie makes the load read several times higher.
+LOAD_FREQUENCY = 1e9
+
+# Holding sources on the followers' sources: open until they are connected
+OPEN_RESISTANCE = 1e12
+
+CLOSED_RESISTANCE = 1e-3
+
 # Depth-error record: 60 distances, 2000 periods each, 10 ps samples
 DISTANCE_POINTS = 60
 
@@ -185,6 +194,40 @@ def on_state(levels, swing):
     return CORE_BLOCK.format(lp=levels["limiter_high_v"], ln=levels["limiter_low_v"], x=swing)
 
 
+def inner_node(netlist, instance, net):
+    """A net inside one of the core's instances, named as the run's netlist names it.
+
+    The schematic keeps each instance a subcircuit (xcore.xfp.source); the extraction flattens
+    the core and joins instance and net with an underscore (xcore.xfp_source).
+    """
+
+    # Cut the core out of the netlist.
+    lines = [line.split() for line in netlist.lower().splitlines()]
+    starts = [index for index, words in enumerate(lines) if words[:2] == [".subckt", "core"]]
+    if len(starts) != 1:
+        raise BenchError("the netlist holds no single core subcircuit")
+    body = []
+    for words in lines[starts[0] + 1 :]:
+        if words[:1] == [".ends"]:
+            break
+        body.append(words)
+    instance, net = instance.lower(), net.lower()
+
+    # Look for the flattened net, then for the instance and the net in its own subcircuit.
+    if any(f"{instance}_{net}" in words for words in body):
+        return f"xcore.{instance}_{net}"
+    cells = [[word for word in words if "=" not in word][-1] for words in body if words[:1] == [instance]]
+    if len(cells) == 1:
+        heads = [index for index, words in enumerate(lines) if words[:2] == [".subckt", cells[0]]]
+        for index in heads:
+            for words in lines[index + 1 :]:
+                if words[:1] == [".ends"]:
+                    break
+                if net in words[1:]:
+                    return f"xcore.{instance}.{net}"
+    raise BenchError(f"the core's netlist has no net {net} in {instance}")
+
+
 def limiter_deck(corner):
     """Limiter AC at balance and its levels at full input, loaded by the core."""
     return (
@@ -305,6 +348,57 @@ print laser_off_a out_off_v
 .end
 """
     )
+
+
+def follower_deck(corner, levels, swing, main_source, dummy_source):
+    """Each follower's sink current and load as its gate starts to fall.
+
+    The main gate falls from the on state and the dummy gate from the off state. The follower's
+    source is held at its own level while its input drops to the limiter's low level, so M1 is off
+    and the holding source takes the sink's current, and then an AC volt on that source gives the
+    load's admittance and the gate's response.
+    """
+    lines = [
+        deck_head(corner, "follower sinks and loads"),
+        on_state(levels, swing),
+        "* holding sources on the followers' sources, open until connected",
+        f"Rholdp {main_source} holdp {OPEN_RESISTANCE:g}",
+        "Vholdp holdp 0 dc 0 ac 0",
+        f"Rholdn {dummy_source} holdn {OPEN_RESISTANCE:g}",
+        "Vholdn holdn 0 dc 0 ac 0",
+        "",
+        ".control",
+    ]
+    sides = (("main", "p", main_source, "gp", True, "vlp"), ("dummy", "n", dummy_source, "gn", False, "vln"))
+    for side, suffix, source, gate, on, driver in sides:
+        lines += [f"* {side} follower", *state_alters(levels, swing, on), "op", f"let source_{side}_v = v({source})", f"print source_{side}_v"]
+        lines += [f"alter vhold{suffix} dc = source_{side}_v", f"alter rhold{suffix} = {CLOSED_RESISTANCE:g}", f"alter {driver} dc = {levels['limiter_low_v']}"]
+        lines += ["op", f"let sink_{side}_a = -i(vhold{suffix})", f"print sink_{side}_a"]
+        lines += ["alter @vlp[acmag] = 0", "alter @vln[acmag] = 0", f"alter @vhold{suffix}[acmag] = 1", "ac dec 40 10meg 20g"]
+        lines += [f"let load = -i(vhold{suffix})", f"let gate = v(xcore.{gate})", f"write follower_{side}.raw load gate"]
+        lines += [f"alter @vhold{suffix}[acmag] = 0", f"alter rhold{suffix} = {OPEN_RESISTANCE:g}", ""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gate_load(frequency, admittance, gate, at=LOAD_FREQUENCY):
+    """Load of a follower's sink referred to the switch gate: Im(Y) / (2 pi f) / |v_gate| at one frequency (F).
+
+    Y is the admittance into the follower's source per volt on it, with M1 off, and v_gate the
+    gate's response to that volt, the coupling capacitor's share of it.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    admittance = numpy.asarray(admittance, dtype=complex)
+    gate = numpy.asarray(gate, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 2 or admittance.shape != frequency.shape or gate.shape != frequency.shape:
+        raise BenchError("a follower's load needs its admittance and gate response on the sweep")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"the follower's sweep does not reach {at:.3g} Hz")
+    susceptance = numpy.interp(at, frequency, admittance.imag)
+    share = numpy.interp(at, frequency, numpy.abs(gate))
+    if not (numpy.isfinite(susceptance) and numpy.isfinite(share) and susceptance > 0 and 0 < share <= 1):
+        raise BenchError(f"the follower's source is not a capacitance at {at:.3g} Hz with its gate following")
+    return float(susceptance / (2 * math.pi * at) / share)
 
 
 def dac_deck(corner, levels, swing):
@@ -462,6 +556,20 @@ def characterise(corner):
     output_pole_off = model.equivalent_pole(off_plot.axis.real, vector(off_plot, "laser"))
     progress(f"output pole {output_pole_off / 1e6:.0f} MHz with the laser off, {output_pole_on / 1e6:.0f} MHz with it on")
 
+    # Run each follower as its gate starts to fall, for its sink current and its load.
+    netlist = corner.netlist.read_text()
+    sources = [inner_node(netlist, instance, "source") for instance in ("xfp", "xfn")]
+    names = [f"{quantity}_{side}_{unit}" for side in ("main", "dummy") for quantity, unit in (("source", "v"), ("sink", "a"))]
+    followers = simulate(corner, "followers", follower_deck(corner, levels, swing, *sources), names)
+    sinks, loads = {}, {}
+    for side in ("main", "dummy"):
+        sinks[side] = followers[f"sink_{side}_a"]
+        if not sinks[side] > 0:
+            raise BenchError(f"followers: the {side} sink draws {sinks[side] * 1e3:.3f} mA with M1 off, not a positive current")
+        plot = raw.read(corner.folder / f"follower_{side}.raw")
+        loads[side] = gate_load(plot.axis.real, vector(plot, "load"), vector(plot, "gate"))
+        progress(f"{side} follower: source at {followers[f'source_{side}_v']:.3f} V, sink {sinks[side] * 1e3:.3f} mA, load {loads[side] * 1e12:.3f} pF at the gate, slew {sinks[side] / loads[side] / 1e9:.2f} V/ns")
+
     # Read the DAC levels of every code.
     names = [f"laser_{state}_{code}_a" for code in range(16) for state in ("on", "off")]
     dac = simulate(corner, "dac", dac_deck(corner, levels, swing), names)
@@ -498,6 +606,10 @@ def characterise(corner):
         noise_frequency=noise_plot.axis.real,
         noise_density=noise_density,
         coupling_corner=corner_frequency,
+        sink_main=sinks["main"],
+        sink_dummy=sinks["dummy"],
+        load_main=loads["main"],
+        load_dummy=loads["dummy"],
     )
 
 
@@ -599,6 +711,7 @@ def main():
         time, switched = model.switch_current(driver)
         current = model.output_current(driver, time, switched)
         modelled = model.measure_edges(time, current)
+        switch_edges = model.measure_edges(time, switched)
         balance_only = model.measure_edges(time, model.output_current(driver, time, switched, poles=(driver.output_pole_balance,) * 2))
         on_state_only = model.measure_edges(time, model.output_current(driver, time, switched, poles=(driver.output_pole_on,) * 2))
         density, sweep = depth_record(driver, current)
@@ -645,6 +758,12 @@ def main():
     figure("output_pole_on_mhz", driver.output_pole_on / 1e6)
     figure("output_pole_balance_mhz", driver.output_pole_balance / 1e6)
     figure("coupling_corner_mhz", driver.coupling_corner / 1e6)
+    figure("sink_main_ma", driver.sink_main * 1e3)
+    figure("sink_dummy_ma", driver.sink_dummy * 1e3)
+    figure("load_main_pf", driver.load_main * 1e12)
+    figure("load_dummy_pf", driver.load_dummy * 1e12)
+    figure("switch_rise_model_ps", switch_edges.rise[0] * 1e12)
+    figure("switch_fall_model_ps", switch_edges.fall[0] * 1e12)
     figure("pre_bias_ma", driver.pre_bias * 1e3)
     figure("dac_error_max_pct", float(numpy.max(numpy.abs(errors))))
     figure("noise_density_pa", density * 1e12)

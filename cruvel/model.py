@@ -71,6 +71,10 @@ class Model:
     noise_frequency      frequencies of the noise density (Hz)
     noise_density        laser current noise density in the on state (A per root Hz)
     coupling_corner      high-pass corner of the gate coupling (Hz)
+    sink_main            current that the main follower's sink draws as its gate starts to fall, input low (A)
+    sink_dummy           the same for the dummy follower (A)
+    load_main            capacitance that the main sink discharges, referred to the switch gate (F)
+    load_dummy           the same for the dummy follower (F)
     """
 
     limiter_gain: float
@@ -90,6 +94,10 @@ class Model:
     noise_frequency: numpy.ndarray
     noise_density: numpy.ndarray
     coupling_corner: float
+    sink_main: float
+    sink_dummy: float
+    load_main: float
+    load_dummy: float
 
     def to_record(self):
         """The parameters as plain lists and numbers, for a JSON record of the run."""
@@ -107,6 +115,16 @@ class Model:
     def pre_bias(self):
         """Laser current with the laser off at full scale, leakage included (A)."""
         return float(self.code_off[FULL_SCALE_CODE])
+
+    @property
+    def slew_rates(self):
+        """Fastest fall of the main and the dummy gate, I_sink / C_load each (V/s)."""
+        rates = []
+        for side, sink, load in (("main", self.sink_main, self.load_main), ("dummy", self.sink_dummy, self.load_dummy)):
+            if not (math.isfinite(sink) and math.isfinite(load) and sink > 0 and load > 0):
+                raise ModelError(f"the {side} follower's sink of {sink:.3g} A and load of {load:.3g} F give no slew rate")
+            rates.append(sink / load)
+        return tuple(rates)
 
     @property
     def gain(self):
@@ -230,6 +248,47 @@ def output_stage(samples, rising_pole, falling_pole, step):
     return output
 
 
+def slew(samples, rate, step):
+    """Follower output that falls no faster than its sink discharges its load.
+
+    y[n] = max(x[n], y[n-1] - S dt), started at x[0], which unrolls to
+    y[n] = max over k <= n of (x[k] - S (n - k) dt). S = I_sink / C_load is the gate's slew rate.
+    A rising target is followed at once, because M1 sources the charging current. Left out: M1's
+    own pole while it conducts, its gate-source capacitance, through which the falling input pulls
+    the source down, the sink's current moving with nbias and with its own drain voltage, and the
+    load's change through the edge, since the load is read with the switch in its starting state.
+    """
+    rate = float(rate)
+    if not (math.isfinite(rate) and rate > 0):
+        raise ModelError(f"slew rate {rate} V/s must be positive and finite")
+    samples = numpy.asarray(samples, dtype=float)
+    ramp = rate * step * numpy.arange(samples.size)
+    return numpy.maximum.accumulate(samples + ramp) - ramp
+
+
+def follow(model, drive, step):
+    """Main and dummy follower outputs for a linear gate difference, before the coupling.
+
+    u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2), each slew-limited at its own follower's rate.
+    """
+    main_rate, dummy_rate = model.slew_rates
+    drive = numpy.asarray(drive, dtype=float)
+    return slew(drive / 2, main_rate, step), slew(-drive / 2, dummy_rate, step)
+
+
+def settled_gates(model, drive, step, samples_per_period=SAMPLES_PER_PERIOD):
+    """Switch gates under a settled clock: v = V_mid + u - <u>, the mean taken over the measured periods.
+
+    The gate bias resistor carries no average current once the clock has run for many coupling
+    time constants, so each gate's mean sits at vmid. Slewing raises a follower's mean, and the
+    coupling moves its gate down by as much. The shift of vmid itself under the clock is left out.
+    """
+    window = slice(-MEASURED_PERIODS * samples_per_period - 1, -1)
+    if len(drive) < MEASURED_PERIODS * samples_per_period + 1:
+        raise ModelError(f"a gate record of {len(drive)} samples is shorter than the measured periods")
+    return tuple(model.gate_bias + output - numpy.mean(output[window]) for output in follow(model, drive, step))
+
+
 def switch_device(model):
     """Drain current of one switch against its gate-source voltage, from the steering sweep.
 
@@ -258,14 +317,16 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     """Laser-side switch current under the clock, before the output stage; returns time and current.
 
     v_lim = V_s tanh(A v_in / V_s)
-    v_g = a_f LP_in(v_lim), v_p = V_mid + v_g / 2, v_n = V_mid - v_g / 2
+    v_g = a_f LP_in(v_lim), u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2)
+    v_p = V_mid + u_p - <u_p>, v_n = V_mid + u_n - <u_n>
     C_t dv_t/dt = i_d(v_p - v_t) + i_d(v_n - v_t) - (I_on - I_off)
     i_sw = i_d(v_p - v_t)
 
-    i_d is one switch's current from the steering sweep, and the tail node's capacitance C_t
-    holds the common source through a fast edge, which the DC steering transfer does not show.
-    I_on and I_off are the code's DC levels. Left out: slewing and peaking of the followers,
-    which make the modelled gate edge faster than the transistors'.
+    SL is each follower's falling-edge slew (slew), and <u> its mean over the measured periods
+    (settled_gates). i_d is one switch's current from the steering sweep, and the tail node's
+    capacitance C_t holds the common source through a fast edge, which the DC steering transfer
+    does not show. I_on and I_off are the code's DC levels. Left out: the followers' peaking and
+    their own pole while they conduct.
     """
     _check_code(code)
 
@@ -273,13 +334,22 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     step = PERIOD / samples_per_period
     count = (SETTLING_PERIODS + MEASURED_PERIODS) * samples_per_period + 1
     time = numpy.arange(count) * step
-    gate = model.follower_gain * low_pass(limit(clock(time), model.limiter_gain, model.limiter_swing), model.input_pole, step)
-    return time, steer(model, gate, step, code)
+    drive = model.follower_gain * low_pass(limit(clock(time), model.limiter_gain, model.limiter_swing), model.input_pole, step)
+    main, dummy = settled_gates(model, drive, step, samples_per_period)
+    return time, steer(model, main, dummy, step, code)
 
 
-def steer(model, gate, step, code=FULL_SCALE_CODE):
-    """Laser-side switch current for a sampled gate difference, with the tail node integrated from balance."""
+def steer(model, main_gate, dummy_gate, step, code=FULL_SCALE_CODE):
+    """Laser-side switch current for sampled gate voltages, with the tail node integrated.
+
+    The tail starts where the steering sweep puts it for the first gate difference, moved with
+    the gates' common level.
+    """
     _check_code(code)
+    main_gate = numpy.asarray(main_gate, dtype=float)
+    dummy_gate = numpy.asarray(dummy_gate, dtype=float)
+    if main_gate.shape != dummy_gate.shape or main_gate.ndim != 1 or main_gate.size == 0:
+        raise ModelError("the two gates must be sampled on one grid")
 
     # Check that the tail's explicit steps are short against its time constant.
     gate_source, device = switch_device(model)
@@ -289,26 +359,29 @@ def steer(model, gate, step, code=FULL_SCALE_CODE):
 
     # Integrate the tail node and take the laser-side current.
     dac = model.code_on[code] - model.code_off[code]
-    tail = float(numpy.interp(0.0, model.steering_gate, model.steering_tail))
-    laser_side = numpy.empty(len(gate))
-    for index, difference in enumerate(gate):
-        main = numpy.interp(model.gate_bias + difference / 2 - tail, gate_source, device)
-        dummy = numpy.interp(model.gate_bias - difference / 2 - tail, gate_source, device)
+    first_difference = main_gate[0] - dummy_gate[0]
+    common = (main_gate[0] + dummy_gate[0]) / 2 - model.gate_bias
+    tail = float(numpy.interp(first_difference, model.steering_gate, model.steering_tail)) + common
+    laser_side = numpy.empty(main_gate.size)
+    for index, (main_level, dummy_level) in enumerate(zip(main_gate.tolist(), dummy_gate.tolist())):
+        main = numpy.interp(main_level - tail, gate_source, device)
+        dummy = numpy.interp(dummy_level - tail, gate_source, device)
         tail += step * (main + dummy - dac) / model.tail_capacitance
         laser_side[index] = main
     return laser_side
 
 
-def burst_gate(model, time):
-    """Gate difference after the clock restarts from rest, its first rising edge crossing at t = 0.
+def burst_gates(model, time):
+    """Main and dummy gates after the clock restarts from rest, the first rising edge crossing at t = 0.
 
     v_in = -a until t = -T/4, within the clock's low half before its first edge, then the clock
-    y = LP_in(V_s tanh(A v_in / V_s)), v_g = a_f (y - LP_c(y))
+    v_g = a_f LP_in(V_s tanh(A v_in / V_s)), u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2)
+    v_p = V_mid + u_p - LP_c(u_p), v_n = V_mid + u_n - LP_c(u_n)
 
     LP_c is a low-pass at the coupling corner started at the rest level, so at rest both gates sit
     at vmid (balance) and, once the clock runs, each is offset by half the swing toward its own rest
-    level. The offset decays with the coupling corner. The time grid must start at least half a period
-    before zero and be even.
+    level. The offset decays with the coupling corner, and so does the shift of each gate's mean by
+    its own slewing. The time grid must start at least half a period before zero and be even.
     """
 
     # Check the corner and the grid.
@@ -322,10 +395,10 @@ def burst_gate(model, time):
     if not step > 0 or numpy.any(numpy.abs(numpy.diff(time) - step) > 1e-6 * step):
         raise ModelError("the burst grid is not even and increasing")
 
-    # Hold the input low, then run the clock and drive the gates.
+    # Hold the input low, then run the clock and drive the gates through the coupling.
     driven = numpy.where(time < -PERIOD / 4, -INPUT_AMPLITUDE, clock(time))
-    limited = low_pass(limit(driven, model.limiter_gain, model.limiter_swing), model.input_pole, step)
-    return model.follower_gain * (limited - low_pass(limited, corner, step))
+    drive = model.follower_gain * low_pass(limit(driven, model.limiter_gain, model.limiter_swing), model.input_pole, step)
+    return tuple(model.gate_bias + output - low_pass(output, corner, step) for output in follow(model, drive, step))
 
 
 def settling_periods(corner, residue):
@@ -352,7 +425,7 @@ def burst_current(model, periods, code=FULL_SCALE_CODE, samples_per_period=SAMPL
     # Run one period of rest and then the burst.
     step = PERIOD / samples_per_period
     time = numpy.arange(-samples_per_period, periods * samples_per_period) * step
-    current = output_current(model, time, steer(model, burst_gate(model, time), step, code), code)
+    current = output_current(model, time, steer(model, *burst_gates(model, time), step, code), code)
     return float(current[0]), time[samples_per_period:], current[samples_per_period:]
 
 

@@ -1,5 +1,6 @@
 """Model bench tests: block runs and their failures."""
 
+import math
 import shutil
 from pathlib import Path
 
@@ -139,3 +140,59 @@ def test_burst_longer_than_the_record_fails():
 
     with pytest.raises(characterise.BenchError, match="longer than the depth record"):
         characterise.burst_record(driver(coupling_corner=1e5), 0.0)
+
+
+SCHEMATIC_CORE = """
+.subckt follower in boot gate bias nbias nfall vdd vss
+XM1 drain in source source sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15
+.ends follower
+.subckt core inp inn bootp bootn biasp biasn nbias vdac master vcas b3 b2 b1 b0 out vdd vld vss
+XFP inp bootp gp biasp nbias nbias vdd vss follower
+XFN inn bootn gn biasn nbias vss vdd vss follower
+.ends core
+"""
+
+EXTRACTED_CORE = """
+.subckt core inp inn bootp bootn biasp biasn nbias vdac master vcas b3 b2 b1 b0 out vdd vld vss
+X0 xfp_drain inp xfp_source xfp_source sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15
+X1 xfn_drain inn xfn_source xfn_source sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15
+.ends core
+"""
+
+
+def test_inner_node_of_the_schematic_and_of_the_extraction():
+    assert characterise.inner_node(SCHEMATIC_CORE, "xfp", "source") == "xcore.xfp.source"
+    assert characterise.inner_node(SCHEMATIC_CORE, "XFN", "source") == "xcore.xfn.source"
+    assert characterise.inner_node(EXTRACTED_CORE, "xfn", "source") == "xcore.xfn_source"
+
+
+@pytest.mark.parametrize("netlist, net", [(SCHEMATIC_CORE, "sauce"), (EXTRACTED_CORE, "drain_x"), ("* no core\n", "source")])
+def test_inner_node_that_is_not_there_fails(netlist, net):
+    with pytest.raises(characterise.BenchError):
+        characterise.inner_node(netlist, "xfp", net)
+
+
+def test_gate_load_is_the_source_capacitance_over_the_gate_share():
+    # 1.8 pF on the source behind 40 mS, with 93% of the source's swing on the gate: 1.935 pF at the gate.
+    frequency = numpy.geomspace(1e7, 2e10, 400)
+    admittance = 40e-3 + 2j * math.pi * frequency * 1.8e-12
+    gate = numpy.full(frequency.size, 0.93 + 0.01j)
+    share = abs(0.93 + 0.01j)
+    assert characterise.gate_load(frequency, admittance, gate) == pytest.approx(1.8e-12 / share, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["inductive", "short sweep", "no gate", "garbled"])
+def test_gate_load_of_a_bad_run_fails(case):
+    frequency = numpy.geomspace(1e7, 2e10, 400)
+    admittance = 2j * math.pi * frequency * 1.8e-12
+    gate = numpy.full(frequency.size, 0.93 + 0j)
+    if case == "inductive":
+        admittance = -admittance
+    elif case == "short sweep":
+        frequency = numpy.geomspace(1e7, 5e8, 400)
+    elif case == "no gate":
+        gate = numpy.zeros(frequency.size, dtype=complex)
+    else:
+        admittance = admittance[:-3]
+    with pytest.raises(characterise.BenchError):
+        characterise.gate_load(frequency, admittance, gate)

@@ -74,6 +74,10 @@ def driver(**changes):
         noise_frequency=numpy.geomspace(1e6, 1e10, 81),
         noise_density=numpy.full(81, 100e-12),
         coupling_corner=1e3,
+        sink_main=1.0,
+        sink_dummy=1.0,
+        load_main=1e-12,
+        load_dummy=1e-12,
     )
     parameters.update(changes)
     return model.Model(**parameters)
@@ -177,6 +181,74 @@ def test_output_stage_takes_the_off_pole_rising_and_the_on_pole_falling():
     down = 1 - model.output_stage(numpy.r_[1.0, numpy.zeros(40000)], 4.5e9, 1.8e9, step)
     assert rise_of_step(up, step) == pytest.approx(math.log(4) / (2 * math.pi * 4.5e9), rel=1e-3)
     assert rise_of_step(down, step) == pytest.approx(math.log(4) / (2 * math.pi * 1.8e9), rel=1e-3)
+
+
+def test_slew_passes_a_ramp_at_exactly_its_rate():
+    step = 1e-12
+    ramp = 0.4 - 1.5e9 * step * numpy.arange(500)
+    assert numpy.allclose(model.slew(ramp, 1.5e9, step), ramp, rtol=0, atol=1e-12)
+
+
+def test_slew_turns_a_falling_step_into_its_ramp_and_follows_a_rising_one():
+    # A 0.5 V fall at 1 V/ns takes 500 ps; the rise that follows is taken at once.
+    step = 1e-12
+    target = numpy.r_[numpy.full(100, 0.25), numpy.full(700, -0.25), numpy.full(200, 0.25)]
+    output = model.slew(target, 1e9, step)
+    assert output[100] == pytest.approx(0.25 - 1e-3, abs=1e-12)
+    assert numpy.allclose(numpy.diff(output[100:599]), -1e-3, rtol=0, atol=1e-12)
+    assert output[599] == pytest.approx(-0.25, abs=1e-12) and output[650] == pytest.approx(-0.25, abs=1e-12)
+    assert numpy.allclose(output[800:], 0.25, rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("rate", [0.0, -1e9, numpy.nan, numpy.inf])
+def test_slew_refuses_a_rate_that_is_not_positive_and_finite(rate):
+    with pytest.raises(model.ModelError, match="slew rate"):
+        model.slew(numpy.zeros(10), rate, 1e-12)
+
+
+@pytest.mark.parametrize("changes", [dict(load_main=0.0), dict(sink_dummy=-1e-3), dict(load_dummy=numpy.nan)])
+def test_follower_without_a_sink_or_a_load_is_refused(changes):
+    with pytest.raises(model.ModelError, match="slew rate"):
+        model.laser_current(driver(**changes))
+
+
+def test_settled_gates_sit_at_vmid_on_average_and_the_slewed_one_moves_down():
+    # A square gate difference of +-0.5 V: the main gate falls 0.5 V at 1 V/ns, which raises its mean
+    # by 0.5^2 / (2 S T) = 31.25 mV, so the coupling lowers both its levels by as much.
+    fitted = driver(sink_main=1e-3, load_main=1e-12)
+    samples = model.SAMPLES_PER_PERIOD
+    step = model.PERIOD / samples
+    index = numpy.arange((model.SETTLING_PERIODS + model.MEASURED_PERIODS) * samples + 1)
+    drive = numpy.where(index % samples < samples // 2, 0.5, -0.5)
+    main, dummy = model.settled_gates(fitted, drive, step)
+    last = slice(-samples - 1, -1)
+    assert numpy.mean(main[last]) == pytest.approx(GATE_BIAS, abs=1e-9)
+    assert numpy.mean(dummy[last]) == pytest.approx(GATE_BIAS, abs=1e-9)
+    assert numpy.max(main[last]) == pytest.approx(GATE_BIAS + 0.25 - 0.03125, abs=2e-4)
+    assert numpy.min(main[last]) == pytest.approx(GATE_BIAS - 0.25 - 0.03125, abs=2e-4)
+    assert numpy.max(dummy[last]) == pytest.approx(GATE_BIAS + 0.25, abs=2e-4)
+
+
+def test_settled_gates_need_the_measured_periods():
+    with pytest.raises(model.ModelError, match="shorter"):
+        model.settled_gates(driver(), numpy.zeros(model.SAMPLES_PER_PERIOD), model.PERIOD / model.SAMPLES_PER_PERIOD)
+
+
+def test_slow_dummy_slows_the_rise_and_slow_main_the_fall():
+    fast = model.edges_of(driver())
+    slow_dummy = model.edges_of(driver(sink_dummy=1e-3, load_dummy=1e-12))
+    slow_main = model.edges_of(driver(sink_main=1e-3, load_main=1e-12))
+    assert slow_dummy.rise[0] > 1.5 * fast.rise[0]
+    assert slow_dummy.fall[0] < 1.1 * fast.fall[0]
+    assert slow_main.fall[0] > 1.15 * fast.fall[0]
+    assert slow_main.rise[0] == pytest.approx(fast.rise[0], rel=0.02)
+
+
+def test_model_record_without_the_followers_is_refused():
+    record = driver().to_record()
+    del record["load_dummy"]
+    with pytest.raises(model.ModelError, match="not a model record"):
+        model.Model.from_record(record)
 
 
 def test_limiter_reaches_its_swing_at_full_input_with_its_gain_at_zero():
@@ -293,8 +365,9 @@ def test_burst_gate_offset_decays_with_the_coupling_corner():
     fitted = driver(coupling_corner=2e6)
     step = model.PERIOD / 400
     time = numpy.arange(-400, 100 * 400) * step
-    gate = model.burst_gate(fitted, time)
-    assert gate[0] == pytest.approx(0, abs=1e-12)
+    main, dummy = model.burst_gates(fitted, time)
+    gate = main - dummy
+    assert main[0] == pytest.approx(GATE_BIAS, abs=1e-12) and dummy[0] == pytest.approx(GATE_BIAS, abs=1e-12)
     for period in (0, 5, 20, 60, 99):
         low_end = period * model.PERIOD + 0.95 * model.PERIOD
         settling = math.exp(-2 * math.pi * 2e6 * low_end)
@@ -346,11 +419,11 @@ def test_burst_grid_must_start_at_rest_and_be_even():
     fitted = driver(coupling_corner=2e6)
     step = model.PERIOD / 400
     with pytest.raises(model.ModelError, match="half a period"):
-        model.burst_gate(fitted, numpy.arange(-100, 400) * step)
+        model.burst_gates(fitted, numpy.arange(-100, 400) * step)
     uneven = numpy.arange(-400, 400) * step
     uneven[500] += 0.3 * step
     with pytest.raises(model.ModelError, match="even"):
-        model.burst_gate(fitted, uneven)
+        model.burst_gates(fitted, uneven)
 
 
 def test_burst_of_no_such_code():
