@@ -159,3 +159,63 @@ edge in the model has to follow the followers, which are being redesigned.
 Figures from `signoff sim signoff/cruvel.toml model --corner C`, before on commit e4d04fd (5.7% at tt, 10.8%
 at ss_cold) and after on commit 35fff03; the switch and cascode currents from the tran deck at tt with the
 devices' drain currents saved.
+
+## Model rise 30 to 40% short with the redesigned followers
+
+With M2 driven from the limiter's bootstrap pair and the sink split in two halves, the transistors' laser rise
+is 67.9 ps at tt on the schematic core, and the model's was 40.8 ps. The model drove both gates from one
+signal, symmetrically, so its dummy gate fell as fast as the main gate rose, while the dummy follower's one
+sink half lets its gate fall at about 1 to 1.5 V/ns. Each gate now follows its own half of the linear gate
+signal but falls no faster than its sink current over its load. The model bench takes both from a block run
+of each follower at the start of its fall (main from the on state, dummy from the off state): the follower's
+source is held at its level while its input drops to the limiter's low level, the holding source's current
+is the sink current, and an AC volt on it gives the load at 1 GHz, referred to the switch gate. The gate's
+mean is then set to vmid, because the bias resistor carries no average current.
+
+| Corner | Sink, main (mA) | Sink, dummy (mA) | Load, main (pF) | Load, dummy (pF) | Slew, main (V/ns) | Slew, dummy (V/ns) |
+|---|---|---|---|---|---|---|
+| tt | 2.762 | 1.397 | 1.151 | 0.981 | 2.40 | 1.42 |
+| ss_cold | 2.530 | 1.280 | 1.678 | 1.009 | 1.51 | 1.27 |
+| ss_hot | 2.658 | 1.346 | 1.790 | 1.024 | 1.48 | 1.31 |
+| ff_hot | 2.955 | 1.495 | 1.061 | 0.971 | 2.78 | 1.54 |
+
+| Corner | Rise, model before (ps) | After (ps) | Transistors (ps) | Error before | Error after | Fall, model before (ps) | After (ps) | Transistors (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 40.8 | 63.6 | 67.9 | 40.0% | 6.4% | 104.5 | 108.9 | 118.1 |
+| ss_cold | 58.4 | 78.9 | 85.3 | 31.5% | 7.5% | 163.6 | 168.5 | 131.0 |
+| ss_hot | 79.9 | 107.4 | 113.6 | 29.7% | 5.5% | 192.2 | 196.4 | 145.4 |
+| ff_hot | 44.9 | 67.3 | 65.5 | 31.5% | 2.8% | 79.8 | 84.2 | 116.3 |
+
+Figures from `signoff sim signoff/cruvel.toml model --corner C --schematic`, before on commit c63746e and
+after on commit 0b19d8b. The drawn core does not match the new schematic, so these are schematic figures.
+
+## Model rise agreement rests on two errors that cancel
+
+The model's rise meets the 15% row at every corner, but its switch current and its output stage are each off
+in the opposite sense. The model's switch current now rises more slowly than the transistors' switch, and its
+output stage is faster than the transistors' main node, cascode and line. Fed the transistors' own switch
+current, the model's output stage gives a laser rise 5.6 to 26.5% shorter than the transistors'.
+
+| Corner | Switch rise, transistors (ps) | Switch rise, model (ps) | Laser rise, transistors' switch through the model's output (ps) | Laser rise, transistors (ps) |
+|---|---|---|---|---|
+| tt | 45.6 | 55.7 | 53.3 | 67.9 |
+| ss_cold | 42.8 | 59.7 | 62.6 | 85.3 |
+| ss_hot | 62.8 | 83.9 | 87.5 | 113.6 |
+| ff_hot | 54.9 | 59.5 | 61.8 | 65.5 |
+
+Up to the crossing the modelled gates lie within about 20 mV of the transistors' gates (tt and ss_cold).
+After it the transistors' main gate rises faster and peaks, and their dummy gate stalls for about 40 ps while
+the tail rises, then falls at about 1 V/ns, so their switch has steered before the dummy gate is far down.
+The model's dummy gate keeps falling at the rate of its starting state, and its main gate approaches its top
+with the input pole alone. The laser current in the transistors starts to rise about 100 ps after the switch
+current has, because the switch must first pull the main node down from its off level while the cascode
+carries only the 1 mA pre-bias. The output stage's off-state pole comes from an AC current into out, so it
+holds the laser line but not the main node (8140 MHz at tt on the schematic). It is not fixed. A main-node
+stage, with the cascode's current against the main node's voltage from a DC sweep with that node held and
+the main node's capacitance from an AC current into it in the off state, would take that part from block
+runs.
+
+The transistors' switch and gate figures come from the bench's own transient deck of the runs above, with
+the switch's drain current and the gates saved, run with ngspice outside signoff on the same header and
+netlist. The same runs show vmid 12 to 17 mV above its operating point under the clock at tt, with about
+80 mV of ripple, which the model leaves out.
