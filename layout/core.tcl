@@ -49,10 +49,14 @@ proc place {cell x y {orientation 0}} {
     move to [format %.3fum $x] [format %.3fum $y]
 }
 
-# x in the core of a point at x in the N follower, which is mirrored
-proc mirrored {x} {
-    global right_x follower_w
-    return [expr {$right_x + $follower_w - $x}]
+# x in the core of a point at x in a follower; the P follower is mirrored, so the left edge of
+# both cells, where in and boot leave, faces the DAC
+proc follower_x {side x} {
+    global left_x right_x follower_w
+    if {$side eq "left"} {
+        return [expr {$left_x + $follower_w - $x}]
+    }
+    return [expr {$right_x + $x}]
 }
 
 cd build/layout
@@ -61,8 +65,8 @@ load core -force
 puts [format "core: %.2f um wide" $width]
 
 # place the cells
-place follower $left_x 0
-place follower $right_x 0 h
+place follower $left_x 0 h
+place follower $right_x 0
 place dac $dac_x 0
 place steering $steering_x $steering_y
 
@@ -83,16 +87,17 @@ proc drop {x1 x2 {bus {}} {from 0.5}} {
 }
 
 # follower supplies and biases
+# nfall turns the second sink half on in the P follower only.
 foreach side {left right} {
-    foreach {name x1 x2 bus} [list vdd 16.0 38.0 $vdd_bus nbias 43.95 44.65 $nbias_bus bias 116.51 117.71 {}] {
-        if {$side eq "left"} {
-            set a [expr {$left_x + $x1}]
-            set b [expr {$left_x + $x2}]
-        } else {
-            set a [mirrored $x2]
-            set b [mirrored $x1]
+    set nfall_bus [expr {$side eq "left" ? $nbias_bus : $vss_bus}]
+    foreach {name x1 x2 bus} [list vdd 22.5 30.7 $vdd_bus nbias 36.45 37.15 $nbias_bus \
+            nfall 73.66 74.36 $nfall_bus bias 116.51 117.71 {}] {
+        set a [follower_x $side $x1]
+        set b [follower_x $side $x2]
+        if {$a > $b} {
+            lassign [list $b $a] a b
         }
-        if {$name eq "nbias"} {
+        if {$name in {nbias nfall}} {
             rect metal3 $a -1.0 $b 0.5
             set a [expr {($a + $b) / 2.0 - 0.6}]
             set b [expr {$a + 1.2}]
@@ -104,20 +109,31 @@ foreach side {left right} {
     }
 
     # vss rail (met2) down to the vss bus
-    if {$side eq "left"} {
-        set a [expr {$left_x + 1.0}]
-        set b [expr {$left_x + 11.0}]
-    } else {
-        set a [mirrored 11.0]
-        set b [mirrored 1.0]
+    set a [follower_x $side 45.0]
+    set b [follower_x $side 65.0]
+    if {$a > $b} {
+        lassign [list $b $a] a b
     }
     rect metal2 $a [lindex $vss_bus 0] $b 1.0
     stack [expr {$a + 0.3}] [expr {[lindex $vss_bus 0] + 0.3}] [expr {$b - 0.3}] [expr {[lindex $vss_bus 1] - 0.3}] {via2 via3}
 }
 
-# follower inputs out to the core's sides
-rect metal2 0 12.65 [expr {$left_x + 0.5}] 14.55
-rect metal2 [mirrored 0.5] 12.65 $width 14.55
+# in and boot: out of each follower's inner edge and down beside the DAC to the bottom edge
+# Each wire stays at minimum width over bare substrate, since these nets are the limiter's outputs.
+set in_y 5.11
+set boot_y 0.6
+foreach side {left right} {
+    set edge [follower_x $side 0]
+    set boot_x [expr {$side eq "left" ? $edge + 2.0 : $edge - 2.0}]
+    set in_x [expr {$side eq "left" ? $edge + 4.5 : $edge - 4.5}]
+    rect metal2 [expr {min($edge, $boot_x - 0.1)}] $boot_y [expr {max($edge, $boot_x + 0.1)}] [expr {$boot_y + 0.2}]
+    rect metal2 [expr {$boot_x - 0.1}] $bottom [expr {$boot_x + 0.1}] [expr {$boot_y + 0.2}]
+    rect metal1 [expr {min($edge, $in_x - 0.25)}] $in_y [expr {max($edge, $in_x + 0.25)}] [expr {$in_y + 0.23}]
+    stack [expr {$in_x - 0.15}] [expr {$in_y - 0.035}] [expr {$in_x + 0.15}] [expr {$in_y + 0.265}] via1
+    rect metal2 [expr {$in_x - 0.1}] $bottom [expr {$in_x + 0.1}] [expr {$in_y + 0.2}]
+    set port($side,in) [list [expr {$in_x - 0.1}] [expr {$in_x + 0.1}]]
+    set port($side,boot) [list [expr {$boot_x - 0.1}] [expr {$boot_x + 0.1}]]
+}
 
 # DAC ports: met2 pads, each up to a met3 drop
 set dac_ports {b3 20.30 21.50 b2 52.40 53.60 b1 84.50 85.70 b0 116.60 117.80 vdd 142.64 143.84 vdac 146.74 147.74 master 148.74 149.74}
@@ -194,8 +210,10 @@ foreach {name x1 x2} [list out [expr {$steering_x + 2.0}] [expr {$steering_x + 1
 # label the ports in the subcircuit's order
 set top_y [expr {$bar_y2 + 5.0}]
 set ports [list \
-    inp metal2 0 12.65 0.5 14.55 \
-    inn metal2 [expr {$width - 0.5}] 12.65 $width 14.55 \
+    inp metal2 [lindex $port(left,in) 0] $bottom [lindex $port(left,in) 1] [expr {$bottom + 0.5}] \
+    inn metal2 [lindex $port(right,in) 0] $bottom [lindex $port(right,in) 1] [expr {$bottom + 0.5}] \
+    bootp metal2 [lindex $port(left,boot) 0] $bottom [lindex $port(left,boot) 1] [expr {$bottom + 0.5}] \
+    bootn metal2 [lindex $port(right,boot) 0] $bottom [lindex $port(right,boot) 1] [expr {$bottom + 0.5}] \
     biasp metal3 [lindex $port(left,bias) 0] $bottom [lindex $port(left,bias) 1] [expr {$bottom + 0.5}] \
     biasn metal3 [lindex $port(right,bias) 0] $bottom [lindex $port(right,bias) 1] [expr {$bottom + 0.5}] \
     nbias metal4 0 [lindex $nbias_bus 0] 0.5 [lindex $nbias_bus 1] \

@@ -1,19 +1,19 @@
 # Cruvel follower layout
 
-# resistor lengths of the schematic
+# resistor length of the schematic
 set bias_resistor_length 11.7
-set damping_resistor_length 0.8
 
 # The generators always draw at the origin, so the cell is built at this offset, clear of
 # each new device, and moved back at the end.
 set offset 300
 
-# device row
-set row_y 15
-set damping_x 4.5
-set main_x 19
-set bootstrap_x 37
-set sink_x 53
+# device row, in and boot leave on the left edge, which faces the DAC in the core
+set row_y 10.5
+set main_x 7.6
+set bootstrap_x 26.6
+set sink_x 46.15
+set fall_x 64.66
+set boot_y 0.6
 
 # MIM array: four columns of three units, the bottom right slot holds the bias resistor
 set mim_x0 17.93
@@ -21,8 +21,9 @@ set mim_y0 48.2
 set mim_pitch_x 33.06
 set mim_pitch_y 31.6
 
-# finger pitch of the generators at L 0.15 um and 0.5 um
+# finger pitch of the generators at L 0.15, 0.25 and 0.5 um
 set pitch_short 0.48
+set pitch_sink 0.54
 set pitch_long 0.79
 
 proc rect {layer x1 y1 x2 y2} {
@@ -69,6 +70,13 @@ proc strap {x0 pitch first count y1 y2} {
     }
 }
 
+# tie the lower side of a guard ring to a met2 plate above it
+proc ring_tie {x half ring_y} {
+    rect mcon [expr {$x - $half}] [expr {$ring_y - 0.085}] [expr {$x + $half}] [expr {$ring_y + 0.085}]
+    rect metal1 [expr {$x - $half - 0.05}] [expr {$ring_y - 0.5}] [expr {$x + $half + 0.05}] [expr {$ring_y + 0.145}]
+    rect via1 [expr {$x - $half}] [expr {$ring_y - 0.45}] [expr {$x + $half}] [expr {$ring_y - 0.13}]
+}
+
 # start an empty cell
 file mkdir build/layout
 drc off
@@ -77,9 +85,9 @@ snap internal
 
 # draw the devices
 place nfet_01v8_lvt {w 10 l 0.15 nf 14} $main_x $row_y
-place nfet_03v3_nvt {w 10 l 0.5 nf 10} $bootstrap_x $row_y
-place nfet_01v8 {w 10 l 0.5 nf 18} $sink_x $row_y
-place res_high_po_1p41 [list l $damping_resistor_length] $damping_x $row_y
+place nfet_03v3_nvt {w 10 l 0.5 nf 20} $bootstrap_x $row_y
+place nfet_01v8 {w 10 l 0.25 nf 30} $sink_x $row_y
+place nfet_01v8 {w 10 l 0.25 nf 30} $fall_x $row_y
 set bias_x [expr {$mim_x0 + 3 * $mim_pitch_x}]
 place res_high_po_1p41 [list l $bias_resistor_length] $bias_x $mim_y0
 for {set column 0} {$column < 4} {incr column} {
@@ -97,14 +105,8 @@ box values [expr {$main_x - 6.725 + $offset}]um [expr {$row_y - 8.58 + $offset}]
 sky130::deep_nwell_draw
 
 puts "wiring"
-
-# tie the deep n-well ring to vdd
-set ring_y [expr {$row_y - 8.58 - 0.03}]
-rect mcon [expr {$main_x - 5}] [expr {$ring_y - 0.085}] [expr {$main_x + 5}] [expr {$ring_y + 0.085}]
-rect metal1 [expr {$main_x - 5.05}] [expr {$ring_y - 0.6}] [expr {$main_x + 5.05}] [expr {$ring_y + 0.145}]
-rect via1 [expr {$main_x - 5}] [expr {$ring_y - 0.55}] [expr {$main_x + 5}] [expr {$ring_y - 0.2}]
-rect via2 [expr {$main_x - 5}] [expr {$ring_y - 0.55}] [expr {$main_x + 5}] [expr {$ring_y - 0.2}]
-rect metal3 [expr {$main_x - 5}] 0 [expr {$main_x + 5}] [expr {$ring_y - 0.2}]
+set gate_top [expr {$row_y + 5.16}]
+set gate_bottom [expr {$row_y - 5.39}]
 
 # M1 drain and source plates
 set first_strip [expr {$main_x - 7 * $pitch_short}]
@@ -113,75 +115,82 @@ strap $first_strip $pitch_short 1 15 [expr {$row_y - 4.7}] [expr {$row_y - 0.8}]
 rect metal2 [expr {$main_x - 3.6}] [expr {$row_y + 0.6}] [expr {$main_x + 3.6}] [expr {$row_y + 4.8}]
 rect metal2 [expr {$main_x - 3.6}] [expr {$row_y - 4.8}] [expr {$main_x + 3.6}] [expr {$row_y - 0.6}]
 
-# M1 gates, contacted at alternate ends
-set gate_top [expr {$row_y + 5.16}]
-set gate_bottom [expr {$row_y - 5.39}]
-rect metal1 [expr {$main_x - 3.9}] $gate_top [expr {$bootstrap_x + 3.8}] [expr {$gate_top + 0.23}]
-rect metal1 [expr {$main_x - 3.9}] $gate_bottom [expr {$main_x + 2.785}] [expr {$gate_bottom + 0.23}]
+# M1 gates, contacted at alternate ends, out to the left edge as in
+rect metal1 [expr {$main_x - 3.9}] $gate_top [expr {$main_x + 3.265}] [expr {$gate_top + 0.23}]
+rect metal1 0 $gate_bottom [expr {$main_x + 2.785}] [expr {$gate_bottom + 0.23}]
 rect metal1 [expr {$main_x - 3.9}] $gate_bottom [expr {$main_x - 3.65}] [expr {$gate_top + 0.23}]
 
 # tie M1's p-well ring to its source
-set tap_y [expr {$row_y - 5.785}]
-rect mcon [expr {$main_x - 3}] [expr {$tap_y - 0.085}] [expr {$main_x + 3}] [expr {$tap_y + 0.085}]
-rect metal1 [expr {$main_x - 3.05}] [expr {$tap_y - 0.5}] [expr {$main_x + 3.05}] [expr {$tap_y + 0.145}]
-rect via1 [expr {$main_x - 3}] [expr {$tap_y - 0.45}] [expr {$main_x + 3}] [expr {$tap_y - 0.13}]
-rect metal2 [expr {$main_x - 3.05}] [expr {$tap_y - 0.5}] [expr {$main_x + 3.05}] [expr {$row_y - 4.7}]
+ring_tie $main_x 3 [expr {$row_y - 5.785}]
+rect metal2 [expr {$main_x - 3.05}] [expr {$row_y - 6.285}] [expr {$main_x + 3.05}] [expr {$row_y - 4.7}]
 
 # M1 source up to the MIM bottom plates
 rect via2 [expr {$main_x - 3.4}] [expr {$row_y - 4.6}] [expr {$main_x + 3.4}] [expr {$row_y - 0.8}]
 rect metal3 [expr {$main_x - 3.6}] [expr {$row_y - 4.8}] [expr {$main_x + 3.6}] 33.5
 
-# M1 drain to M2 source
-rect metal2 [expr {$main_x + 3.6}] [expr {$row_y + 1.5}] [expr {$bootstrap_x - 4.1}] [expr {$row_y + 4}]
-
 # M2 source and drain plates
-set first_strip [expr {$bootstrap_x - 5 * $pitch_long}]
-strap $first_strip $pitch_long 1 11 [expr {$row_y + 0.8}] [expr {$row_y + 4.7}]
-strap $first_strip $pitch_long 0 11 [expr {$row_y - 4.7}] [expr {$row_y - 0.8}]
-rect metal2 [expr {$bootstrap_x - 4.1}] [expr {$row_y + 0.6}] [expr {$bootstrap_x + 4.1}] [expr {$row_y + 4.8}]
-rect metal2 [expr {$bootstrap_x - 4.1}] [expr {$row_y - 4.8}] [expr {$bootstrap_x + 4.1}] [expr {$row_y - 0.6}]
+set first_strip [expr {$bootstrap_x - 10 * $pitch_long}]
+strap $first_strip $pitch_long 1 21 [expr {$row_y + 0.8}] [expr {$row_y + 4.7}]
+strap $first_strip $pitch_long 0 21 [expr {$row_y - 4.7}] [expr {$row_y - 0.8}]
+rect metal2 [expr {$bootstrap_x - 8.15}] [expr {$row_y + 0.6}] [expr {$bootstrap_x + 8.15}] [expr {$row_y + 4.8}]
+rect metal2 [expr {$bootstrap_x - 8.15}] [expr {$row_y - 4.8}] [expr {$bootstrap_x + 8.15}] [expr {$row_y - 0.6}]
+
+# M1 drain to M2 source
+rect metal2 [expr {$main_x + 3.6}] [expr {$row_y + 1.5}] [expr {$bootstrap_x - 8.15}] [expr {$row_y + 4}]
+
+# tie the deep n-well ring on its right side to M2's drain
+set ring_x [expr {$main_x + 6.755}]
+rect mcon [expr {$ring_x - 0.085}] [expr {$row_y - 4}] [expr {$ring_x + 0.085}] [expr {$row_y - 1}]
+rect metal1 [expr {$ring_x - 0.145}] [expr {$row_y - 4.06}] [expr {$ring_x + 0.6}] [expr {$row_y - 0.94}]
+rect via1 [expr {$ring_x + 0.2}] [expr {$row_y - 4}] [expr {$ring_x + 0.55}] [expr {$row_y - 1}]
+rect metal2 [expr {$ring_x + 0.15}] [expr {$row_y - 4.05}] [expr {$bootstrap_x - 8.15}] [expr {$row_y - 0.95}]
+
+# M2 gates, contacted at both ends, joined on the left and out to the left edge as boot
+set boot_x [expr {$bootstrap_x - 9.35}]
+rect metal1 [expr {$bootstrap_x - 8.45}] $gate_top [expr {$bootstrap_x + 7.735}] [expr {$gate_top + 0.23}]
+rect metal1 [expr {$boot_x - 0.25}] $gate_bottom [expr {$bootstrap_x + 7.735}] [expr {$gate_bottom + 0.23}]
+rect metal1 [expr {$bootstrap_x - 8.45}] $gate_bottom [expr {$bootstrap_x - 8.2}] [expr {$gate_top + 0.23}]
+stack [expr {$boot_x - 0.2}] [expr {$gate_bottom - 0.06}] [expr {$boot_x + 0.2}] [expr {$gate_bottom + 0.29}] via1
+rect metal2 [expr {$boot_x - 0.1}] $boot_y [expr {$boot_x + 0.1}] $gate_bottom
+rect metal2 0 $boot_y [expr {$boot_x + 0.1}] [expr {$boot_y + 0.2}]
 
 # M2 drain down to vdd
 rect via2 [expr {$bootstrap_x - 3.9}] [expr {$row_y - 4.6}] [expr {$bootstrap_x + 3.9}] [expr {$row_y - 0.8}]
 rect metal3 [expr {$bootstrap_x - 4.1}] 0 [expr {$bootstrap_x + 4.1}] [expr {$row_y - 0.6}]
-rect metal3 [expr {$main_x - 5}] 0 [expr {$bootstrap_x + 4.1}] 2.5
 
 # tie M2's guard ring to vss
-set tap_y [expr {$row_y - 5.965}]
-rect mcon [expr {$bootstrap_x - 3.5}] [expr {$tap_y - 0.085}] [expr {$bootstrap_x + 3.5}] [expr {$tap_y + 0.085}]
-rect metal1 [expr {$bootstrap_x - 3.55}] [expr {$tap_y - 0.5}] [expr {$bootstrap_x + 3.55}] [expr {$tap_y + 0.145}]
-rect via1 [expr {$bootstrap_x - 3.5}] [expr {$tap_y - 0.45}] [expr {$bootstrap_x + 3.5}] [expr {$tap_y - 0.13}]
-rect metal2 [expr {$bootstrap_x - 3.55}] 0 [expr {$bootstrap_x + 3.55}] [expr {$tap_y - 0.13}]
+ring_tie $bootstrap_x 3.5 [expr {$row_y - 5.965}]
+rect metal2 [expr {$bootstrap_x - 3.55}] 0 [expr {$bootstrap_x + 3.55}] [expr {$row_y - 6.095}]
 
-# M3 drain and source plates
-set first_strip [expr {$sink_x - 9 * $pitch_long}]
-strap $first_strip $pitch_long 0 19 [expr {$row_y + 0.8}] [expr {$row_y + 4.7}]
-strap $first_strip $pitch_long 1 19 [expr {$row_y - 4.7}] [expr {$row_y - 0.8}]
-rect metal2 [expr {$sink_x - 7.3}] [expr {$row_y + 0.6}] [expr {$sink_x + 7.3}] [expr {$row_y + 4.8}]
-rect metal2 [expr {$sink_x - 7.3}] [expr {$row_y - 4.8}] [expr {$sink_x + 7.3}] [expr {$row_y - 0.6}]
+# sink halves: drains up to the MIM bottom plates, sources and guard rings down to vss
+# The sink's drain is the follower's output, so it takes the fifteen inner strips.
+foreach x [list $sink_x $fall_x] {
+    set first_strip [expr {$x - 15 * $pitch_sink}]
+    strap $first_strip $pitch_sink 1 31 [expr {$row_y + 0.8}] [expr {$row_y + 4.7}]
+    strap $first_strip $pitch_sink 0 31 [expr {$row_y - 4.7}] [expr {$row_y - 0.8}]
+    rect metal2 [expr {$x - 7.8}] [expr {$row_y + 0.6}] [expr {$x + 7.8}] [expr {$row_y + 4.8}]
+    rect via2 [expr {$x - 7.6}] [expr {$row_y + 0.8}] [expr {$x + 7.6}] [expr {$row_y + 4.6}]
+    rect metal3 [expr {$x - 7.8}] [expr {$row_y + 0.6}] [expr {$x + 7.8}] 33.5
+    ring_tie $x 6.5 [expr {$row_y - 5.785}]
+    rect metal2 [expr {$x - 8.3}] 0 [expr {$x + 8.3}] [expr {$row_y - 0.6}]
+}
+rect metal2 [expr {$bootstrap_x - 3.55}] 0 [expr {$fall_x + 8.3}] 2.5
 
-# M3 drain up to the MIM bottom plates
-rect via2 [expr {$sink_x - 7.1}] [expr {$row_y + 0.8}] [expr {$sink_x + 7.1}] [expr {$row_y + 4.6}]
-rect metal3 [expr {$sink_x - 7.3}] [expr {$row_y + 0.6}] [expr {$sink_x + 7.3}] 33.5
-
-# M3 source and guard ring down to vss
-set tap_y [expr {$row_y - 5.785}]
-rect mcon [expr {$sink_x - 6.5}] [expr {$tap_y - 0.085}] [expr {$sink_x + 6.5}] [expr {$tap_y + 0.085}]
-rect metal1 [expr {$sink_x - 6.55}] [expr {$tap_y - 0.5}] [expr {$sink_x + 6.55}] [expr {$tap_y + 0.145}]
-rect via1 [expr {$sink_x - 6.5}] [expr {$tap_y - 0.45}] [expr {$sink_x + 6.5}] [expr {$tap_y - 0.13}]
-rect metal2 [expr {$sink_x - 6.55}] 0 [expr {$sink_x + 6.55}] [expr {$row_y - 0.6}]
-rect metal2 0 0 [expr {$sink_x + 7.3}] 2.5
-
-# M3 gates to nbias
-set nbias_x [expr {$sink_x - 8.7}]
-rect metal1 [expr {$nbias_x - 0.3}] $gate_bottom [expr {$sink_x + 7.2}] [expr {$gate_bottom + 0.23}]
+# sink gates, contacted at alternate ends: nbias on the left of the first half, nfall on the
+# right of the second
+set nbias_x [expr {$sink_x - 9.35}]
+rect metal1 [expr {$sink_x - 8.62}] $gate_top [expr {$sink_x + 7.975}] [expr {$gate_top + 0.23}]
+rect metal1 [expr {$nbias_x - 0.35}] $gate_bottom [expr {$sink_x + 7.435}] [expr {$gate_bottom + 0.23}]
+rect metal1 [expr {$sink_x - 8.62}] $gate_bottom [expr {$sink_x - 8.37}] [expr {$gate_top + 0.23}]
 stack [expr {$nbias_x - 0.3}] [expr {$gate_bottom - 0.2}] [expr {$nbias_x + 0.3}] [expr {$gate_bottom + 0.43}] {via1 via2}
 rect metal3 [expr {$nbias_x - 0.35}] 0 [expr {$nbias_x + 0.35}] [expr {$gate_bottom + 0.48}]
 
-# damping resistor: in on the left edge, inr to the gates
-rect via1 [expr {$damping_x - 0.4}] [expr {$row_y - 2.3}] [expr {$damping_x + 0.4}] [expr {$row_y - 0.5}]
-rect metal2 0 [expr {$row_y - 2.35}] [expr {$damping_x + 0.45}] [expr {$row_y - 0.45}]
-rect metal1 $damping_x [expr {$row_y + 1.0}] [expr {$main_x - 3.65}] [expr {$row_y + 1.5}]
+set nfall_x [expr {$fall_x + 9.35}]
+rect metal1 [expr {$fall_x - 7.435}] $gate_top [expr {$fall_x + 8.62}] [expr {$gate_top + 0.23}]
+rect metal1 [expr {$fall_x - 7.975}] $gate_bottom [expr {$nfall_x + 0.35}] [expr {$gate_bottom + 0.23}]
+rect metal1 [expr {$fall_x + 8.37}] $gate_bottom [expr {$fall_x + 8.62}] [expr {$gate_top + 0.23}]
+stack [expr {$nfall_x - 0.3}] [expr {$gate_bottom - 0.2}] [expr {$nfall_x + 0.3}] [expr {$gate_bottom + 0.43}] {via1 via2}
+rect metal3 [expr {$nfall_x - 0.35}] 0 [expr {$nfall_x + 0.35}] [expr {$gate_bottom + 0.48}]
 
 # bias resistor: gate up to the MIM top plates, bias down to the bottom edge
 set contact_y [expr {$mim_y0 + 0.5 * $bias_resistor_length + 0.9}]
@@ -225,12 +234,14 @@ select clear
 puts "labelling ports"
 set gate_right [expr {$mim_x0 + 3 * $mim_pitch_x + 14.075}]
 set ports [list \
-    in metal2 0 [expr {$row_y - 2.35}] 0.5 [expr {$row_y - 0.45}] \
+    in metal1 0 $gate_bottom 0.5 [expr {$gate_bottom + 0.23}] \
+    boot metal2 0 $boot_y 0.5 [expr {$boot_y + 0.2}] \
     gate metal4 [expr {$gate_right - 20}] [expr {$gate_y + 1.5}] $gate_right [expr {$gate_y + 2}] \
     bias metal3 [expr {$bias_x - 0.6}] 0 [expr {$bias_x + 0.6}] 0.5 \
     nbias metal3 [expr {$nbias_x - 0.35}] 0 [expr {$nbias_x + 0.35}] 0.5 \
-    vdd metal3 [expr {$main_x - 5}] 0 [expr {$main_x + 5}] 0.5 \
-    vss metal2 0 0 [expr {$sink_x + 7.3}] 0.5]
+    nfall metal3 [expr {$nfall_x - 0.35}] 0 [expr {$nfall_x + 0.35}] 0.5 \
+    vdd metal3 [expr {$bootstrap_x - 4.1}] 0 [expr {$bootstrap_x + 4.1}] 0.5 \
+    vss metal2 [expr {$bootstrap_x - 3.55}] 0 [expr {$fall_x + 8.3}] 0.5]
 set index 1
 foreach {name layer x1 y1 x2 y2} $ports {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
