@@ -49,8 +49,8 @@ proc place {cell x y {orientation 0}} {
     move to [format %.3fum $x] [format %.3fum $y]
 }
 
-# x in the core of a point at x in a follower; the P follower is mirrored, so the left edge of
-# both cells, where in and boot leave, faces the DAC
+# x in the core of a point at x in a follower
+# The P follower is mirrored, so the left edge of both cells, where in and boot leave, faces the DAC.
 proc follower_x {side x} {
     global left_x right_x follower_w
     if {$side eq "left"} {
@@ -118,8 +118,8 @@ foreach side {left right} {
     stack [expr {$a + 0.3}] [expr {[lindex $vss_bus 0] + 0.3}] [expr {$b - 0.3}] [expr {[lindex $vss_bus 1] - 0.3}] {via2 via3}
 }
 
-# in and boot: out of each follower's inner edge and down beside the DAC to the bottom edge
-# Each wire stays at minimum width over bare substrate, since these nets are the limiter's outputs.
+# take in and boot down beside the DAC to the bottom edge
+# The wires are kept narrow and over bare substrate, since they load the limiter's outputs.
 set in_y 5.11
 set boot_y 0.6
 foreach side {left right} {

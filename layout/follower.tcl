@@ -7,7 +7,8 @@ set bias_resistor_length 11.7
 # each new device, and moved back at the end.
 set offset 300
 
-# device row, in and boot leave on the left edge, which faces the DAC in the core
+# device row
+# in and boot leave on the left edge, which faces the DAC in the core, so the limiter's wires stay short.
 set row_y 10.5
 set main_x 7.6
 set bootstrap_x 26.6
@@ -162,8 +163,8 @@ rect metal3 [expr {$bootstrap_x - 4.1}] 0 [expr {$bootstrap_x + 4.1}] [expr {$ro
 ring_tie $bootstrap_x 3.5 [expr {$row_y - 5.965}]
 rect metal2 [expr {$bootstrap_x - 3.55}] 0 [expr {$bootstrap_x + 3.55}] [expr {$row_y - 6.095}]
 
-# sink halves: drains up to the MIM bottom plates, sources and guard rings down to vss
-# The sink's drain is the follower's output, so it takes the fifteen inner strips.
+# strap the sink halves
+# The drain is the follower's output and takes the fifteen inner strips, which carry less junction.
 foreach x [list $sink_x $fall_x] {
     set first_strip [expr {$x - 15 * $pitch_sink}]
     strap $first_strip $pitch_sink 1 31 [expr {$row_y + 0.8}] [expr {$row_y + 4.7}]
@@ -176,8 +177,7 @@ foreach x [list $sink_x $fall_x] {
 }
 rect metal2 [expr {$bootstrap_x - 3.55}] 0 [expr {$fall_x + 8.3}] 2.5
 
-# sink gates, contacted at alternate ends: nbias on the left of the first half, nfall on the
-# right of the second
+# join the sink gates, contacted at alternate ends, to nbias and nfall at the outer ends
 set nbias_x [expr {$sink_x - 9.35}]
 rect metal1 [expr {$sink_x - 8.62}] $gate_top [expr {$sink_x + 7.975}] [expr {$gate_top + 0.23}]
 rect metal1 [expr {$nbias_x - 0.35}] $gate_bottom [expr {$sink_x + 7.435}] [expr {$gate_bottom + 0.23}]

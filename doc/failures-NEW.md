@@ -159,3 +159,34 @@ edge in the model has to follow the followers, which are being redesigned.
 Figures from `signoff sim signoff/cruvel.toml model --corner C`, before on commit e4d04fd (5.7% at tt, 10.8%
 at ss_cold) and after on commit 35fff03; the switch and cascode currents from the tran deck at tt with the
 devices' drain currents saved.
+
+## Pre-bias device no longer matched its schematic
+
+Once the follower was redrawn, LVS of the core failed on the steering cell: "XSW/XM5 is nfet_01v8 W=212
+L=0.25 in the schematic and W=57 L=0.5 in the layout" (`signoff run signoff/core.toml --only drc,lvs,pex`,
+uncommitted state on c63746e). The schematic's pre-bias sink had been resized without a redraw. It is now drawn
+as 20 fingers of 10.6 um at L 0.25 um. At that length the generator contacts each gate at one end only, in
+turn, so both pad rows are joined at the device's left end. The taller device put its upper pad row on the lvt
+row's upper vss line, which now starts right of the device, and its lower ring still sits on the lower vss line.
+
+## Second sink half's gate bar stopped short of its first pad
+
+Magic's full rules on the flattened follower found met1.6 (minimum area) at the first lower gate pad of the
+second sink half. Its gate bars had been drawn as the mirror image of the first half's, but the generator's
+pads are not mirrored: the lower row starts at the left end in both halves. The bars now follow the pads.
+
+## Headroom bench found no core beside another run
+
+`signoff sim signoff/cruvel.toml headroom --corner ss_hot`, started while `... ac --corner ss_hot` ran in the
+same worktree, failed with "build/layout/core.spice needs a .subckt core with the ports inp inn bootp bootn
+..." although the netlist has exactly those ports. Run alone, it passed. Run the benches of one configuration
+one after the other, or give each its own copy of the worktree.
+
+## Fall tail of 472 ps at ss_hot on the extracted core
+
+With the redrawn followers and pre-bias device, the fall tail is 471.6 ps at ss_hot (`signoff sim
+signoff/cruvel.toml tran --corner ss_hot` on commit 49f1d08), against the project's 400 ps row. The same deck
+on the schematic core (`... --schematic`, whose inner probes fail, with its raw file read by `python3 -m
+cruvel.post tran`) gives 391.0 ps, so the drawn wiring costs about 80 ps. The redraw itself adds little: 32.5 fF
+on the main node (the larger pre-bias drain) and about 95 fF on each follower output, against the extraction
+of commit 64f1b6d. At tt the tail is 393.6 ps. It is not fixed.
