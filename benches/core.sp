@@ -18,8 +18,8 @@ Vb0 b0 0 {vdd}
 * limiter stand-in, bias cell and load
 Xdrive lp ln limiter_drive start=2n
 Xboot bp bn limiter_drive start=2n
-Xbias iref vdac master vmid nbias nlim vcas vdd vldchip 0 bias
-Xdut lp ln bp bn vmid vmid nbias vdac master vcas b3 b2 b1 b0 out vdd vldchip 0 core
+Xbias iref vdac master vmid nbias npre nlim vcas vdd vldchip 0 bias
+Xdut lp ln bp bn vmid vmid nbias npre vdac master vcas b3 b2 b1 b0 out vdd vldchip 0 core
 Xload out vld laser_load
 
 .control

@@ -1,6 +1,6 @@
 * Cruvel bias
 
-.subckt bias iref vdac master vmid nbias nlim vcas vdd vld vss
+.subckt bias iref vdac master vmid nbias npre nlim vcas vdd vld vss
 
 * reference diode
 * every bias but vdac is copied from this line
@@ -28,6 +28,10 @@ XR1 vref vss vss sky130_fd_pr__res_high_po_1p41 l=14
 XM7 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 nf=8 ad=23.2 as=29 pd=82.3 ps=103
 * wide and short for the sinks' low Vdsat
 XM8 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=3.48 as=5.22 pd=13.2 ps=19.8
+
+* pre-bias reference
+XM21 npre pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 nf=8 ad=23.2 as=29 pd=82.3 ps=103
+XM22 npre npre vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=6.58 ps=6.58
 
 * limiter tail bias
 * native follower puts about 0.53 V on poly, so the limiter tail goes as 1/Rsheet and its swing holds
@@ -58,6 +62,7 @@ XC2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 C1 vdac vss 40f
 C2 vmid vss 40f
 C3 nbias vss 30f
+C15 npre vss 10f
 C4 nlim vss 30f
 C5 pbias vss 10f
 C6 plim vss 10f

@@ -4,7 +4,7 @@
 .include steering.spice
 .include dac.spice
 
-.subckt core inp inn bootp bootn biasp biasn nbias vdac master vcas b3 b2 b1 b0 out vdd vld vss
+.subckt core inp inn bootp bootn biasp biasn nbias npre vdac master vcas b3 b2 b1 b0 out vdd vld vss
 
 * followers
 * both sink halves on in the main side, one in the dummy side
@@ -12,7 +12,7 @@ XFP inp bootp gp biasp nbias nbias vdd vss follower
 XFN inn bootn gn biasn nbias vss vdd vss follower
 
 * switch, cascodes and pre-bias
-XSW gp gn tail out vcas vld nbias vss steering
+XSW gp gn tail out vcas vld npre vss steering
 
 * current DAC
 XDAC tail vdac master b3 b2 b1 b0 vdd vss dac

@@ -1,6 +1,6 @@
 * Cruvel steering pair
 
-.subckt steering gp gn tail out vcas vld nbias vss
+.subckt steering gp gn tail out vcas vld npre vss
 
 * lvt switch pair
 * W 1000 at L 0.15: about 0.85 V of Vgs at 31 mA at ss, -40 C
@@ -16,6 +16,8 @@ XM4 vld vcas dummy vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=174 a
 * laser pre-bias
 * The pre-bias is drawn through the main cascode, so the cascode keeps 1 mA while the switch is off.
 * Fed from out by its own cascode, the main node crept up on subthreshold current after each fall.
-* 8.8 times the nbias diode, at its length: 1 mA with its drain at the main node's off level near 1.3 V
-XM5 main nbias vss vss sky130_fd_pr__nfet_01v8 w=212 l=0.25 nf=20 ad=30.7 as=33.8 pd=111.6 ps=122.8
+* 9.5 times the npre diode at its length: 1 mA with its drain at the main node's off level near 1.3 V,
+* where channel-length modulation adds 6% against the diode's 0.87 V. Its own diode at L 0.5 um, not the
+* sinks' short one, so the pre-bias moves little with the main node between the laser's states.
+XM5 main npre vss vss sky130_fd_pr__nfet_01v8 w=57 l=0.5 nf=6 ad=8.27 as=11 pd=30.2 ps=40.3
 .ends steering

@@ -164,8 +164,8 @@ Bgn biasn 0 v = v(vmid) - v(x)
 * test current into out
 Iout 0 out dc 0 ac 0
 
-XCORE lp ln lp ln biasp biasn nbias vdac master vcas b3 b2 b1 b0 out vdd vldchip 0 core
-XBIAS iref vdac master vmid nbias nlim vcas vdd vldchip 0 bias
+XCORE lp ln lp ln biasp biasn nbias npre vdac master vcas b3 b2 b1 b0 out vdd vldchip 0 core
+XBIAS iref vdac master vmid nbias npre nlim vcas vdd vldchip 0 bias
 Xload out vld laser_load
 """
 

@@ -191,10 +191,9 @@ rect metal4 2.0 [lindex $vss_bus 0] 6.0 [expr {$tap_y + 1.8}]
 set vcas_y [expr {$steering_y + 49.0}]
 rect metal3 0 $vcas_y [expr {$steering_x + 0.5}] [expr {$vcas_y + 2.0}]
 
-# nbias up the left margin to the steering's pre-bias device
+# npre from the bottom edge up the left margin to the steering's pre-bias device
 set prebias_gate [expr {$steering_y + 17.9}]
-rect metal3 6.6 [expr {[lindex $nbias_bus 0] - 0.5}] 7.4 [expr {$prebias_gate + 0.65}]
-stack 6.75 [expr {[lindex $nbias_bus 0] + 0.2}] 7.25 [expr {[lindex $nbias_bus 1] - 0.2}] via3
+rect metal3 6.6 $bottom 7.4 [expr {$prebias_gate + 0.65}]
 rect metal3 6.6 $prebias_gate [expr {$steering_x + 0.5}] [expr {$prebias_gate + 0.65}]
 
 # out and vld: met5 over the steering's met4 bars, for 31 mA
@@ -217,6 +216,7 @@ set ports [list \
     biasp metal3 [lindex $port(left,bias) 0] $bottom [lindex $port(left,bias) 1] [expr {$bottom + 0.5}] \
     biasn metal3 [lindex $port(right,bias) 0] $bottom [lindex $port(right,bias) 1] [expr {$bottom + 0.5}] \
     nbias metal4 0 [lindex $nbias_bus 0] 0.5 [lindex $nbias_bus 1] \
+    npre metal3 6.6 $bottom 7.4 [expr {$bottom + 0.5}] \
     vdac metal3 [lindex $port(dac,vdac) 0] $bottom [lindex $port(dac,vdac) 1] [expr {$bottom + 0.5}] \
     master metal3 [lindex $port(dac,master) 0] $bottom [lindex $port(dac,master) 1] [expr {$bottom + 0.5}] \
     vcas metal3 0 $vcas_y 0.5 [expr {$vcas_y + 2.0}] \

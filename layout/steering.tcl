@@ -38,12 +38,12 @@ set lvt_strip 0.30
 set cascode_strip 0.32
 
 # pre-bias device in the left margin, its lower ring on the lvt row's lower vss line
-set prebias_w 10.6
-set prebias_nf 20
-set prebias_l 0.25
-set prebias_x 11.0
+set prebias_w 9.5
+set prebias_nf 6
+set prebias_l 0.5
+set prebias_x 9.0
 set prebias_y [expr {$lvt_y - 5.785 + $prebias_w / 2.0 + 0.785}]
-set prebias_pitch 0.54
+set prebias_pitch 0.79
 set prebias_pad_row [expr {$prebias_w / 2.0 + 0.275}]
 set plate_inset 4.5
 set lvt_first [expr {-$column_nf * $lvt_pitch / 2.0}]
@@ -243,19 +243,13 @@ for {set i 0} {$i <= $prebias_nf} {incr i} {
 }
 
 # join the pre-bias gates and take them to the nbias line
-# At L 0.25 um the generator contacts each gate at one end only, alternating, so both pad rows are
-# joined on the left.
 set y [expr {$prebias_y - $prebias_pad_row}]
-set upper_y [expr {$prebias_y + $prebias_pad_row}]
 set nbias_line [list [expr {$y - 0.325}] [expr {$y + 0.325}]]
-set joint [expr {$prebias_first - 0.32}]
-rect m1 [expr {$prebias_first - 1.5}] [expr {$y - 0.115}] [expr {$prebias_last - 0.665}] [expr {$y + 0.115}]
-rect m1 $joint [expr {$upper_y - 0.115}] [expr {$prebias_last - 0.125}] [expr {$upper_y + 0.115}]
-rect m1 [expr {$joint - 0.25}] [expr {$y - 0.115}] $joint [expr {$upper_y + 0.115}]
-rect m1 [expr {$prebias_first - 1.7}] [expr {$y - 0.2}] [expr {$prebias_first - 0.9}] [expr {$y + 0.2}]
-rect m2 3.0 [expr {$y - 0.225}] [expr {$prebias_first - 0.9}] [expr {$y + 0.225}]
+rect m1 [expr {$prebias_x - 4.3}] [expr {$y - 0.115}] [expr {$prebias_x + 2.3}] [expr {$y + 0.115}]
+rect m1 [expr {$prebias_x - 4.3}] [expr {$y - 0.2}] [expr {$prebias_x - 3.5}] [expr {$y + 0.2}]
+rect m2 3.0 [expr {$y - 0.225}] [expr {$prebias_x - 3.5}] [expr {$y + 0.225}]
 rect m3 0.0 [lindex $nbias_line 0] 3.8 [lindex $nbias_line 1]
-rect via1 [expr {$prebias_first - 1.6}] [expr {$y - 0.15}] [expr {$prebias_first - 1.0}] [expr {$y + 0.15}]
+rect via1 [expr {$prebias_x - 4.2}] [expr {$y - 0.15}] [expr {$prebias_x - 3.6}] [expr {$y + 0.15}]
 rect via2 3.1 [expr {$y - 0.2}] 3.7 [expr {$y + 0.2}]
 
 # tail bar
@@ -315,11 +309,9 @@ for {set x 4.0} {$x < $middle - 6.0} {set x [expr {$x + 10.0}]} {
 # tie the guard rings to vss at both side edges
 set vss_lines [list [expr {$lvt_y - 5.785}] [expr {$lvt_y + 5.785}] \
     [expr {$cascode_y - 5.965}] [expr {$cascode_y + 5.965}]]
-# The lvt row's upper line starts right of the pre-bias device, whose upper gate pads it would cross.
-foreach y $vss_lines start [list 0.0 [expr {$prebias_last + 1.6}] 0.0 0.0] {
-    rect m1 $start [expr {$y - 0.115}] $width [expr {$y + 0.115}]
-    foreach x [list $start [expr {$width - 2.0}]] {
-        if {$x > 0.0 && $x < $width - 2.0} continue
+foreach y $vss_lines {
+    rect m1 0.0 [expr {$y - 0.115}] $width [expr {$y + 0.115}]
+    foreach x [list 0.0 [expr {$width - 2.0}]] {
         rect m1 $x [expr {$y - 0.3}] [expr {$x + 2.0}] [expr {$y + 0.3}]
         rect via1 [expr {$x + 0.3}] [expr {$y - 0.2}] [expr {$x + 1.7}] [expr {$y + 0.2}]
     }
