@@ -27,7 +27,7 @@ $(VENV)/ready: requirements.txt
 test: pytest signoff
 
 pytest: $(VENV)/ready
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # draw the core and its cells into build/layout
 layout: $(LAYOUT)/core.gds

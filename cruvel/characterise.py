@@ -527,7 +527,9 @@ def characterise(corner):
     gate_response = vector(core_plot, "gate")
     follower_gain = float(numpy.interp(model.FIT_REFERENCE, core_plot.axis.real, numpy.abs(gate_response)))
     corner_frequency = model.coupling_corner(core_plot.axis.real, gate_response)
-    input_pole = model.equivalent_pole(frequency, limiter_response * on_grid(frequency, core_plot, "gate"))
+    input_response = limiter_response * on_grid(frequency, core_plot, "gate")
+    input_pole = model.equivalent_pole(frequency, input_response)
+    input_frequency, input_q = model.second_order_fit(frequency, input_response)
     out_plot = raw.read(corner.folder / "out_balance.raw")
     output_pole_balance = model.equivalent_pole(out_plot.axis.real, vector(out_plot, "laser"))
     steering_plot = raw.read(corner.folder / "steering.raw")
@@ -542,7 +544,8 @@ def characterise(corner):
     tail_admittance = numpy.interp(TAIL_FREQUENCY, tail_plot.axis.real, (1 / vector(tail_plot, "tail")).imag)
     tail_capacitance = float(tail_admittance / (2 * numpy.pi * TAIL_FREQUENCY))
     progress(f"limiter gain {limiter_gain:.3f}, swing {limiter_swing:.3f} V, follower gain {follower_gain:.3f}")
-    progress(f"input pole {input_pole / 1e6:.0f} MHz, output pole at balance {output_pole_balance / 1e6:.0f} MHz, coupling corner {corner_frequency / 1e6:.2f} MHz")
+    progress(f"input response: {input_frequency / 1e6:.0f} MHz with Q {input_q:.3f}, 3 dB at {input_pole / 1e6:.0f} MHz")
+    progress(f"output pole at balance {output_pole_balance / 1e6:.0f} MHz, coupling corner {corner_frequency / 1e6:.2f} MHz")
     progress(f"tail capacitance {tail_capacitance * 1e12:.3f} pF, gates at {balance['vmid_v']:.4f} V")
 
     # Run the on and off states at the gate levels that the limiter's swing gives.
@@ -591,7 +594,8 @@ def characterise(corner):
     return model.Model(
         limiter_gain=limiter_gain,
         limiter_swing=limiter_swing,
-        input_pole=input_pole,
+        input_frequency=input_frequency,
+        input_q=input_q,
         follower_gain=follower_gain,
         steering_gate=steering_gate,
         steering_share=steering_share,
@@ -750,10 +754,12 @@ def main():
     figure("rise_error_onstate_pct", 100 * abs(on_state_only.rise[0] - rise) / rise)
     figure("rise_model_ps", modelled.rise[0] * 1e12)
     figure("rise_transistor_ps", rise * 1e12)
-    figure("rise_linear_ps", model.step_rise([driver.input_pole, driver.output_pole_off]) * 1e12)
+    figure("rise_linear_ps", model.linear_rise(driver) * 1e12)
     figure("fall_model_ps", modelled.fall[0] * 1e12)
     figure("fall_transistor_ps", measured.fall[0] * 1e12)
-    figure("input_pole_mhz", driver.input_pole / 1e6)
+    figure("input_bandwidth_mhz", driver.input_bandwidth / 1e6)
+    figure("input_frequency_mhz", driver.input_frequency / 1e6)
+    figure("input_q", driver.input_q)
     figure("output_pole_off_mhz", driver.output_pole_off / 1e6)
     figure("output_pole_on_mhz", driver.output_pole_on / 1e6)
     figure("output_pole_balance_mhz", driver.output_pole_balance / 1e6)

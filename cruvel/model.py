@@ -42,6 +42,14 @@ CURRENT_RESOLUTION = 1e-7
 # Pole fits: levels against 50 MHz
 FIT_REFERENCE = 50e6
 
+# Input fit: from 200 MHz, where the coupling's phase lead is under a degree, to 5 GHz, about 8 dB down
+INPUT_FIT_BOTTOM = 200e6
+
+INPUT_FIT_TOP = 5e9
+
+# Input fit: residue at most a tenth of the reference level
+FIT_RESIDUE = 0.1
+
 
 class ModelError(ValueError):
     """Inputs from which the model cannot be built."""
@@ -57,7 +65,8 @@ class Model:
 
     limiter_gain         differential small-signal gain of the limiter, loaded by the core (V/V)
     limiter_swing        differential limiter output at full input (V)
-    input_pole           pole from the input to the switch gates (Hz)
+    input_frequency      natural frequency of the second-order response from the input to the switch gates (Hz)
+    input_q              quality factor of that response
     follower_gain        gain from the limiter output to the switch gates, coupling included (V/V)
     steering_gate        gate difference of the steering transfer, increasing (V)
     steering_share       share of the DAC current in the laser at each gate difference (0 to 1)
@@ -79,7 +88,8 @@ class Model:
 
     limiter_gain: float
     limiter_swing: float
-    input_pole: float
+    input_frequency: float
+    input_q: float
     follower_gain: float
     steering_gate: numpy.ndarray
     steering_share: numpy.ndarray
@@ -127,6 +137,12 @@ class Model:
         return tuple(rates)
 
     @property
+    def input_bandwidth(self):
+        """3 dB frequency of the second-order input response: f0 sqrt(b + sqrt(b^2 + 1)), b = 1 - 1 / (2 Q^2) (Hz)."""
+        damping = 1 - 1 / (2 * self.input_q**2)
+        return self.input_frequency * math.sqrt(damping + math.sqrt(damping**2 + 1))
+
+    @property
     def gain(self):
         """Small-signal gain from the input difference to the laser current at balance (A/V)."""
         slope = numpy.gradient(self.steering_share, self.steering_gate)
@@ -151,50 +167,67 @@ def equivalent_pole(frequency, response, reference=FIT_REFERENCE):
 def response(model, frequency):
     """Small-signal response from the input difference to the laser current at balance.
 
-    H(f) = K (j f / f_c) / (1 + j f / f_c) / ((1 + j f / p_in) (1 + j f / p_out)), with K the
-    balance gain, f_c the coupling corner, p_in the input pole and p_out the output pole at
-    balance. The laser line's delay and the followers' peaking are left out.
+    H(f) = K (j f / f_c) / (1 + j f / f_c) H2(f) / (1 + j f / p_out), with K the balance gain,
+    f_c the coupling corner, H2 the second-order input response (second_order_response) and
+    p_out the output pole at balance. The laser line's delay is left out.
     """
     jf = 1j * numpy.asarray(frequency, dtype=float)
     coupling = (jf / model.coupling_corner) / (1 + jf / model.coupling_corner)
-    return model.gain * coupling / ((1 + jf / model.input_pole) * (1 + jf / model.output_pole_balance))
+    inner = second_order_response(frequency, model.input_frequency, model.input_q)
+    return model.gain * coupling * inner / (1 + jf / model.output_pole_balance)
 
 
-def step_rise(poles):
-    """20-80% rise of the unit step response of one or two real poles (s).
+def second_order_response(frequency, natural, quality):
+    """H2(f) = 1 / (1 - (f / f0)^2 + j f / (Q f0))."""
+    ratio = numpy.asarray(frequency, dtype=float) / natural
+    return 1 / (1 - ratio**2 + 1j * ratio / quality)
 
-    One pole: y = 1 - exp(-t / tau). Two: y = 1 - (tau1 exp(-t / tau1) - tau2 exp(-t / tau2)) / (tau1 - tau2),
-    or 1 - (1 + t / tau) exp(-t / tau) when they are equal. Each threshold is solved numerically.
+
+def second_order_fit(frequency, response, bottom=INPUT_FIT_BOTTOM, top=INPUT_FIT_TOP):
+    """Natural frequency and Q of the second-order response nearest a measured one; returns (f0, Q).
+
+    K H2(f) is fitted to the response, real and imaginary parts, by least squares between bottom
+    and top, with a real gain K taken relative to the response's magnitude at FIT_REFERENCE. One
+    real pole at the 3 dB frequency (equivalent_pole) rises too slowly through the middle of a
+    limited edge, where the switches turn; two poles carry the delay and the steeper middle. A
+    zero or a third pole shows only as the fit's residue, and a residue over a tenth of the
+    reference level is refused.
     """
 
-    # Build the step response.
-    taus = [1 / (2 * math.pi * pole) for pole in poles]
-    if len(taus) == 1 and taus[0] > 0:
-        (tau,) = taus
+    # Normalise the response and take the band.
+    frequency = numpy.asarray(frequency, dtype=float)
+    response = numpy.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or response.shape != frequency.shape or not numpy.all(numpy.isfinite(response)):
+        raise FitError("the response to fit must be finite and on its sweep")
+    if not frequency[0] <= FIT_REFERENCE <= bottom < top <= frequency[-1]:
+        raise FitError(f"the sweep does not cover {FIT_REFERENCE:.3g} Hz to {top:.3g} Hz")
+    level = numpy.interp(FIT_REFERENCE, frequency, numpy.abs(response))
+    band = (frequency >= bottom) & (frequency <= top)
+    measured = response[band] / level
 
-        def step(time):
-            return 1 - math.exp(-time / tau)
+    # Fit from a start near the response's own 3 dB frequency, in GHz.
+    def residue(parameters):
+        error = parameters[2] * second_order_response(frequency[band], parameters[0] * 1e9, parameters[1]) - measured
+        return numpy.concatenate([error.real, error.imag])
 
-    elif len(taus) == 2 and min(taus) > 0:
-        first, second = taus
-        if math.isclose(first, second, rel_tol=1e-9):
+    start = 1.5 * equivalent_pole(frequency, response) / 1e9
+    fit = optimize.least_squares(residue, [start, 0.6, 1.0], bounds=([1e-3, 0.05, 0.5], [1e3, 20.0, 2.0]))
+    worst = float(numpy.max(numpy.abs(residue(fit.x))))
+    if worst > FIT_RESIDUE:
+        raise FitError(f"no second-order response fits within {FIT_RESIDUE:g} of the reference level (worst {worst:.3f})")
+    return float(fit.x[0] * 1e9), float(fit.x[1])
 
-            def step(time):
-                return 1 - (1 + time / first) * math.exp(-time / first)
 
-        else:
-
-            def step(time):
-                return 1 - (first * math.exp(-time / first) - second * math.exp(-time / second)) / (first - second)
-
-    else:
-        raise ModelError("step_rise takes one or two positive poles")
-
-    # Solve for the thresholds.
-    span = 50 * sum(taus)
-    low = optimize.brentq(lambda time: step(time) - edges.EDGE_LOW, 0, span)
-    high = optimize.brentq(lambda time: step(time) - edges.EDGE_HIGH, 0, span)
-    return high - low
+def linear_rise(model, samples_per_period=SAMPLES_PER_PERIOD):
+    """20-80% rise of the unit step through the input response and the laser-off output pole (s)."""
+    step = PERIOD / samples_per_period
+    samples = numpy.r_[0.0, numpy.ones(samples_per_period)]
+    settled = low_pass(second_order(samples, model.input_frequency, model.input_q, step), model.output_pole_off, step)
+    if not settled[-1] > edges.EDGE_HIGH:
+        raise ModelError("the linear step does not settle within a period")
+    time = numpy.arange(samples.size) * step
+    crossings = [time[numpy.argmax(settled >= level)] for level in (edges.EDGE_LOW, edges.EDGE_HIGH)]
+    return float(crossings[1] - crossings[0])
 
 
 def clock(time, amplitude=INPUT_AMPLITUDE, edge=INPUT_EDGE):
@@ -226,6 +259,23 @@ def low_pass(samples, pole, step):
     decay = math.exp(-2 * math.pi * pole * step)
     samples = numpy.asarray(samples, dtype=float)
     filtered, _ = signal.lfilter([1 - decay], [1, -decay], samples, zi=[decay * samples[0]])
+    return filtered
+
+
+def second_order(samples, frequency, quality, step):
+    """Second-order low-pass, y'' + (w0 / Q) y' + w0^2 y = w0^2 x with w0 = 2 pi f0, started at rest at x[0].
+
+    Discretised with the input held over each step (zero-order hold), which is exact for a
+    piecewise-constant input and keeps the gain at DC exactly one.
+    """
+    frequency, quality = float(frequency), float(quality)
+    if not (math.isfinite(frequency) and frequency > 0 and math.isfinite(quality) and quality > 0):
+        raise ModelError(f"a second-order stage needs a positive frequency and Q, not {frequency:.3g} Hz and {quality:.3g}")
+    radians = 2 * math.pi * frequency
+    numerator, denominator, _ = signal.cont2discrete(([radians**2], [1, radians / quality, radians**2]), step, method="zoh")
+    numerator = numerator.ravel()
+    samples = numpy.asarray(samples, dtype=float)
+    filtered, _ = signal.lfilter(numerator, denominator, samples, zi=signal.lfilter_zi(numerator, denominator) * samples[0])
     return filtered
 
 
@@ -317,16 +367,18 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     """Laser-side switch current under the clock, before the output stage; returns time and current.
 
     v_lim = V_s tanh(A v_in / V_s)
-    v_g = a_f LP_in(v_lim), u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2)
+    v_g = a_f H2_in(v_lim), u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2)
     v_p = V_mid + u_p - <u_p>, v_n = V_mid + u_n - <u_n>
     C_t dv_t/dt = i_d(v_p - v_t) + i_d(v_n - v_t) - (I_on - I_off)
     i_sw = i_d(v_p - v_t)
 
-    SL is each follower's falling-edge slew (slew), and <u> its mean over the measured periods
+    H2_in is the second-order response from the input to the gates (second_order), SL each
+    follower's falling-edge slew (slew), and <u> its mean over the measured periods
     (settled_gates). i_d is one switch's current from the steering sweep, and the tail node's
     capacitance C_t holds the common source through a fast edge, which the DC steering transfer
-    does not show. I_on and I_off are the code's DC levels. Left out: the followers' peaking and
-    their own pole while they conduct.
+    does not show. I_on and I_off are the code's DC levels. Left out: the followers' own pole
+    while they conduct, apart from its share in H2_in, and the limiting inside the limiter,
+    which the model takes at the input, ahead of the whole response.
     """
     _check_code(code)
 
@@ -334,7 +386,7 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     step = PERIOD / samples_per_period
     count = (SETTLING_PERIODS + MEASURED_PERIODS) * samples_per_period + 1
     time = numpy.arange(count) * step
-    drive = model.follower_gain * low_pass(limit(clock(time), model.limiter_gain, model.limiter_swing), model.input_pole, step)
+    drive = model.follower_gain * second_order(limit(clock(time), model.limiter_gain, model.limiter_swing), model.input_frequency, model.input_q, step)
     main, dummy = settled_gates(model, drive, step, samples_per_period)
     return time, steer(model, main, dummy, step, code)
 
@@ -375,7 +427,7 @@ def burst_gates(model, time):
     """Main and dummy gates after the clock restarts from rest, the first rising edge crossing at t = 0.
 
     v_in = -a until t = -T/4, within the clock's low half before its first edge, then the clock
-    v_g = a_f LP_in(V_s tanh(A v_in / V_s)), u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2)
+    v_g = a_f H2_in(V_s tanh(A v_in / V_s)), u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2)
     v_p = V_mid + u_p - LP_c(u_p), v_n = V_mid + u_n - LP_c(u_n)
 
     LP_c is a low-pass at the coupling corner started at the rest level, so at rest both gates sit
@@ -397,7 +449,7 @@ def burst_gates(model, time):
 
     # Hold the input low, then run the clock and drive the gates through the coupling.
     driven = numpy.where(time < -PERIOD / 4, -INPUT_AMPLITUDE, clock(time))
-    drive = model.follower_gain * low_pass(limit(driven, model.limiter_gain, model.limiter_swing), model.input_pole, step)
+    drive = model.follower_gain * second_order(limit(driven, model.limiter_gain, model.limiter_swing), model.input_frequency, model.input_q, step)
     return tuple(model.gate_bias + output - low_pass(output, corner, step) for output in follow(model, drive, step))
 
 

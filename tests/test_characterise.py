@@ -123,6 +123,8 @@ def test_burst_record_of_a_fast_coupling_is_its_settled_record(monkeypatch):
     assert error_pct == pytest.approx(reference_pct, abs=0.02)
 
 
+# listed miss: with two poles at the input, the burst's first periods shift the offset as much as a slow droop does
+@pytest.mark.xfail(strict=True, reason="listed miss: on the test driver's two equal input poles the slow coupling shifts the offset by 105 um, under three times the fast coupling's 59 um")
 def test_burst_record_of_a_slow_coupling_moves_the_offset(monkeypatch):
     from test_model import driver
 

@@ -14,6 +14,11 @@ FREQUENCY = numpy.geomspace(1e5, 2e10, 2001)
 
 INPUT_POLE = 1.4e9
 
+# Input response: two equal poles at 2.2 GHz, 1.42 GHz at 3 dB
+INPUT_FREQUENCY = 2.2e9
+
+INPUT_Q = 0.5
+
 OUTPUT_POLE = 3.6e9
 
 
@@ -59,7 +64,8 @@ def driver(**changes):
     parameters = dict(
         limiter_gain=4.0,
         limiter_swing=0.56,
-        input_pole=INPUT_POLE,
+        input_frequency=INPUT_FREQUENCY,
+        input_q=INPUT_Q,
         follower_gain=0.9,
         steering_gate=gate,
         steering_share=share,
@@ -95,19 +101,36 @@ def test_equivalent_pole_of_one_pole_is_the_pole():
     assert model.equivalent_pole(FREQUENCY, single_pole(INPUT_POLE)) == pytest.approx(INPUT_POLE, rel=2e-3)
 
 
-def test_two_pole_response_from_block_poles_and_its_bandwidth():
+@pytest.mark.parametrize("quality", [INPUT_Q, 0.64, 1.2])
+def test_second_order_fit_recovers_frequency_and_q(quality):
+    known = model.second_order_response(FREQUENCY, INPUT_FREQUENCY, quality) * 3.0
+    assert model.second_order_fit(FREQUENCY, known) == pytest.approx((INPUT_FREQUENCY, quality), rel=1e-3)
+
+
+def test_second_order_fit_refuses_a_response_it_cannot_describe():
+    # Four real poles at 1 GHz fall far steeper than two can follow.
+    with pytest.raises(model.FitError, match="fits within"):
+        model.second_order_fit(FREQUENCY, single_pole(1e9) ** 4)
+
+
+def test_input_bandwidth_is_the_3db_frequency_of_the_input_response():
+    fitted = driver()
+    bandwidth = model.equivalent_pole(FREQUENCY, model.second_order_response(FREQUENCY, INPUT_FREQUENCY, INPUT_Q))
+    assert fitted.input_bandwidth == pytest.approx(bandwidth, rel=2e-3)
+    assert driver(input_q=1 / math.sqrt(2)).input_bandwidth == pytest.approx(INPUT_FREQUENCY, rel=1e-9)
+
+
+def test_response_is_the_product_of_the_block_fits_and_its_bandwidth():
     # Fit each block, then compare the model's response with the known one.
-    input_pole = model.equivalent_pole(FREQUENCY, single_pole(INPUT_POLE))
+    input_frequency, input_q = model.second_order_fit(FREQUENCY, model.second_order_response(FREQUENCY, INPUT_FREQUENCY, INPUT_Q))
     output_pole = model.equivalent_pole(FREQUENCY, single_pole(OUTPUT_POLE))
-    fitted = driver(input_pole=input_pole, output_pole_balance=output_pole)
-    known = fitted.gain * single_pole(INPUT_POLE) * single_pole(OUTPUT_POLE)
+    fitted = driver(input_frequency=input_frequency, input_q=input_q, output_pole_balance=output_pole)
+    known = fitted.gain * model.second_order_response(FREQUENCY, INPUT_FREQUENCY, INPUT_Q) * single_pole(OUTPUT_POLE)
     assert numpy.allclose(model.response(fitted, FREQUENCY[FREQUENCY > 1e7]), known[FREQUENCY > 1e7], rtol=3e-3)
 
-    # Check the 3 dB bandwidth against (1 + f^2/a)(1 + f^2/b) = 2.
-    a, b = INPUT_POLE**2, OUTPUT_POLE**2
-    inverse = 1 / a + 1 / b
-    closed = math.sqrt((-inverse + math.sqrt(inverse**2 + 4 / (a * b))) * a * b / 2)
-    assert model.equivalent_pole(FREQUENCY, model.response(fitted, FREQUENCY)) == pytest.approx(closed, rel=4e-3)
+    # Check the 3 dB bandwidth of two equal poles: f sqrt(sqrt(2) - 1).
+    equal = driver(input_frequency=OUTPUT_POLE, input_q=0.5, output_pole_balance=1e15)
+    assert model.equivalent_pole(FREQUENCY, model.response(equal, FREQUENCY)) == pytest.approx(OUTPUT_POLE * math.sqrt(math.sqrt(2) - 1), rel=4e-3)
 
 
 def test_balance_gain_is_the_product_of_the_stages():
@@ -156,17 +179,24 @@ def test_switch_curve_dip_under_the_resolution_is_flattened(dip, refused):
     assert numpy.max(current) == pytest.approx(FULL_SCALE, rel=1e-6)
 
 
-def test_step_rise_of_one_pole_is_ln4_tau():
-    tau = 1 / (2 * math.pi * OUTPUT_POLE)
-    assert model.step_rise([OUTPUT_POLE]) == pytest.approx(math.log(4) * tau, rel=1e-9)
-
-
-def test_step_rise_of_two_equal_poles_against_lambert_w():
+def test_second_order_at_q_one_half_rises_as_two_equal_poles():
     # 1 - (1 + x) exp(-x) = y gives x = -1 - W_-1(-(1 - y) / e).
+    step = 0.1e-12
+    samples = model.second_order(numpy.r_[0.0, numpy.ones(40000)], INPUT_POLE, 0.5, step)
     tau = 1 / (2 * math.pi * INPUT_POLE)
     crossing = [-1 - lambertw(-(1 - level) / math.e, -1).real for level in (0.2, 0.8)]
-    assert model.step_rise([INPUT_POLE, INPUT_POLE]) == pytest.approx((crossing[1] - crossing[0]) * tau, rel=1e-9)
-    assert model.step_rise([INPUT_POLE, INPUT_POLE * (1 + 1e-6)]) == pytest.approx(model.step_rise([INPUT_POLE] * 2), rel=1e-5)
+    assert rise_of_step(samples, step) == pytest.approx((crossing[1] - crossing[0]) * tau, rel=1e-3)
+    assert samples[-1] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_second_order_starts_at_rest_on_its_first_sample():
+    samples = model.second_order(numpy.full(100, 0.7), INPUT_FREQUENCY, INPUT_Q, 1e-12)
+    assert numpy.allclose(samples, 0.7, rtol=1e-12)
+
+
+def test_linear_rise_of_a_fast_input_is_the_output_pole():
+    fast = driver(input_frequency=1e12, input_q=0.5)
+    assert model.linear_rise(fast) == pytest.approx(math.log(4) / (2 * math.pi * 4.5e9), rel=2e-3)
 
 
 def test_low_pass_step_rises_in_ln4_tau():
@@ -273,7 +303,7 @@ def test_clock_edges_period_and_phase():
 
 
 def test_modelled_edges_follow_the_output_poles_when_the_input_is_fast():
-    fast = driver(input_pole=1e12, limiter_gain=100.0)
+    fast = driver(input_frequency=1e12, limiter_gain=100.0)
     result = model.edges_of(fast)
     assert result.rise[0] == pytest.approx(math.log(4) / (2 * math.pi * 4.5e9), rel=0.05)
     assert result.fall[0] == pytest.approx(math.log(4) / (2 * math.pi * 1.8e9), rel=0.05)
@@ -281,8 +311,8 @@ def test_modelled_edges_follow_the_output_poles_when_the_input_is_fast():
     assert result.periods[0].low == pytest.approx(1e-3, rel=1e-3)
 
 
-def test_modelled_edges_slow_down_with_the_input_pole():
-    assert model.edges_of(driver(input_pole=0.7e9)).rise[0] > 1.2 * model.edges_of(driver()).rise[0]
+def test_modelled_edges_slow_down_with_the_input_frequency():
+    assert model.edges_of(driver(input_frequency=0.8e9)).rise[0] > 1.2 * model.edges_of(driver()).rise[0]
 
 
 def depth_error(fitted):
@@ -295,8 +325,8 @@ def depth_error(fitted):
 
 def test_fast_model_gives_the_square_wave_depth_error():
     # A square wave gives 1.13% of the range; only a band limit well under the third harmonic lowers it.
-    assert depth_error(driver(input_pole=1e12, limiter_gain=100.0, output_pole_off=1e12, output_pole_on=1e12)) == pytest.approx(1.13, abs=0.02)
-    assert depth_error(driver(input_pole=1e12, limiter_gain=100.0, output_pole_off=0.3e9, output_pole_on=0.3e9)) < 1.0
+    assert depth_error(driver(input_frequency=1e12, limiter_gain=100.0, output_pole_off=1e12, output_pole_on=1e12)) == pytest.approx(1.13, abs=0.02)
+    assert depth_error(driver(input_frequency=1e12, limiter_gain=100.0, output_pole_off=0.3e9, output_pole_on=0.3e9)) < 1.0
 
 
 def test_dac_errors_against_code_steps():

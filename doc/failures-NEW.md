@@ -305,3 +305,35 @@ on the schematic core (`... --schematic`, whose inner probes fail, with its raw 
 cruvel.post tran`) gives 391.0 ps, so the drawn wiring costs about 80 ps. The redraw itself adds little: 32.5 fF
 on the main node (the larger pre-bias drain) and about 95 fF on each follower output, against the extraction
 of commit 64f1b6d. At tt the tail is 393.6 ps. It is not fixed.
+
+## Model rise 23% long at ff_hot on the extracted core
+
+With the pre-bias from its own diode, the model's rise was 104.7 ps at ff_hot against the transistors' 85.2 ps
+(22.9%, over the 15% row) and 97.4 against 86.4 ps at tt (12.7%); its switch current alone rose in 88.8 ps at
+ff_hot, slower than the transistors' laser. The model took the path from the input to the gates as one real
+pole at its 3 dB frequency (1573 MHz at ff_hot), which rises most slowly through the middle of a limited edge,
+where the switches turn. That path is two poles with a Q of about 0.6 and no peaking, so the model now fits a
+second-order response (natural frequency and Q) to the same block runs, 200 MHz to 5 GHz, and refuses a fit
+whose residue exceeds a tenth of the level.
+
+| Corner | f0 (MHz) | Q | Rise, model (ps) | Rise, transistors (ps) | Error | Fall, model (ps) | Fall, transistors (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 1745 | 0.641 | 85.3 | 86.4 | 1.3% | 141.3 | 138.4 |
+| ss_cold | 1670 | 0.649 | 92.2 | 108.2 | 14.8% | 207.9 | 151.4 |
+| ss_hot | 1467 | 0.626 | 129.1 | 147.1 | 12.2% | 239.2 | 169.3 |
+| ff_hot | 1875 | 0.610 | 93.4 | 85.2 | 9.6% | 115.2 | 139.8 |
+
+The row holds at every corner, with 0.2% to spare at ss_cold. The slow corners now err the other way: at
+ss_cold the modelled gates cross with the transistors' slope (2.61 V/ns rising, 3.0 V/ns falling, from the
+bench's transient deck with the gates and limiter outputs saved, run with ngspice outside signoff), so the
+rest of the error lies after the switch, in the main node and the cascode, which the output stage's two poles
+do not hold. The model's fall is 37 to 41% long at the slow corners, where the on-state pole reads the cascode
+in triode. Neither is fixed.
+
+Before: `signoff sim signoff/cruvel.toml model --corner tt,ff_hot` on commit 4343494; after: the same at all
+four corners on the commit that brought the second-order fit.
+
+The test driver's input moved from one pole at 1.4 GHz to two equal poles at 2.2 GHz (1.42 GHz at 3 dB). On
+it, a coupling corner of 2.5 MHz shifts the burst's offset by 105 um against 59 um at 10 MHz, under the three
+times that its test asks; at Q 0.6 and 0.7 the slow coupling shifted it by 15 and 96 um against 79 and 103
+um. The shift does not grow steadily with the droop, and the test stays in as a listed miss.
