@@ -57,20 +57,28 @@ signoff: $(VENV)/ready extract
 	signoff run $(CORE_CONFIG)
 
 # run the typical transient and the model, and plot the laser current with the model over it
+# The plot is drawn whatever signoff's verdict on the rows, and the target then fails with signoff's status.
 MODEL_RECORD := $(RUNS)/cruvel.sim.model/spec/model/tt/model.json
 
 transient: $(VENV)/ready extract
-	signoff sim $(CONFIG) tran --corner tt
-	signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) -m cruvel.plot tran $(RUNS)/cruvel.sim.tran/spec/tran/tt/tran.raw build/laser_tt.png --model $(MODEL_RECORD)
+	@status=0; \
+	signoff sim $(CONFIG) tran --corner tt || status=$$?; \
+	signoff sim $(CONFIG) model --corner tt || status=$$?; \
+	$(PYTHON) -m cruvel.plot tran $(RUNS)/cruvel.sim.tran/spec/tran/tt/tran.raw build/laser_tt.png --model $(MODEL_RECORD) || status=1; \
+	if [ $$status -ne 0 ]; then echo "Error: transient: signoff or the plot failed (a missed row fails signoff too)"; fi; \
+	exit $$status
 
-# regenerate the datasheet plots
-plots: transient layout-plot
-	signoff sim $(CONFIG) ac --corner tt
-	$(PYTHON) -m cruvel.plot ac $(RUNS)/cruvel.sim.ac/spec/ac/tt/ac.raw doc/ac_tt.png --model $(MODEL_RECORD)
-	$(PYTHON) -m cruvel.plot dac $(MODEL_RECORD) doc/dac_tt.png
-	$(PYTHON) -m cruvel.plot depth $(MODEL_RECORD) doc/depth_tt.png
-	cp build/laser_tt.png doc/laser_tt.png
+# redraw the datasheet plots from the typical runs of the last make signoff
+SIGNED := $(RUNS)/cruvel/spec
+
+plots: $(VENV)/ready layout-plot
+	@for run in tran/tt/tran.raw ac/tt/ac.raw model/tt/model.json; do \
+	  test -s $(SIGNED)/$$run || { echo "Error: plots: $(SIGNED)/$$run is missing, run make signoff first"; exit 1; }; \
+	done
+	$(PYTHON) -m cruvel.plot tran $(SIGNED)/tran/tt/tran.raw doc/laser_tt.png --model $(SIGNED)/model/tt/model.json
+	$(PYTHON) -m cruvel.plot ac $(SIGNED)/ac/tt/ac.raw doc/ac_tt.png --model $(SIGNED)/model/tt/model.json
+	$(PYTHON) -m cruvel.plot dac $(SIGNED)/model/tt/model.json doc/dac_tt.png
+	$(PYTHON) -m cruvel.plot depth $(SIGNED)/model/tt/model.json doc/depth_tt.png
 
 # compare laser and limiter-output bandwidths with M1's drain on vdd instead of the bootstrap
 # The schematic followers are simulated (--schematic), also once the core is drawn.

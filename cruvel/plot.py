@@ -77,7 +77,7 @@ def response(raw_path, png_path, signal, record=None):
         fitted = model.Model.from_record(record["model"])
         modelled = numpy.abs(model.response(fitted, frequency))
         scale = numpy.interp(model.FIT_REFERENCE, frequency, magnitude) / numpy.interp(model.FIT_REFERENCE, frequency, modelled)
-        axes.semilogx(frequency, 20 * numpy.log10(modelled * scale), linewidth=1, linestyle="--", label="two-pole model")
+        axes.semilogx(frequency, 20 * numpy.log10(modelled * scale), linewidth=1, linestyle="--", label="model")
         axes.legend(loc="lower left", fontsize="small")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("laser current / input (dB A/V)")
