@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases through it by hand
-(headroom, range, stability and start-up at the worst corner, with real loads) and reported only faults they
+The plan was reviewed before any circuit was drawn. The review worked concrete cases through it
+(headroom, range, stability and start-up at the worst corner, with real loads) and reported only faults it
 could show. A later read of the plan added two cases about the test conditions and the clock restart, a pass
-over the plan of the drawn core added R10 to R17, and the model added R18. This table keeps every finding with
-the fix that was taken and the test or run that covers it. A run named ``BENCH at CORNER`` is
-``signoff sim signoff/cruvel.toml BENCH --corner CORNER``, which simulates the core as drawn and extracted and
-the limiter and bias cell as schematics.
+over the plan of the drawn core added R10 to R17, and the model added R18. A review of the drawn core and the
+model added R19 to R27, and a review of the plan for the falling-edge pre-emphasis and the whole IP drawn added
+R28 to R32. This table keeps every finding with the fix that was taken and the test or run that covers it. A run
+named ``BENCH at CORNER`` is ``signoff sim signoff/cruvel.toml BENCH --corner CORNER``, which simulates the core
+as drawn and extracted and the limiter and bias cell as schematics. Run A is ``signoff run
+signoff/cruvel.toml`` on commit bf48c51, as in the datasheet.
 
 Findings
 --------
@@ -49,8 +51,8 @@ Findings
        core showed that this state sets the fall and not the rise (R18), so the model takes the
        off-state pole on rising current and the on-state pole on falling current.
      - The model bench at every corner prints the rise error of the model as built, of a balance-only output
-       pole and of an on-state output pole. At ss_cold (run G of the datasheet): balance-only 68.9%
-       long, on-state 109.0% long, as built 10.8% short.
+       pole and of an on-state output pole. At ss_cold (run A): balance-only 13.3%, on-state 88.8% long, as
+       built 14.8% short.
    * - R5
      - At ff_hot with the laser at pre-bias, out reaches 2.08 V (3.58 V with a shorted laser), which would
        overstress any 1.8 V device on out or fed from vld.
@@ -128,9 +130,9 @@ Findings
      - The bootstrap was shown only on the whole path, and the damping resistors' cost was not understood.
      - serious
      - ``make bootstrap`` records both the laser and the limiter-output bandwidth with and without the
-       bootstrap at every corner. The peaking comes from M2: M1's drain lags its gate, so the bootstrapped
-       capacitances act as a negative conductance near 2 GHz. No cheaper damping passed the overstress check,
-       so the 440 ohm resistors stay, and a bleed on the limiter loads now keeps its outputs below vdd.
+       bootstrap at every corner. The peaking came from M2: M1's drain lags its gate, so M2's gate on M1's
+       input made a negative conductance near 1 GHz. M2's gate now hangs on a limiter pair of its own (R22),
+       the 440 ohm gate resistors are gone, and a bleed on the limiter loads keeps its outputs below vdd.
      - ``make bootstrap``; the tran overstress post at every corner and ``make crossings``.
    * - R14
      - With the clock stopped the laser carries half the set current.
@@ -140,33 +142,139 @@ Findings
    * - R15
      - A MIM array over the follower devices breaks the kit's rule capm.10, which sky130A_mr.drc lacks.
      - serious
-     - The MIM arrays sit beside the devices. rules/capm.drc holds capm.10, and ``make capm-drc`` runs it on the
-       drawn core in CI, because a configuration of kind analog takes no deck of its own (signoff/pending).
-     - ``make capm-drc``; the planted fault tests/faults/mim_over_follower.patch.
+     - The MIM arrays sit beside the devices. rules/capm.drc holds capm.10, and the command bench capm of
+       signoff/core.toml runs it on the drawn core inside signoff's verdict (R26).
+     - The row capm_clean of signoff/core.toml (0 markers in run B of the datasheet); the planted fault
+       tests/faults/mim_over_follower.patch (2812 markers in run B).
    * - R16
      - 20 um lvt fingers contacted at one end hid a gate-resistance pole near 2 GHz, and each met1 strip ran
        near its current limit at 31 mA.
      - serious
      - The pair and both cascodes are drawn in 10 um fingers (nf 100), interdigitated ABBA, with each strip
        at about a third of its limit.
-     - LVS of the core (finger counts); tran and ac on the extracted core at every corner.
+     - LVS of the core shows the finger count and width of each device. The extraction has no resistance,
+       so tran and ac on the extracted core cannot show a gate-resistance pole or a strip's current density;
+       the finger length rests on the generator's contacting and on the hand figures of the layout plan.
    * - R17
      - The DAC reference sat in the bias cell, so the vss return between master and units was neither drawn
        nor worked out.
      - serious
      - The master sits in the array in place of a unit, on the units' source strap. The return resistance was
-       worked by hand from the drawn metal: 0.31 mV worst between the master's source and a unit's at 31 mA.
+       worked out from the drawn metal: 0.31 mV worst between the master's source and a unit's at 31 mA.
      - dac on the extracted core at every corner; the datasheet's return resistance.
    * - R18
      - On the drawn core the laser's rising edge starts with the laser off, out high and the main cascode
        saturated. A rise modelled with the on-state output pole of R4 (1247 MHz at ss_cold) is 109% long at
-       ss_cold, and one with a balance-only pole 69% long (run G of the datasheet), while the off-state pole
+       ss_cold, and one with a balance-only pole 69% long (the model bench at ss_cold, commit 2e4a022), while the off-state pole
        gives a rise within 11% at every corner. The on-state pole belongs to the fall.
      - serious
      - The model's output stage takes the pole of an AC current into out with the laser off on rising
        current, and the on-state pole on falling current.
-     - The model bench at every corner (run G): rise error 5.7, 10.8, 8.3 and 0.6% at tt, ss_cold, ss_hot and
-       ff_hot. The attempts on the way are in the design failures.
+     - The model bench at every corner (run A): rise error 1.3, 14.8, 12.2 and 9.6% at tt, ss_cold, ss_hot and
+       ff_hot. The attempts on the way, and the second-order input response that brought ff_hot within the
+       row, are in the design failures.
+
+   * - R19
+     - The settled gate swing at the lvt pair was 0.460 V at ss_hot (last 0.8 ns of each half period), while
+       tran reported and the datasheet quoted the peak-to-peak swing, ringing included.
+     - serious
+     - tran reads the swing from settled windows. The limiter's tail rose to 2.3 mA and the follower was
+       redesigned (R20 to R22), so the settled swing is 0.517 V or more at every corner with the off branch
+       under 0.1%.
+     - tran prints ``gate_swing_v`` and ``off_branch_pct`` at every corner, held by the project's rows
+       gate_swing (0.50 V min) and off_branch (0.5% max) in run A. ``make crossings`` misses 0.50 V at two
+       crossings (0.453 and 0.469 V), listed in signoff/pending.
+   * - R20
+     - The follower inputs and the switch gates rang near 1 GHz, and the laser current overshot its settled
+       level by 15% at ff_hot. At code 1 the dac bench read a trough.
+     - serious
+     - Two causes, each damped where it arose. M2's gate on M1's input made a negative conductance, so M2 now
+       hangs on a limiter pair of its own. The tail dipped when the gates crossed at mid swing, so the sink is
+       split into two halves, both on in the main follower and one in the dummy, and the gates cross near the
+       top at the rising edge.
+     - tran prints ``overshoot_pct``, held by the project's row overshoot (5% max at code 15, 0.68% worst in
+       run A), and dac prints each code's peak and settled levels. The planted fault
+       tests/faults/dummy_sink_on.patch turns the dummy's second half back on and is caught by that row
+       (6.66% at ff_hot in run A). The low codes still peak up to 41% of their step above their settled
+       level (code 1 at ss_cold), and at tt every code up to 9 exceeds 5%, listed in signoff/pending.
+   * - R21
+     - The follower sink was in triode at ss_hot just when it had to pull the switch gate down.
+     - serious
+     - The sink halves sit at L 0.25 um from an nbias diode four times wider at that length, at a quarter of
+       the old current density, and with the ringing gone the source no longer dips.
+     - headroom prints ``sink_margin_mv``, held by the project's row sink_headroom (50 mV min at the slow
+       corners, 95.9 mV worst in run A).
+   * - R22
+     - The bootstrap lowered the limiter-output bandwidth at every corner, so it did not pay at the node that
+       caps the slow corners.
+     - serious
+     - M2 moved to a second limiter pair of the same size on the same input. A small M2 with a pmos source was
+       tried and made M1's drain lag worse (design failures).
+     - ``make bootstrap`` (run E): the limiter output bootstrapped is 1.01 to 1.03 times its bandwidth with
+       M1's drain on vdd, short of the 1.25 aimed at. ac at every corner: 1037 MHz at ss_hot in run A, short
+       of the 1.2 GHz stretch row.
+   * - R23
+     - Every falling edge ended in a slow tail of about 500 ps, as the main cascode's source charged on
+       subthreshold current.
+     - serious
+     - The pre-bias runs through the main cascode from a sink on the main node, biased from a diode of its own
+       (npre). Two keep-alive currents into out were tried and not kept (design failures).
+     - tran prints ``fall_tail_ps``, held by the project's row fall_tail (400 ps max). It misses at every
+       corner (415 to 513 ps in run A) after three recorded attempts and stands in signoff/pending.
+   * - R24
+     - The bias cell cannot be drawn as netlisted: MIM units and ideal wire loads that the generators and LVS
+       do not take.
+     - serious
+     - Left to the whole IP's layout: about 22 MIM units of 30 x 30 um for 40 pF beside the devices.
+     - Covered by the later work that draws the limiter, the bias cell and the top cell; not built yet.
+   * - R25
+     - The core's vss bus (1.06 ohm) has one label at one end, and nothing simulates its drop.
+     - serious
+     - Left to the top cell: vss reaches the IP's ports along the whole bus, and a bench of the core alone
+       adds the worked bus resistance.
+     - Covered by the later work that draws the top cell; not built yet. The datasheet states the 33 mV.
+   * - R26
+     - capm.10 ran outside signoff's verdict, with a 'tool:' row in the pending list.
+     - serious
+     - The command bench capm of signoff/core.toml runs the project's deck with no corners and prints its
+       marker count; the 'tool:' row is gone.
+     - The row capm_clean of ``signoff run signoff/core.toml`` (0 markers in run B), and the planted MIM
+       fault aimed at it.
+   * - R27
+     - Records that did not match their runs, targets that discarded signoff's status, a depth record that
+       assumed a settled clock, and an R16 cell that named runs which cannot see its fault.
+     - lesser
+     - Every figure of the datasheet names its run, and figures without one were removed. ``make
+       bootstrap``, ``make restart-hazard`` and ``make transient`` fail with signoff's status, and ``make
+       plots`` draws from the runs of ``make signoff``. The model bench demodulates a record from a clock
+       restart. R16 says what its runs can and cannot show.
+     - The datasheet's runs table; the model bench's ``depth_error_burst_pct``.
+   * - R28
+     - A kick made by a receiver and a gate chain after gp and gn lands after the fall.
+     - serious
+     - The kick node is switched by a small lvt pair on gp and gn beside the steering pair.
+     - Covered by the later falling-edge pre-emphasis; not built yet.
+   * - R29
+     - A settled swing of 0.55 V and the sink margin cannot both hold at ss_hot with the old follower.
+     - serious
+     - The swing row is 0.50 V with the off branch under 0.5%, and the sink has a lower Vdsat (R21).
+     - The rows gate_swing, off_branch and sink_headroom in run A.
+   * - R30
+     - A kick fixed by e1 e0 against a fall whose charge scales with the code cuts the laser off at low codes.
+     - serious
+     - The kick pair's tail is a fraction of the code current; the rows run at codes 1, 7 and 15.
+     - Covered by the later falling-edge pre-emphasis; not built yet.
+   * - R31
+     - Kick capacitors held at a rail with the emphasis off cost 5 to 8% of bandwidth.
+     - serious
+     - The off kick node floats at mid-supply through a large poly resistor.
+     - Covered by the later falling-edge pre-emphasis; not built yet.
+   * - R32
+     - No row on the whole IP sees the wiring between the cells.
+     - serious
+     - Each limiter output's route under 10 fF. The followers' inputs now sit at the core's bottom edge beside
+       the DAC, about 7 fF of met2 from a centred limiter.
+     - Covered by the later work that draws the whole IP; not built yet.
 
 Lesser findings
 ---------------
@@ -178,7 +286,8 @@ Lesser findings
    * - Finding
      - Where it is handled
    * - The bootstrap saves little unless M1 is about 1.4 times wider than M2.
-     - M1 is 140 um against 100 um. ``make bootstrap`` records the bandwidth with M1's drain on vdd.
+     - M2 (W 200 um) now hangs on a limiter pair of its own, so its gate no longer loads M1's input (R22).
+       ``make bootstrap`` records the bandwidth with M1's drain on vdd.
    * - The follower's worst instant is the rising edge.
      - headroom takes the minimum over a whole period for both followers.
    * - nfet_03v3_nvt is binned from L 0.5 to 0.9 um.
@@ -191,3 +300,12 @@ Lesser findings
      - The datasheet states that the bits are static and that a change settles in about 100 ns.
    * - While the clock is stopped the laser carries half the set current.
      - The datasheet asks for code 0 while idle.
+   * - At each burst start the coupling capacitors settle within a few hundred nanoseconds, during which the
+       laser's low level is raised.
+     - The restart bench and its two rows; the model bench's depth record from a clock restart at full scale
+       (``depth_error_burst_pct``, within 0.008% of the range of the settled record in run A).
+   * - The supply-order start-up needs several hundred nanoseconds after vdd for the laser swing, set by vcas
+       charging its decoupling, which the datasheet did not state.
+     - ``make startup`` (run F of the datasheet: 1.15 to 1.77 us from vdd at 90%); the datasheet states it.
+   * - The headroom bench read M1's gate at the limiter output, ahead of its 440 ohm resistor.
+     - The resistor is gone, so M1's gate is the limiter output.

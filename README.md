@@ -5,55 +5,70 @@ sensor's 250 MHz differential modulation clock into a switched laser current of 
 by a 4-bit code, and sinks it from the cathode of an off-chip laser on a 25 ohm line.
 
 ```
- inp --+--> limiter --+--> follower --||-- gp --> lvt pair ----- g5v0d10v5 cascode ----- out --> line --> laser --> vld
- inn --+              +--> follower --||-- gn -->          ----- dummy cascode --------- vld
-                           ^ nbias      ^ vmid        | tail               ^ vcas
- iref --> bias ------------+------------+             dac <-- b3 b2 b1 b0  |
-               --vdac-----------------------------------+                  |
-               --vcas------------------------------------------------------+
+ inp -+-> limiter pair -+-> follower -||- gp -> lvt pair -- main --- cascode -------- out -> line -> laser -> vld
+ inn -+                 +-> follower -||- gn ->          -- dummy -- dummy cascode -- vld
+      +-> boot pair ------> M2 of each follower   | tail  |               ^ vcas
+                                                  dac     pre-bias sink
+                                                  ^ b3 b2 b1 b0
+ iref -> bias -> nbias, npre, vmid, vdac, vcas, nlim
 ```
 
-A resistively loaded limiter squares up the clock. Two drain-bootstrapped source followers, each an lvt device
-in its own p-well with its drain driven by a native device, drive the gates of an lvt switching pair through
-20 pF MIM capacitors. The pair steers the DAC current between the laser and a dummy path to vld, each under a
-thick-oxide cascode. A 1 mA sink on the laser-side switch drain (main), mirrored from nbias, gives the laser
-its pre-bias through the main cascode, so that cascode keeps conducting while the laser is off. The bias block
-derives every bias from the 100 uA reference. The datasheet (doc/datasheet.md) has the operating conditions,
-the pins and the sequence for stopping and restarting the clock.
+A resistively loaded limiter squares up the clock, and a second limiter pair of the same size drives only the
+followers' bootstrap devices. Two drain-bootstrapped source followers, each an lvt device in its own p-well
+with its drain driven by a native device from that second pair, drive the gates of an lvt switching pair
+through 20 pF MIM capacitors. Each follower's sink is split into two halves, both on in the main follower and
+one in the dummy, so the main gate falls fast at the laser's falling edge and the gates cross near the top at
+its rising edge. The pair steers the DAC current between the laser and a dummy path to vld, each under a
+thick-oxide cascode. A 1 mA sink on the laser-side switch drain (main), biased from a diode of its own (npre),
+gives the laser its pre-bias through the main cascode, so that cascode keeps conducting while the laser is
+off. The bias block derives every bias from the 100 uA reference. The datasheet (doc/datasheet.md) has the
+operating conditions, the pins, the supply order and the sequence for stopping and restarting the clock.
 
 ## Results
 
-The core (followers, switching pair, cascodes and DAC) is drawn and extracted, and every row below is measured
-with the extracted core and the limiter and bias cell as schematics, by `signoff run signoff/cruvel.toml` on
-commit 6cb0934, except the model's rows, which come from the model bench at each corner on commit 2e4a022
-(`signoff sim signoff/cruvel.toml model --corner C`). The datasheet lists every figure at every corner with
-its run and its source.
+The core (followers, switching pair, cascodes, pre-bias sink and DAC) is drawn and extracted, and every row
+below is measured with the extracted core and the limiter and bias cell as schematics, by `signoff run
+signoff/cruvel.toml` on commit bf48c51, the model's rows by its model bench in the same run. The datasheet
+lists every figure at every corner with its run and its source.
 
 | Row | Limit | Worst value | Corner | Bench |
 |---|---|---|---|---|
-| Bandwidth, 20 mA setting | 800 MHz min | 1074 MHz | ss_hot | ac |
-| Rise, 20 to 80%, 30 mA | 400 ps max | 114 ps | ss_hot | tran |
-| Fall, 80 to 20%, 30 mA | 400 ps max | 179 ps | ss_hot | tran |
-| Duty-cycle distortion | 120 ps max | 36.6 ps | ff_hot | tran |
-| Laser current swing, 30 mA setting | 27 mA min | 29.1 mA | ss_hot | tran |
-| Code error against code times 2 mA | 10% max | 7.65% | ss_hot | dac |
-| Code error, 30 mismatch samples at tt | 10% max | 3.75% | tt | dac |
-| Smallest step between codes | 0 mA min | 1.69 mA | ss_hot | dac |
-| vdd current at typical | 30 mA max | 9.75 mA | tt | tran |
-| Follower M1 Vds minus Vdsat | 100 mV min | 222 mV | ss_cold | headroom |
-| Model rise time against transistors | 15% max | 10.8% | ss_cold | model |
-| Cyclic depth error, model (stretch) | 1% max | 1.12%, missed | ff_hot | model |
+| Bandwidth, 20 mA setting | 800 MHz min | 1037 MHz | ss_hot | ac |
+| Rise, 20 to 80%, 30 mA | 400 ps max | 147 ps | ss_hot | tran |
+| Fall, 80 to 20%, 30 mA | 400 ps max | 169 ps | ss_hot | tran |
+| Duty-cycle distortion | 120 ps max | 34.3 ps | ff_hot | tran |
+| Laser current swing, 30 mA setting | 27 mA min | 29.0 mA | ss_hot | tran |
+| Code error against code times 2 mA | 10% max | 3.50% | ss_hot | dac |
+| Code error, 30 mismatch samples at tt | 10% max | 2.69% | tt | dac |
+| Smallest step between codes | 0 mA min | 1.67 mA | ss_hot | dac |
+| vdd current at typical | 30 mA max | 10.7 mA | tt | tran |
+| Follower M1 Vds minus Vdsat | 100 mV min | 265 mV | ss_cold | headroom |
+| Model rise time against transistors | 15% max | 14.8% | ss_cold | model |
+| Cyclic depth error, model (stretch) | 1% max | 1.12%, missed | tt | model |
 
-The stretch rows of 1.2 GHz at the slow corners (1074 MHz at ss_hot) and of 1% depth error (1.07 to 1.12%) are
-missed and gate nothing.
-`signoff run signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and zero markers of the
-project's capm.10 deck, and simulates the core alone.
+The project holds its gate drive and edges to rows of its own in the same run:
 
-The model (cruvel/model.py) is a two-pole response with the limiter's limiting and the switching pair, its
-tail node integrated through each edge, between the poles, each code's DAC level, the pre-bias and a .noise
-estimate of the laser current noise. Its bench runs the block simulations at the corner of the run through signoff, fits the model, compares
-its rise with a transient of the whole circuit, and demodulates the modelled current for the depth error, once
-with a settled clock and once from a clock restart at full scale, where the coupled gates settle with the coupling
+| Row | Limit | Worst value | Corner | Bench |
+|---|---|---|---|---|
+| Settled gate swing at the switch pair | 0.50 V min | 0.517 V | ss_hot | tran |
+| Off-branch current | 0.5% max | 0.092% | ss_hot | tran |
+| Laser overshoot, code 15 | 5% max | 0.68% | ff_hot | tran |
+| Fall tail | 400 ps max | 513 ps, missed | ss_hot | tran |
+| Follower sink Vds minus Vdsat, slow corners | 50 mV min | 96 mV | ss_hot | headroom |
+
+The fall tail misses at every corner and stands in the pending list (signoff/pending) with the misses of the
+crossings and the low codes' overshoot, so the verdict of `signoff run signoff/cruvel.toml` is SIGNOFF OPEN.
+The stretch rows of 1.2 GHz at the slow corners (1037 MHz at ss_hot) and of 1% depth error (1.08 to 1.12%) are
+missed and gate nothing. `signoff run signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match
+and zero markers of the project's capm.10 deck, and simulates the core alone.
+
+The model (cruvel/model.py) has the limiter's limiting, a two-pole (second-order) response from the input to
+the switch gates fitted to the limiter and core AC runs, each follower's falling slew, the switching pair with
+its tail node integrated through each edge, an output stage with the laser-off pole on rising and the on-state
+pole on falling current, each code's DAC level, the pre-bias and a .noise estimate of the laser current noise.
+Its bench runs the block simulations at the corner of the run through signoff, fits the model, compares its
+rise with a transient of the whole circuit, and demodulates the modelled current for the depth error, once with
+a settled clock and once from a clock restart at full scale, where the coupled gates settle with the coupling
 corner.
 
 ## Quick start
@@ -77,16 +92,17 @@ make test
 ```
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list (signoff/pending).
+failing item is on the pending list (signoff/pending), which CI prints.
 
 `make layout` draws the core into build/layout, and `make extract` extracts it and merges its parallel fingers
 into build/layout/core.spice, the netlist that both configurations simulate. Other targets: `make plots`
-regenerates the datasheet plots and the layout picture, `make bootstrap` compares the bandwidths with M1's
+redraws the datasheet plots from the typical runs of the last `make signoff`, and the layout picture, `make bootstrap` compares the bandwidths with M1's
 drain on vdd, `make crossings` and `make shorted-laser` run the crossing corners and the overstress check with
 a shorted laser, `make dac-mismatch` runs the DAC's mismatch samples at ff_hot, `make restart-hazard`
 raises the code together with a clock restart, `make startup` brings up vld and then vdd with the clock running
 and times the laser swing (tt, ss_cold and ss_hot, about two minutes each), and `make capm-drc` runs the capm.10
-deck on the drawn core alone. Each of these fails when a signoff run in it fails.
+deck on the drawn core alone. Each of these fails when a signoff run in it fails, and `make transient`
+draws its plot first. A row that misses fails `signoff sim`, even when the row is pending.
 
 ## Layout of the project
 

@@ -2,24 +2,25 @@
 
 Cruvel sinks a switched laser current of up to 30 mA, in 2 mA steps, from the cathode of an off-chip VCSEL.
 It is driven by a 250 MHz differential modulation clock and built on SKY130 (sky130A). The core (both
-followers, the switching pair, both cascodes and the DAC with its master) is drawn and extracted, and every
-figure below names its source: the extracted core with the limiter and bias cell as schematics, the
-schematic alone, or the model, which takes its parameters from block simulations of the extracted core at
-the same corner.
+followers, the switching pair, both cascodes, the pre-bias sink and the DAC with its master) is drawn and
+extracted, and every figure below names its source: the extracted core with the limiter and bias cell as
+schematics, the schematic alone, or the model, which takes its parameters from block simulations of the
+extracted core at the same corner.
 
 The runs behind the figures:
 
 | Run | Command | Commit | Core |
 |---|---|---|---|
-| A | `signoff run signoff/cruvel.toml` (every bench at every corner, 30 mismatch samples of dac at tt) | 6cb0934 | extracted |
-| B | `signoff run signoff/core.toml` (DRC, LVS, extraction, the core alone) | 90caada | extracted |
-| C | `make crossings` and `make shorted-laser` | ed0edb7 | extracted |
-| D | `make dac-mismatch` (30 samples of dac at ff_hot) | 9a77167 | extracted |
-| E | `make bootstrap` (ac with the schematic core, with and without the bootstrap) | 9a77167 | schematic |
-| G | `signoff sim signoff/cruvel.toml model --corner C` at each corner (the model and its own transistor transient) | 2e4a022 | extracted |
+| A | `signoff run signoff/cruvel.toml` (every bench at every corner, 30 mismatch samples of dac at tt, the model bench, the planted faults) | bf48c51 | extracted |
+| B | `signoff run signoff/core.toml` (DRC, LVS, extraction, capm.10, the core alone, the planted MIM fault) | 9a148a3 | extracted |
+| C | `make crossings` and `make shorted-laser` | bf48c51 | extracted |
+| D | `make dac-mismatch` (30 samples of dac at ff_hot) | bf48c51 | extracted |
+| E | `make bootstrap` (ac with the schematic core, with and without the bootstrap) | bf48c51 | schematic |
+| F | `make startup` (tt, ss_cold and ss_hot) | bf48c51 | extracted |
+| H | `make restart-hazard` (tt) | bf48c51 | extracted |
 
-Commits 6cb0934, ed0edb7 and 2e4a022 carry the same circuits and layout, and 9a77167 differs from them only in a
-planted fault's patch. Commit 90caada lacks the limiter's bleed, which run B does not simulate.
+Commit 9a148a3 differs from bf48c51 in the pending list and the Makefile's plot targets only, so both carry the
+same circuits and layout. The plots were drawn by `make plots` at commit 9a148a3 from the typical runs of run A.
 
 ## Operating conditions
 
@@ -53,6 +54,18 @@ The laser current is the pre-bias of about 1 mA plus the code times 2 mA while i
 pins. A code change settles in about 100 ns, during which the pulses of the affected units are short of their
 level.
 
+Bring vld up before or with vdd. With vld up and vdd and iref ramped together over 1 us, the laser swing at code
+15 holds 27 mA or more from the times below after vdd crosses 90% (run F). The time is set by vcas charging its
+40 pF of decoupling through the bias cell's 50 uA source, and vcas is still short of its final level when the
+swing first holds.
+
+| Figure | tt | ss_cold | ss_hot | Unit |
+|---|---|---|---|---|
+| Time from vdd at 90% to a swing of 27 mA | 1.15 | 1.21 | 1.77 | us |
+| vcas at that time | 1.59 | 1.65 | 1.80 | V |
+| vcas 6 us into the run | 2.40 | 2.50 | 2.47 | V |
+| Swing at the end of the run | 30.18 | 29.55 | 29.04 | mA |
+
 The switch gates are AC-coupled, so when the clock stops both gates settle to their common bias and the laser
 carries half the set current. Follow this sequence:
 
@@ -61,9 +74,9 @@ carries half the set current. Follow this sequence:
 3. Raise the code.
 
 The restart bench follows this sequence from a static input (inp low) and is held by two rows of the project's
-configuration (run A: swing at least 29.1 mA, duty-cycle distortion at most 37.7 ps). If you raise the code
-together with the clock restart (`make restart-hazard`, tt, on the schematic of commit 9c978ce), the low level is
-1.27 mA 50 ns after the restart and 1.09 mA after 100 ns, against 1.04 mA in the stated sequence.
+configuration (run A: swing at least 29.07 mA, duty-cycle distortion at most 33.0 ps). If you raise the code
+together with the clock restart (run H, tt), the low level is 1.157 mA 50 ns after the restart and 1.025 mA after
+100 ns, against 1.005 and 1.004 mA in the stated sequence (run A, tt).
 
 ## Modulation
 
@@ -72,220 +85,269 @@ code 10 with balanced inputs and reads the -3 dB point against 50 MHz.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Bandwidth, 20 mA setting | 800 min | 1365 | 1265 | 1074 | 1411 | MHz |
-| Rise, 20 to 80% | 400 max | 70.8 | 86.8 | 113.7 | 70.2 | ps |
-| Fall, 80 to 20% | 400 max | 150.6 | 162.0 | 179.2 | 154.3 | ps |
-| Duty-cycle distortion | 120 max | 21.2 | 13.7 | 4.8 | 36.6 | ps |
-| Laser current swing, code 15 | 27 min | 30.0 | 29.5 | 29.1 | 30.2 | mA |
-| vdd current while modulating | 30 max at tt | 9.75 | 8.85 | 8.80 | 10.63 | mA |
+| Bandwidth, 20 mA setting | 800 min | 1381 | 1242 | 1037 | 1390 | MHz |
+| Rise, 20 to 80% | 400 max | 86.4 | 108.2 | 147.1 | 85.2 | ps |
+| Fall, 80 to 20% | 400 max | 138.4 | 151.4 | 169.3 | 139.8 | ps |
+| Duty-cycle distortion | 120 max | 20.4 | 13.6 | 8.7 | 34.3 | ps |
+| Laser current swing, code 15 | 27 min | 30.13 | 29.49 | 29.00 | 30.37 | mA |
+| Overshoot above the settled high level | 5 max | 0.44 | 0.02 | 0.06 | 0.68 | % |
+| Fall tail | 400 max | 415.7 | 452.1 | 512.8 | 414.8 | ps |
+| vdd current while modulating | 30 max at tt | 10.70 | 8.98 | 9.53 | 12.50 | mA |
 
-The stretch goal of 1.2 GHz at the slow corners is met at ss_cold and missed at ss_hot (1074 MHz). The
-extraction costs 15 to 16% of the bandwidth at every corner. The schematic core of run E (no wire loads)
-reaches 1623, 1491, 1267 and 1687 MHz.
+The overshoot and fall-tail limits are the project's own rows. The fall tail runs from the falling 50% crossing
+until the current stays within 0.3 mA of its low level. It misses 400 ps at every corner and stands in the
+pending list after three recorded attempts (see the design failures). The stretch goal of 1.2 GHz at the slow
+corners is met at ss_cold and missed at ss_hot (1037 MHz).
 
-![Laser current at tt, code 15, extracted core, with the model aligned on the first rising edge (make plots, whose model bench at tt is the same run as run G's)](laser_tt.png)
+![Laser current at tt, code 15, extracted core, with the model aligned on the first rising edge (make plots, commit 9a148a3, from run A)](laser_tt.png)
 
-![Response from input to laser current at tt, code 10, extracted core, with the model's two-pole response normalised at 50 MHz (make plots)](ac_tt.png)
+![Response from input to laser current at tt, code 10, extracted core, with the model's response normalised at 50 MHz (make plots, commit 9a148a3, from run A)](ac_tt.png)
+
+## Gate drive
+
+A resistively loaded limiter squares up the clock, and a second limiter pair of the same size, on the same
+input, drives only the followers' bootstrap devices. Each follower is an lvt device (M1) in its own p-well,
+whose drain is driven by a native device (M2) from that bootstrap pair, so neither M1's gate-drain capacitance
+nor M2's gate loads the outputs that drive M1. The follower's sink is split into two halves of 1.25 mA. Both
+halves are on in the main follower and one in the dummy follower, so gp falls fast at the laser's falling edge,
+while gn falls slowly and the gates cross near the top at the rising edge, where the tail no longer dips and
+the laser current does not overshoot.
+
+From run A. The settled figures are the means of the last 0.8 ns of each half period.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Settled gate swing at the switch pair, smaller gate | 0.50 min | 0.555 | 0.520 | 0.517 | 0.539 | V |
+| Peak-to-peak gate swing | | 0.565 | 0.530 | 0.526 | 0.545 | V |
+| Off-branch current, worst settled half period | 0.5 max | 0.0009 | 0.0002 | 0.092 | 0.016 | % of 30 mA |
+| Follower sink Vds minus Vdsat, worst instant | 50 min | | 141.9 | 95.9 | | mV |
+| Follower M1 Vds minus Vdsat, worst instant | 100 min | | 264.9 | 194.8 | | mV |
+
+The limits of the swing, off branch and sink are the project's own rows. The headroom bench runs at the slow
+corners only, where the follower's source and the limiter's low level sit lowest. Its M1 margin uses the BSIM
+Vdsat of a lone kit device whose terminals copy M1's, which is below Vgs minus Vth at these lengths.
 
 ### Bootstrap
 
-Run E compares the bandwidth with M1's drain bootstrapped and tied to vdd. The bootstrap raises the laser
-bandwidth at the slow corners, where it counts, and lowers the limiter output's own bandwidth everywhere,
-because M2 adds its gate capacitance and the follower's input peaks (see the design failures). The 440 ohm
-resistors in the follower gates hold that peaking, and a bleed of 15% of the limiter tail keeps the limiter
-outputs about 90 mV below vdd.
+Run E compares the bandwidths with M1's drain bootstrapped and tied to vdd, on the schematic core (no wire
+loads). The limiter output is the node that sets the input response, and the bootstrap now raises its
+bandwidth a little at every corner, because M2's gate hangs on the bootstrap pair and M1's gate-drain
+capacitance no longer loads the output.
 
-| Corner | Laser, bootstrapped | Laser, drain on vdd | Limiter output, bootstrapped | Limiter output, drain on vdd | Unit |
-|---|---|---|---|---|---|
-| tt | 1623 | 1641 | 1508 | 2118 | MHz |
-| ss_cold | 1491 | 1438 | 1412 | 1964 | MHz |
-| ss_hot | 1267 | 1174 | 1252 | 1699 | MHz |
-| ff_hot | 1687 | 1723 | 1641 | 2338 | MHz |
+| Corner | Limiter output, bootstrapped | Limiter output, drain on vdd | Ratio | Laser, bootstrapped | Laser, drain on vdd | Unit |
+|---|---|---|---|---|---|---|
+| tt | 2979 | 2917 | 1.02 | 1673 | 1633 | MHz |
+| ss_cold | 2734 | 2646 | 1.03 | 1474 | 1400 | MHz |
+| ss_hot | 2492 | 2454 | 1.02 | 1245 | 1192 | MHz |
+| ff_hot | 3292 | 3251 | 1.01 | 1714 | 1744 | MHz |
 
-With the drain on vdd the gate swing at ff_hot falls from 0.74 to 0.48 V (tran with the earlier schematic
-wire loads), which is close to the 0.45 V that keeps the off device off.
+The ratio of 1.25 that the design aimed at is missed. A smaller M2 with a pmos source into M1's drain gave 0.69
+at ss_hot, because the whole transient load current still passes through M2 (see the design failures). The
+extracted core reaches 1037 MHz at ss_hot against 1245 MHz on the schematic core, so the drawn wiring, not the
+bootstrap, keeps the slow corner from the 1.2 GHz stretch goal.
 
 ## Current setting
 
 From run A. The dac bench takes every code from its own operating point, runs 100 ns of clock and then three
-periods. The steered current is the settled high level minus the low level of the laser current.
+periods. The steered current is the settled high level minus the low level of the laser current, each the mean
+of a settled window, so the peaks after each edge do not enter it.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Worst code error against code times 2 mA | 10 max | 2.66 | 1.87 | 7.65 | 2.75 | % |
-| Smallest step between adjacent codes | 0 min | 1.95 | 1.82 | 1.69 | 1.95 | mA |
+| Worst code error against code times 2 mA | 10 max | 1.80 | 1.76 | 3.50 | 2.68 | % |
+| Worst code | | 1 | 15 | 15 | 1 | |
+| Smallest step between adjacent codes | 0 min | 1.96 | 1.81 | 1.67 | 1.98 | mA |
 
-In 30 fixed-seed mismatch samples the worst code error was 3.75% at tt (run A) and 3.67% at ff_hot (run D).
-The smallest step was 1.94 mA at both corners.
+In 30 fixed-seed mismatch samples the worst code error was 2.69% at tt (run A) and 3.48% at ff_hot (run D). The
+smallest step was 1.95 mA at tt and 1.97 mA at ff_hot. At the slow corners the top codes read low because the
+stack is compressed (out at 0.73 V with vld at 3.0 V), and at tt and ff_hot every code reads 0.4 to 2.7% high.
 
-The worst code at ss_hot and tt is code 1 (b0 alone). On the extracted core the tail carries about 1.7 pF, and
-at 2 mA the on switch drives it as a source follower, so the laser current rings near 1 GHz through the whole
-half period and the settled-level windows read the step low. An operating point gives every group within 2.1%,
-and the mean over a period is right. At the other codes the error stays within 3.2% at ss_hot, where the stack
-is compressed (out at 0.74 V with vld at 3.0 V), so the tail drops to 0.46 V while the laser is on. The target of
-2% on nominal devices is therefore not met. The master current itself is within 1% of 500 uA at every corner.
-
-Steered current at tt by code (run A), in mA:
+Steered current and peak by code at tt (run A), in mA. The peak is the highest laser current after the rising
+edge, less the low level.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| mA | 0.00 | 1.95 | 4.11 | 6.14 | 8.15 | 10.19 | 12.20 | 14.22 |
+| Steered | 0.01 | 2.04 | 4.07 | 6.10 | 8.13 | 10.16 | 12.18 | 14.20 |
+| Peak | 0.02 | 2.77 | 5.70 | 8.25 | 10.47 | 12.50 | 14.36 | 16.14 |
 
 | Code | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| mA | 16.25 | 18.26 | 20.26 | 22.26 | 24.25 | 26.23 | 28.20 | 30.16 |
+| Steered | 16.21 | 18.22 | 20.22 | 22.22 | 24.21 | 26.19 | 28.16 | 30.12 |
+| Peak | 17.83 | 19.43 | 21.02 | 22.54 | 24.44 | 26.40 | 28.34 | 30.27 |
 
-The model's bench (run G) reads every code's laser current from operating points with the gates held at
-their on and off levels, so its DAC levels carry no settling. Its worst code error is 2.30% at tt, 0.97% at
-ss_cold, 1.45% at ss_hot and 3.40% at ff_hot, code 1 at each corner. The pre-bias (code 15, laser off, leakage
-included) is 1.022, 1.031, 1.024 and 1.019 mA.
+The low codes overshoot. Code 1 peaks 36% of its step above its settled level at tt and 41% at ss_cold, code 2
+40% at tt, while code 15 stays under 0.7% at every corner. At a low code the on switch runs with its gate far
+above what its current needs, so the tail rises through the edge and its 4.3 to 4.6 pF discharges into the
+laser. Each code settles well inside the bench's windows, so its error is read from settled pulses. The
+overshoot of the low codes is in the pending list.
 
-![DAC transfer at tt from the model's static levels of the extracted core: steered current and error per code (make plots)](dac_tt.png)
+The model's bench (run A) reads every code's laser current from operating points with the gates held at their on
+and off levels, so its DAC levels carry no settling. Its worst code error is 2.26% at tt, 0.98% at ss_cold, 1.30%
+at ss_hot and 3.31% at ff_hot. The pre-bias (code 15, laser off, leakage included) is 1.008, 1.014, 1.009 and
+1.002 mA.
+
+![DAC transfer at tt from the model's static levels of the extracted core: steered current and error per code (make plots, commit 9a148a3, from run A)](dac_tt.png)
 
 ## Model
 
 The model in cruvel/model.py describes the driver from its input clock to the laser current. Every parameter
 comes from a block simulation that the model bench (`python3 -m cruvel.characterise`, the bench model of
 signoff/cruvel.toml) runs at the corner of the run on the extracted core, with the limiter and bias cell as
-schematics:
+schematics. From run A:
 
 | Parameter | Block simulation | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Limiter gain | limiter AC, loaded by the core | 3.86 | 4.13 | 3.67 | 3.58 | V/V |
-| Limiter output at full input | limiter operating point | 0.568 | 0.521 | 0.536 | 0.572 | V |
-| Follower gain to the switch gates | core AC at balance | 0.889 | 0.890 | 0.884 | 0.877 | V/V |
-| Input pole, input to the gates | limiter AC times core AC | 1391 | 1319 | 1129 | 1441 | MHz |
-| Output pole, laser off | AC current into out, off state | 4521 | 3686 | 3402 | 4612 | MHz |
-| Output pole, balance | AC current into out, balance | 3610 | 1577 | 1644 | 4542 | MHz |
-| Output pole, laser on | AC current into out, on state | 1759 | 1247 | 1027 | 3236 | MHz |
-| Coupling corner | core AC at balance | 2.33 | 1.90 | 1.80 | 2.92 | MHz |
+| Limiter gain | limiter AC, loaded by the core | 4.19 | 4.51 | 4.04 | 3.85 | V/V |
+| Limiter output at full input | limiter operating point | 0.640 | 0.595 | 0.606 | 0.634 | V |
+| Follower gain to the switch gates | core AC at balance | 0.879 | 0.881 | 0.878 | 0.867 | V/V |
+| Input response, natural frequency | limiter AC times core AC | 1745 | 1670 | 1467 | 1875 | MHz |
+| Input response, Q | limiter AC times core AC | 0.641 | 0.649 | 0.626 | 0.610 | |
+| Input response, 3 dB frequency | from the two above | 1568 | 1523 | 1279 | 1585 | MHz |
+| Output pole, laser off | AC current into out, off state | 4599 | 3870 | 3355 | 4678 | MHz |
+| Output pole, balance | AC current into out, balance | 3685 | 2190 | 2085 | 4583 | MHz |
+| Output pole, laser on | AC current into out, on state | 1914 | 1132 | 1020 | 3419 | MHz |
+| Coupling corner | core AC at balance | 2.31 | 1.89 | 1.78 | 2.90 | MHz |
 | Gate bias, vmid | core operating point | 1.069 | 1.179 | 1.159 | 0.946 | V |
-| Tail capacitance | AC current into the tail at code 0 | 4.43 | 4.59 | 4.63 | 4.28 | pF |
-| Laser current in the on state | core operating point | 31.27 | 30.88 | 30.59 | 31.46 | mA |
+| Tail capacitance | AC current into the tail at code 0 | 4.46 | 4.62 | 4.63 | 4.31 | pF |
+| Main follower sink at the start of its fall | follower run, source held | 2.76 | 2.53 | 2.66 | 2.95 | mA |
+| Dummy follower sink at the start of its fall | follower run, source held | 1.40 | 1.28 | 1.35 | 1.49 | mA |
+| Laser current in the on state | core operating point | 31.30 | 30.88 | 30.63 | 31.50 | mA |
 
-Each pole is the real pole with the block's own 3 dB frequency. The on state holds biasp and biasn at vmid
-plus and minus half the gate swing that the limiter's full-input output and the follower gain give (1.321 and
-0.816 V at tt), because the coupling capacitors are open in an operating point. The limiter is a tanh with the
-measured gain and full-input output, followed by the input pole. A DC sweep of the gate difference gives the
-steering transfer and the tail voltage, and from them each switch's current against its gate-source voltage.
-Through an edge the tail node is integrated between the two switches and the DAC current, because its
-capacitance holds the common source and the switching is sharper than the DC transfer. The output is a
-first-order stage that takes the off-state pole while the current rises and the on-state pole while it falls.
-The small-signal response is the two-pole H(f) = K (jf/fc) / (1 + jf/fc) / ((1 + jf/p_in)(1 + jf/p_out)) at
-balance. The model leaves out the followers' slewing and peaking and the laser line's delay.
+The input response is a second-order fit (natural frequency and Q) to the limiter's AC run times the core's gate
+response, from 200 MHz to 5 GHz. One real pole at the same 3 dB frequency would rise most slowly through the
+middle of a limited edge, where the switches turn, and made the modelled rise 23% long at ff_hot (see the design
+failures). The limiter is a tanh with the measured gain and full-input output, followed by that response. Each
+gate follows its own half of the gate signal but falls no faster than its follower's sink current over its load,
+and its mean sits at vmid. A DC sweep of the gate difference gives each switch's current against its gate-source
+voltage, and through an edge the tail node is integrated between the two switches and the DAC current. The
+output is a first-order stage that takes the off-state pole while the current rises and the on-state pole while
+it falls. The small-signal response is H(f) = K (jf/fc) / (1 + jf/fc) H2(f) / (1 + jf/p_out), with H2 the input
+response and p_out the output pole at balance. The on state holds biasp and biasn at vmid plus and minus half
+the gate swing that the limiter's full-input output and the follower gain give, because the coupling capacitors
+are open in an operating point.
 
-The bench then runs its own transient of the whole circuit at code 15 and compares the 20-80% rise
-(run G):
+The bench then runs its own transient of the whole circuit at code 15 and compares the 20-80% rise (run A):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Rise, model | | 66.8 | 77.4 | 104.3 | 70.6 | ps |
-| Rise, transistors | | 70.8 | 86.8 | 113.7 | 70.2 | ps |
-| Rise error, model against transistors | 15 max | 5.7 | 10.8 | 8.3 | 0.6 | % |
-| Rise error with the balance pole on both edges | | 7.5 | 68.9 | 40.2 | 1.3 | % |
-| Rise error with the on-state pole on both edges | | 85.9 | 109.0 | 103.3 | 22.1 | % |
-| Rise of the linear two-pole response (input and off-state poles) | | 170.7 | 184.7 | 212.9 | 165.2 | ps |
-| Fall, model | | 142.5 | 187.2 | 240.9 | 108.1 | ps |
-| Fall, transistors | | 150.6 | 162.0 | 179.2 | 154.3 | ps |
+| Rise, model | | 85.3 | 92.2 | 129.1 | 93.4 | ps |
+| Rise, transistors | | 86.4 | 108.2 | 147.1 | 85.2 | ps |
+| Rise error, model against transistors | 15 max | 1.3 | 14.8 | 12.2 | 9.6 | % |
+| Rise error with the balance pole on both edges | | 6.8 | 13.3 | 5.8 | 10.2 | % |
+| Rise error with the on-state pole on both edges | | 54.8 | 88.8 | 66.6 | 21.5 | % |
+| Rise of the linear response (input response and off-state pole) | | 159 | 166 | 197 | 155 | ps |
+| Fall, model | | 141.3 | 207.9 | 239.2 | 115.2 | ps |
+| Fall, transistors | | 138.4 | 151.4 | 169.3 | 139.8 | ps |
 
-The model's rise is within 10.8% of the transistors' at every corner and short at three of them, since its gate
-edge is faster than the transistors'. The limiter and the switching pair make the laser edge more than twice as
-fast as the linear two-pole response alone. At the
-slow corners, where vld is 3.0 V, out sits low enough at balance that the cascode is close to triode, so a
-model fitted only at balance, or only in the on state, gives the fall's time constant to the rise. The model's
-fall is 5% short at tt, 16% long at ss_cold, 34% long at ss_hot and 30% short at ff_hot. The transistors' fall
-ends in a slow tail of 1 to 2 mA (see the laser current plot), which the model does not have.
+The model's rise meets the 15% row at every corner, with 0.2% to spare at ss_cold. It is short at the slow
+corners and long at ff_hot. At ss_cold the modelled gates cross with the transistors' slope, so the rest of the
+error lies after the switch, in the main node and the cascode, which the output stage's two poles do not hold.
+The limiter and the switching pair make the laser edge half to two thirds as long as the linear response alone. The
+model's fall is 2.1% long at tt, 37 to 41% long at the slow corners, where the on-state pole reads the cascode in
+triode, and 18% short at ff_hot. The model has no fall tail.
 
 ### Noise estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the laser current noise is
-an estimate from a .noise run at one operating point, the on state (run G). The figure is the root-mean-square
+an estimate from a .noise run at one operating point, the on state (run A). The figure is the root-mean-square
 density from 100 MHz to 2.5 GHz, the clock and its first harmonics.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Laser current noise density, on state | 123 | 70 | 59 | 141 | pA per root Hz |
+| Laser current noise density, on state | 90 | 59 | 58 | 104 | pA per root Hz |
 
 ### Depth error
 
 An indirect time-of-flight pixel integrates the returned light against four square gates a quarter period
 apart. The model bench demodulates the modelled full-scale current, delayed as a target at 60 distances across
 the 0.6 m unambiguous range at 250 MHz, each over a record of 2000 periods with the noise estimate added as
-white noise from a fixed seed (run G). The figure is the largest error about its mean, which calibration
-removes as an offset, as a share of the range.
+white noise from a fixed seed (run A). The figure is the largest error about its mean, which calibration
+removes as an offset, as a share of the range. The settled record assumes a clock that has run long enough for
+the coupling to settle. The burst record starts as the clock restarts from rest at full scale, with the coupled
+gates settling at the coupling corner, and is read about the settled record's offset.
 
 | Figure | Stretch limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Cyclic depth error | 1 max | 1.116 | 1.108 | 1.071 | 1.122 | % of 0.6 m |
+| Cyclic depth error, settled clock | 1 max | 1.123 | 1.081 | 1.092 | 1.122 | % of 0.6 m |
+| Cyclic depth error, record from a clock restart | | 1.123 | 1.084 | 1.097 | 1.130 | % of 0.6 m |
+| Offset shift of the restart record | | -0.017 | -0.001 | -0.028 | -0.024 | mm |
 
 An ideal square wave demodulated by four square gates gives 1.13% of the range, which a closed form confirms
-(tests/test_depth.py). The driver's own band limit is what lowers the figure, and its modelled edges of 67 to 241 ps
-leave the current close to square, so the stretch goal is missed at every corner. A response with both output
-poles at 300 MHz gives less than 1% in the model's tests. The error repeats four times over the range, as the
-third and fifth harmonics of the light alias onto the fundamental.
+(tests/test_depth.py). The driver's own band limit is what lowers the figure, and its modelled edges of 85 to
+239 ps leave the current close to square, so the stretch goal is missed at every corner. The error repeats four
+times over the range, as the third and fifth harmonics of the light alias onto the fundamental. A burst start
+changes the error by at most 0.008% of the range and the offset by at most 0.03 mm.
 
-![Depth error against distance at tt, model (make plots)](depth_tt.png)
+![Depth error against distance at tt, model (make plots, commit 9a148a3, from run A)](depth_tt.png)
 
 ## Stack and bias
 
-From the tran runs of run A, and headroom at ss_cold. The follower margin uses the BSIM Vdsat of a lone kit
-device whose terminals copy M1's, which is below Vgs minus Vth at these lengths.
+From the tran runs of run A.
 
 | Figure | Target | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Main cascode drop, laser on | 0.2 max | 0.21 | 0.11 | 0.17 | 0.47 | V |
-| Switch drop, laser on | 0.15 max | 0.30 | 0.13 | 0.12 | 0.38 | V |
-| Lowest tail | | 0.35 | 0.37 | 0.38 | 0.33 | V |
-| DAC unit Vds minus Vdsat at the lowest tail | 0.1 min | 0.12 | 0.19 | 0.12 | 0.07 | V |
-| Gate swing at the switch pair | 0.45 min | 0.77 | 0.68 | 0.64 | 0.75 | V |
-| Off-branch current, worst half period | 1 max | 0.007 | 0.002 | 0.35 | 0.06 | % of 30 mA |
-| Peak lvt drain | 1.8 max | 1.54 | 1.48 | 1.56 | 1.51 | V |
-| Follower M1 Vds minus Vdsat | 100 min | | 222 | | | mV |
+| Main cascode drop, laser on | 0.2 max | 0.22 | 0.11 | 0.17 | 0.48 | V |
+| Switch drop, laser on | 0.15 max | 0.28 | 0.11 | 0.11 | 0.36 | V |
+| Lowest tail | | 0.42 | 0.44 | 0.45 | 0.38 | V |
+| DAC unit Vds minus Vdsat at the lowest tail | 0.1 min | 0.19 | 0.26 | 0.18 | 0.12 | V |
+| Peak lvt drain | 1.8 max | 1.55 | 1.49 | 1.59 | 1.52 | V |
 | Worst voltage across a 1.8 V device | 1.98 max | 1.80 | 1.62 | 1.62 | 1.98 | V |
 
 The targets of the drops and of the unit margin are budgets for the slow corners, where vld is 3.0 V and out
-sits at 0.725 V. At tt and ff_hot vld is higher, out sits higher and the cascode leaves triode, so the drops are
-larger and harmless. The unit margin of 0.07 V at ff_hot is the instant of the switching edge, when the tail
-dips. The worst 1.8 V device at ff_hot is a device on the vdd rail (1.98 V).
+sits at 0.73 V. At tt and ff_hot vld is higher, out sits higher and the cascode leaves triode, so the drops are
+larger and harmless. The worst 1.8 V device at ff_hot is the pfet of a DAC bit's pass gate, its gate at vss
+against its body on vdd, 1.9806 V for an instant at the first clock edge, which the overstress check takes as the solver's
+tolerance (it fails above 1.98198 V).
 
 ## Crossings and a shorted laser
 
 Run C runs tran, with its overstress check, at the crossings of the specification's ranges, and the same check
-with the laser shorted (knee and resistance at zero, so out sits between 2.67 and 3.64 V).
+with the laser shorted (knee and resistance at zero, so out sits between 2.84 and 3.66 V).
 
-| Crossing | Rise | Fall | DCD | Swing | Gate swing | Peak lvt drain | Worst 1.8 V device |
-|---|---|---|---|---|---|---|---|
-| ss, -40 C, vdd 1.98 V, vld 3.6 V, high passives | 58.2 ps | 139.1 ps | 32.8 ps | 30.24 mA | 0.86 V | 1.63 V | 1.98 V |
-| ff, 85 C, vdd 1.62 V, vld 3.0 V, low passives | 99.4 ps | 167.0 ps | 12.4 ps | 29.15 mA | 0.61 V | 1.34 V | 1.62 V |
-| ss, -40 C, vdd 1.62 V, vld 3.0 V, low passives | 70.0 ps | 136.6 ps | 14.3 ps | 29.68 mA | 0.63 V | 1.22 V | 1.62 V |
-| ff, 85 C, vdd 1.98 V, vld 3.6 V, high passives | 77.3 ps | 163.9 ps | 24.5 ps | 30.21 mA | 0.84 V | 1.86 V | 1.98 V |
-| ff_hot, laser shorted | | | | | | | 1.98 V |
+| Crossing | Rise | Fall | DCD | Swing | Settled gate swing | Off branch | Overshoot | Fall tail | Peak lvt drain | Worst 1.8 V device |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, vdd 1.98 V, vld 3.6 V, high passives | 67.2 ps | 126.2 ps | 31.0 ps | 30.41 mA | 0.623 V | 0.000% | 2.61% | 1922 ps | 1.64 V | 1.9802 V |
+| ff, 85 C, vdd 1.62 V, vld 3.0 V, low passives | 136.3 ps | 157.5 ps | 11.5 ps | 29.23 mA | 0.453 V | 0.265% | 0.03% | 434 ps | 1.38 V | 1.62 V |
+| ss, -40 C, vdd 1.62 V, vld 3.0 V, low passives | 86.9 ps | 129.7 ps | 10.0 ps | 29.73 mA | 0.469 V | 0.000% | 0.23% | 396 ps | 1.23 V | 1.62 V |
+| ff, 85 C, vdd 1.98 V, vld 3.6 V, high passives | 92.6 ps | 146.1 ps | 27.6 ps | 30.33 mA | 0.607 V | 0.004% | 0.38% | 432 ps | 1.87 V | 1.9805 V |
+| ff_hot, laser shorted | | | | | | | | | | 1.9806 V |
 
-The swing, rise, fall and duty-cycle rows hold at every crossing, and no 1.8 V device exceeds 1.98 V. The first crossing
-failed before the limiter's bleed was added (2.03 V on the limiter pair). At fast, hot, high passives the lvt
-drain peaks at 1.86 V, over the plan's 1.8 V budget though under the device's 1.98 V, because vcas grows with the
-poly sheet. At fast, hot and low supply the DAC unit margin falls to 0.05 V at the switching edge and the
-off-branch current reaches 0.64%.
+The specification's rows (swing, rise, fall and duty-cycle distortion) hold at every crossing, and no 1.8 V
+device exceeds the overstress check's 1.98198 V. The settled gate swing misses the project's 0.50 V at fast, hot
+and low supply, where the limiter pair does not switch fully, and at slow, cold and low passives, while the off
+branch stays under 0.5%. The fall tail misses 400 ps at three crossings. At slow, cold, high supply and high
+passives the low level ripples at the edge of the 0.3 mA band, so in three of the four periods the current
+enters the band for good only at the end of the half period (1922 ps), and in the fourth after 402 ps. These
+misses are in the pending list. At fast, hot and high passives the lvt drain peaks at 1.87 V, over the plan's
+1.8 V budget though under the device's 1.98 V, because vcas grows with the poly sheet.
 
 ## Layout
 
 The core is one cell of 452.5 x 250 um (113130 um2), drawn by layout/core.tcl from three cells placed with the
-kit's device generators: the followers (layout/follower.tcl, the N side mirrored), the steering pair
-(layout/steering.tcl) and the DAC (layout/dac.tcl). `make layout` writes build/layout/core.mag and core.gds.
-Run B passes DRC with zero errors in the kit's KLayout deck and Magic's rules, and LVS matches. `make capm-drc`
-runs the project's deck for the kit's rule capm.10, which finds no marker (checked in CI).
+kit's device generators: the followers (layout/follower.tcl, the N side mirrored), the steering pair with the
+pre-bias sink (layout/steering.tcl) and the DAC (layout/dac.tcl). `make layout` writes build/layout/core.mag and
+core.gds. Run B passes DRC with zero errors in the kit's KLayout deck and Magic's rules, LVS matches (73 devices,
+19 ports), and the project's deck for the kit's rule capm.10 finds no marker. The planted MIM fault gives 2812
+markers in the same run.
 
-![Core layout](layout.png)
+![Core layout (make layout-plot, commit 9a148a3)](layout.png)
 
 | Block | Arrangement |
 |---|---|
-| Followers | M1 in its own deep n-well with a p-well tap on its source, M2 native, the sink, and eleven 30 x 30 um MIM units beside the devices, only met3 under any MIM |
+| Followers | M1 in its own deep n-well with a p-well tap on its source, M2 native, the two sink halves, and eleven 30 x 30 um MIM units beside the devices, only met3 under any MIM; device rows and the in and boot pins beside the DAC |
 | Switching pair and cascodes | 10 um fingers, nf 100 each, columns in ABBA order, main and dummy wiring mirrored, out and vld as met4 bars under met5 |
+| Pre-bias sink | W 57 um at L 0.5 um beside the lvt row, its gate (npre) brought to the core's bottom edge |
 | DAC | 4 x 4 common-centroid array with the vdac master in a unit's place, dummies around it, gate lines in the channels |
 
-The core carries the extracted capacitance of its wiring and a linear capacitance of about 21 fF for each
-follower's p-well over its deep n-well. The extraction has no resistance, so the return paths were worked by
-hand from the drawn metal (sheet resistances of the kit's Magic technology file, met3 0.047 ohm per square):
+The follower pins (inp, inn, bootp, bootn) sit on met2 at the core's bottom edge, 145.5, 307.0, 143.0 and
+309.5 um from its left edge, so a limiter centred below the core reaches each within about 7 fF of wire on met2. That
+estimate takes 0.079 fF per um from a Magic extraction of a trial route drawn while the followers were redrawn,
+which is not part of the project. The core carries the extracted capacitance of its wiring
+(7513 fF in run B) and a linear capacitance of about 21 fF for each follower's p-well over its deep n-well.
+
+The extraction has no resistance, so the return paths were worked out from the drawn metal (sheet resistances
+of the kit's Magic technology file, met3 0.047 ohm per square) on the DAC, steering pair and vss bus as they
+still stand:
 
 | Path | Resistance | Drop at 31 mA |
 |---|---|---|
