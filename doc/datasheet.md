@@ -54,10 +54,10 @@ The laser current is the pre-bias of about 1 mA plus the code times 2 mA while i
 pins. A code change settles in about 100 ns, during which the pulses of the affected units are short of their
 level.
 
-Bring vld up before or with vdd. With vld up and vdd and iref ramped together over 1 us, the laser swing at code
-15 holds 27 mA or more from the times below after vdd crosses 90% (run F). The time is set by vcas charging its
-40 pF of decoupling through the bias cell's 50 uA source, and vcas is still short of its final level when the
-swing first holds.
+Bring vld up before vdd, the order that run F uses. With vld up and vdd and iref ramped together over 1 us, the
+laser swing at code 15 holds 27 mA or more from the times below after vdd crosses 90%. The time follows vcas,
+which charges its 40 pF of decoupling from the bias cell's 50 uA mirror and is still short of its final level
+when the swing first holds.
 
 | Figure | tt | ss_cold | ss_hot | Unit |
 |---|---|---|---|---|
@@ -97,7 +97,9 @@ code 10 with balanced inputs and reads the -3 dB point against 50 MHz.
 The overshoot and fall-tail limits are the project's own rows. The fall tail runs from the falling 50% crossing
 until the current stays within 0.3 mA of its low level. It misses 400 ps at every corner and stands in the
 pending list after three recorded attempts (see the design failures). The stretch goal of 1.2 GHz at the slow
-corners is met at ss_cold and missed at ss_hot (1037 MHz).
+corners is met at ss_cold and missed at ss_hot (1037 MHz). Its best extracted figure, 1074 MHz (`signoff run
+signoff/cruvel.toml` on commit 6cb0934), came with the gates ringing near 1 GHz before the follower was
+redesigned; the damped gate drive and the pre-bias diode cost 37 MHz of it.
 
 ![Laser current at tt, code 15, extracted core, with the model aligned on the first rising edge (make plots, commit 9a148a3, from run A)](laser_tt.png)
 
@@ -178,7 +180,10 @@ edge, less the low level.
 The low codes overshoot. Code 1 peaks 36% of its step above its settled level at tt and 41% at ss_cold, code 2
 40% at tt, while code 15 stays under 0.7% at every corner. At a low code the on switch runs with its gate far
 above what its current needs, so the tail rises through the edge and its 4.3 to 4.6 pF discharges into the
-laser. Each code settles well inside the bench's windows, so its error is read from settled pulses. The
+laser. Each code settles well inside the bench's windows, so its error is read from settled pulses.
+The deck of run A's dac bench at ss_cold, run again for code 1 alone with its waveform saved, shows the laser
+current settled at 3.0 mA within about 1 ns of the rising edge, a peak of 3.8 mA after it, and a dip to about
+0.5 mA just before it, as the gates start to cross. The
 overshoot of the low codes is in the pending list.
 
 The model's bench (run A) reads every code's laser current from operating points with the gates held at their on

@@ -551,10 +551,11 @@ rest of the error lies after the switch, in the main node and the cascode, which
 do not hold. The model's fall is 37 to 41% long at the slow corners, where the on-state pole reads the cascode
 in triode. Neither is fixed.
 
-Before: `signoff sim signoff/cruvel.toml model --corner tt,ff_hot` on commit 4343494; after: the same at all
-four corners on the commit that brought the second-order fit.
+Before: `signoff sim signoff/cruvel.toml model --corner tt,ff_hot` on commit 4343494; after: the model bench
+of `signoff run signoff/cruvel.toml` on commit bf48c51.
 
 The test driver's input moved from one pole at 1.4 GHz to two equal poles at 2.2 GHz (1.42 GHz at 3 dB). On
 it, a coupling corner of 2.5 MHz shifts the burst's offset by 105 um against 59 um at 10 MHz, under the three
 times that its test asks; at Q 0.6 and 0.7 the slow coupling shifted it by 15 and 96 um against 79 and 103
-um. The shift does not grow steadily with the droop, and the test stays in as a listed miss.
+um (burst_record on the test driver with the record cut to 200 periods, as the test runs it, called outside
+pytest). The shift does not grow steadily with the droop, and the test stays in as a listed miss.
