@@ -19,7 +19,7 @@ The runs behind the figures:
 | F | `make startup` (tt, ss_cold and ss_hot) | bf48c51 | extracted |
 | H | `make restart-hazard` (tt) | bf48c51 | extracted |
 
-Commit 9a148a3 differs from bf48c51 in the pending list and the Makefile's plot targets only, so both carry the
+Commit 9a148a3 differs from bf48c51 in the pending list, the Makefile's plot targets and a plot's legend only, so both carry the
 same circuits and layout. The plots were drawn by `make plots` at commit 9a148a3 from the typical runs of run A.
 
 ## Operating conditions
