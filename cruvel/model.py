@@ -298,6 +298,12 @@ def output_stage(samples, rising_pole, falling_pole, step):
     return output
 
 
+def gate_drive(model, voltage, step):
+    """Linear gate difference for a sampled input difference: v_g = a_f H2_in(V_s tanh(A v_in / V_s))."""
+    limited = limit(voltage, model.limiter_gain, model.limiter_swing)
+    return model.follower_gain * second_order(limited, model.input_frequency, model.input_q, step)
+
+
 def slew(samples, rate, step):
     """Follower output that falls no faster than its sink discharges its load.
 
@@ -386,7 +392,7 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     step = PERIOD / samples_per_period
     count = (SETTLING_PERIODS + MEASURED_PERIODS) * samples_per_period + 1
     time = numpy.arange(count) * step
-    drive = model.follower_gain * second_order(limit(clock(time), model.limiter_gain, model.limiter_swing), model.input_frequency, model.input_q, step)
+    drive = gate_drive(model, clock(time), step)
     main, dummy = settled_gates(model, drive, step, samples_per_period)
     return time, steer(model, main, dummy, step, code)
 
@@ -449,7 +455,7 @@ def burst_gates(model, time):
 
     # Hold the input low, then run the clock and drive the gates through the coupling.
     driven = numpy.where(time < -PERIOD / 4, -INPUT_AMPLITUDE, clock(time))
-    drive = model.follower_gain * second_order(limit(driven, model.limiter_gain, model.limiter_swing), model.input_frequency, model.input_q, step)
+    drive = gate_drive(model, driven, step)
     return tuple(model.gate_bias + output - low_pass(output, corner, step) for output in follow(model, drive, step))
 
 
