@@ -13,11 +13,22 @@ XM2 dummy gn tail vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=165 as
 XM3 out vcas main vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=174 as=145 pd=1234.8 ps=1029
 XM4 vld vcas dummy vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=174 as=145 pd=1234.8 ps=1029
 
-* laser pre-bias
-* The pre-bias is drawn through the main cascode, so the cascode keeps 1 mA while the switch is off.
-* Fed from out by its own cascode, the main node crept up on subthreshold current after each fall.
-* 9.5 times the npre diode at its length: 1 mA with its drain at the main node's off level near 1.3 V,
-* where channel-length modulation adds 6% against the diode's 0.87 V. Its own diode at L 0.5 um, not the
-* sinks' short one, so the pre-bias moves little with the main node between the laser's states.
-XM5 main npre vss vss sky130_fd_pr__nfet_01v8 w=57 l=0.5 nf=6 ad=8.27 as=11 pd=30.2 ps=40.3
+* tail keeper
+* 0.15 times the npre diode, 15 uA, so that at code 0 the pair still conducts and its drains stay
+* under 1.98 V against the body
+XM7 tail npre vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
+
+* laser pre-bias cell
+* A cascode of its own from out, with no switch below it, so no gate edge reaches the pre-bias.
+* Through the main cascode, gp's rise coupled into the main node before each rising edge and starved it.
+* Cascode at the main cascode's density for 1 mA, 30 um in 10 um fingers.
+XM6 out vcas pre vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=41.6 ps=41.6
+* 9.5 times the npre diode at its length, 1 mA with its drain near 1 V
+XM5 pre npre vss vss sky130_fd_pr__nfet_01v8 w=57 l=0.5 nf=6 ad=8.27 as=11 pd=30.2 ps=40.3
+
+* cascode charge compensation
+* The main cascode turns on from off at each rising edge, and the drain's share of its channel charge
+* lifts out by about 40 mV, which reaches the laser as a dip of 0.7 mA under the pre-bias. The main node
+* falls by about 0.5 V at that instant, so 10 x 10 um of MIM from it takes the same charge back out.
+XC1 out main sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends steering
