@@ -429,3 +429,46 @@ def _resample(time, current, intervals):
         points = max(int(round(RESAMPLE_POINTS * (stop - begin) / total)), 2)
         pieces.append(numpy.interp(numpy.linspace(begin, stop, points), time, current))
     return numpy.concatenate(pieces)
+
+
+def zero_crossings(time, signal):
+    """Times where a signal crosses zero upwards and downwards, by linear interpolation; returns (rising, falling)."""
+
+    # Check the arrays.
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape or time.size < 2:
+        raise EdgeInputError("time and signal must be one-dimensional arrays of the same length, two samples or more")
+    if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(signal)):
+        raise EdgeInputError("time or signal holds NaN or infinite samples")
+
+    # Interpolate each change of sign, a sample at zero counting with the samples after it.
+    above = signal >= 0
+    changes = numpy.flatnonzero(above[1:] != above[:-1])
+    times = numpy.array([_interpolate(time, signal, int(sample), 0.0) for sample in changes])
+    upward = above[changes + 1]
+    return times[upward], times[~upward]
+
+
+def delays(measurement, input_rising, input_falling):
+    """Rising and falling mid-level delays of each period from the input's last crossing of the same sense.
+
+    Returns two arrays, one value a period. An edge with no input crossing before it within one
+    period fails.
+    """
+    rising, falling = [], []
+    for period in measurement.periods:
+        for edge, crossings, found in ((period.rising, input_rising, rising), (period.falling, input_falling, falling)):
+            before = numpy.asarray(crossings, dtype=float)
+            before = before[(before <= edge.middle) & (before > edge.middle - period.length)]
+            if before.size == 0:
+                raise EdgeError(f"period {period.index}: no input crossing within a period before the edge at {edge.middle:.6g} s")
+            found.append(edge.middle - float(before[-1]))
+    return numpy.array(rising), numpy.array(falling)
+
+
+def minimum(time, current, start, stop):
+    """Smallest current from start to stop, with the current interpolated at both ends."""
+    time, current = _check_inputs(time, current, start, stop - start, 1)
+    inside = (time > start) & (time < stop)
+    return float(min(numpy.min(current[inside], initial=numpy.inf), *numpy.interp([start, stop], time, current)))

@@ -5,15 +5,19 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 from cruvel import raw, stress
 from cruvel.bandwidth import BandwidthError, BandwidthInputError, upper_3db
-from cruvel.edges import TAIL_BAND, EdgeError, EdgeInputError, measure
+from cruvel.edges import TAIL_BAND, EdgeError, EdgeInputError, delays, measure, minimum, zero_crossings
 from cruvel.notation import spice_number
 
 
 FAILED = 1
 
 BAD_INPUT = 2
+
+SPEED_OF_LIGHT = 299792458.0
 
 
 class InputError(ValueError):
@@ -90,6 +94,50 @@ def run_tran(options):
     return 0
 
 
+def run_codes(options):
+    """Measure each code's minimum, delays, pulse centre and overshoot, their spreads and depth offsets."""
+    if options.reference not in options.codes:
+        raise InputError(f"the reference code {options.reference} is not among the codes {options.codes}")
+
+    # Measure each code's own run.
+    figures = {}
+    for code in options.codes:
+        path = _signoff_dir() / options.pattern.format(code=code)
+        _progress(options, f"code {code}: reading {path}")
+        plot = raw.read(path)
+        if plot.complex or plot.names[0] != "time":
+            raise InputError(f"{plot.path}: plot {plot.plotname!r} is not a transient run")
+        current = plot.vector(options.signal).real
+        difference = plot.vector(options.positive).real - plot.vector(options.negative).real
+        result = measure(plot.axis, current, options.start, options.period, options.count)
+        rising, falling = delays(result, *zero_crossings(plot.axis, difference))
+        low = minimum(plot.axis, current, options.start, options.start + options.count * options.period)
+        overshoot, _ = result.overshoot
+        figures[code] = {
+            "min_ma": low * 1e3,
+            "rise_delay_ps": float(numpy.mean(rising)) * 1e12,
+            "fall_delay_ps": float(numpy.mean(falling)) * 1e12,
+            "centre_ps": float(numpy.mean(rising + falling)) / 2 * 1e12,
+            "overshoot_pct": overshoot,
+        }
+        _progress(options, f"code {code}: " + ", ".join(f"{name} {value:.4g}" for name, value in figures[code].items()))
+
+    # Print each code's figures and its depth offset against the reference code.
+    reference = figures[options.reference]["centre_ps"]
+    for code, values in figures.items():
+        for name, value in values.items():
+            _figure(f"{name}_{code}", value)
+        _figure(f"depth_offset_mm_{code}", SPEED_OF_LIGHT * (values["centre_ps"] - reference) * 1e-12 / 2 * 1e3)
+
+    # Print the spreads over the codes and the worst cases.
+    for name in ("rise_delay_ps", "fall_delay_ps", "centre_ps", "overshoot_pct", "min_ma"):
+        values = [figures[code][name] for code in options.codes]
+        _figure(f"{name.rsplit('_', 1)[0]}_spread_{name.rsplit('_', 1)[1]}", max(values) - min(values))
+    _figure("laser_min_ma", min(figures[code]["min_ma"] for code in options.codes))
+    _figure("overshoot_max_pct", max(figures[code]["overshoot_pct"] for code in options.codes))
+    return 0
+
+
 def run_ac(options):
     """Measure the upper 3 dB bandwidth of a response."""
 
@@ -114,7 +162,7 @@ def run_stress(options):
     _progress(options, f"reading {raw_path} and {deck}")
 
     # Run the check, which prints its own figure and messages.
-    return stress.run(raw_path, deck, options.limit)
+    return stress.run(raw_path, deck, options.limit, figure=options.figure, report=options.report)
 
 
 def _parser():
@@ -139,6 +187,19 @@ def _parser():
     )
     tran.set_defaults(run=run_tran)
 
+    # Describe the codes kind.
+    codes = kinds.add_parser("codes", help="minimum, delays, pulse centre and overshoot against code")
+    codes.add_argument("--codes", required=True, type=_codes, help="comma-separated DAC codes, e.g. 1,7,15")
+    codes.add_argument("--reference", type=int, default=15, help="code that the depth offsets are taken against (default 15)")
+    codes.add_argument("--pattern", default="codes_{code}.raw", help="raw file of each code in $SIGNOFF_DIR (default codes_{code}.raw)")
+    codes.add_argument("--signal", required=True, help="vector name, e.g. i(v.xload.vknee)")
+    codes.add_argument("--positive", default="v(inp)", help="input vector whose difference gives the zero crossings (default v(inp))")
+    codes.add_argument("--negative", default="v(inn)", help="the other input vector (default v(inn))")
+    codes.add_argument("--start", required=True, type=_number, help="seconds, start of the first period")
+    codes.add_argument("--period", required=True, type=_positive, help="seconds, clock period")
+    codes.add_argument("--count", required=True, type=_count, help="number of periods")
+    codes.set_defaults(run=run_codes)
+
     # Describe the AC kind.
     ac = kinds.add_parser("ac", help="upper 3 dB bandwidth")
     ac.add_argument("--signal", required=True, help="vector name, e.g. i(v.xload.vknee)")
@@ -149,12 +210,22 @@ def _parser():
     overstress = kinds.add_parser("stress", help="overstress check of 1.8 V devices")
     overstress.add_argument("--deck", help="simulated deck (default $SIGNOFF_DIR/run.sp)")
     overstress.add_argument("--limit", type=_positive, default=stress.DEFAULT_LIMIT, help="volts (default 1.98)")
+    overstress.add_argument("--figure", default=stress.FIGURE, help=f"name of the printed figure (default {stress.FIGURE})")
+    overstress.add_argument("--report", action="store_true", help="print the excess over the limit as a figure for a row, and pass")
     overstress.set_defaults(run=run_stress)
 
     # Give every kind the raw file option.
     for kind in (tran, ac, overstress):
         kind.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/KIND.raw)")
     return parser
+
+
+def _codes(text):
+    """Parse a comma-separated list of distinct DAC codes for argparse."""
+    words = text.split(",")
+    if not all(word.strip().isdigit() and int(word) <= 15 for word in words) or len(set(map(int, words))) != len(words):
+        raise argparse.ArgumentTypeError(f"{text!r} must list distinct codes from 0 to 15, comma-separated")
+    return [int(word) for word in words]
 
 
 def _number(text):

@@ -20,6 +20,8 @@ LOW_VOLTAGE_MARK = "_01v8"
 
 DEFAULT_LIMIT = 1.98
 
+FIGURE = "stress_worst_v"
+
 # ngspice's default reltol and vntol: a node voltage is only converged to within
 # RELTOL * |V| + VNTOL, so a device on a 1.98 V rail reads a little over 1.98 V.
 RELTOL = 1e-3
@@ -195,8 +197,13 @@ def worst_stress(results):
     return results[index]
 
 
-def run(raw_path, deck, limit, out=None, err=None):
-    """Run the check and print its figure; return the exit status."""
+def run(raw_path, deck, limit, out=None, err=None, figure=FIGURE, report=False):
+    """Run the check and print its figure; return the exit status.
+
+    With report, the figure NAME_margin_mv is printed too, the room between the worst voltage and
+    the limit with the solver's tolerance, and an overstressed device leaves the exit status at 0,
+    so that a row judges it.
+    """
 
     # Print to the process's streams unless told otherwise.
     out = out or sys.stdout
@@ -224,7 +231,9 @@ def run(raw_path, deck, limit, out=None, err=None):
         f" {top.pair[0]}-{top.pair[1]} {top.voltage:.4f} V at {top.time:.6g} s",
         file=err,
     )
-    print(f"stress_worst_v = {top.voltage:.6g}", file=out)
+    print(f"{figure} = {top.voltage:.6g}", file=out)
+    if report:
+        print(f"{figure.removesuffix('_v')}_margin_mv = {1e3 * (over_threshold(limit) - top.voltage):.6g}", file=out)
 
     # Fail when any device is over the limit, naming each one.
     if over:
@@ -234,6 +243,9 @@ def run(raw_path, deck, limit, out=None, err=None):
                 f" {result.pair[0]}-{result.pair[1]} {result.voltage:.4f} V at {result.time:.6g} s",
                 file=err,
             )
+        if report:
+            print(f"stress: {len(over)} devices of 1.8 V over {limit:g} V, left to the row on the figure", file=err)
+            return 0
         print(f"Error: stress: {len(over)} devices of 1.8 V over {limit:g} V", file=err)
         return 1
     return 0

@@ -165,6 +165,28 @@ def test_stress_under_the_limit_passes(tmp_path):
     assert figures == {"stress_worst_v": pytest.approx(1.2)}
 
 
+def test_stress_report_leaves_an_overstress_to_the_row_on_its_margin(tmp_path):
+    write_stress_case(tmp_path, mid_peak=2.4)
+    status, figures, errors = post(tmp_path, "stress", "--limit", "1.98", "--figure", "stress_code1_v", "--report")
+    assert status == 0
+    assert figures["stress_code1_v"] == pytest.approx(2.2)
+    assert figures["stress_code1_margin_mv"] == pytest.approx(1e3 * (1.98 * 1.001 + 1e-6 - 2.2), abs=1e-3)
+    assert "xdut.xcore.xm1" in errors
+
+
+def test_stress_report_gives_a_positive_margin_under_the_limit(tmp_path):
+    raw_path, deck = write_stress_case(tmp_path)
+    status, figures, _ = post(tmp_path, "stress", "--deck", str(deck), "--raw", str(raw_path), "--report")
+    assert status == 0
+    assert figures["stress_worst_margin_mv"] == pytest.approx(1e3 * (1.98 * 1.001 + 1e-6 - 1.2), abs=1e-3)
+
+
+def test_stress_report_still_fails_on_a_missing_raw_file(tmp_path):
+    _, deck = write_stress_case(tmp_path)
+    status, figures, _ = post(tmp_path, "stress", "--deck", str(deck), "--raw", str(tmp_path / "none.raw"), "--report")
+    assert status == 2 and figures == {}
+
+
 def test_garbled_raw_file_fails_with_status_2(tmp_path):
     path = write_tran(tmp_path)
     path.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pts:", 1))

@@ -559,3 +559,32 @@ it, a coupling corner of 2.5 MHz shifts the burst's offset by 105 um against 59 
 times that its test asks; at Q 0.6 and 0.7 the slow coupling shifted it by 15 and 96 um against 79 and 103
 um (burst_record on the test driver with the record cut to 200 periods, as the test runs it, called outside
 pytest). The shift does not grow steadily with the droop, and the test stays in as a listed miss.
+
+## Laser current dipped deeper with the pre-bias in a cell of its own
+
+With the pre-bias moved out of the main cascode into a cell of its own (a cascode from out over its own sink,
+no switch), the laser current fell to 0.26 mA at code 15, 0.13 mA at code 7 and 0.41 mA at code 1 at tt,
+against 0.52, 0.40 and 0.22 mA with the pre-bias through the main cascode. The main cascode is now off between
+pulses, and as it turns on at each rising edge the drain's share of its channel charge lifts out by about
+40 mV before the switch current reaches out. The line carries that step to the laser as a dip just before the
+rise. A MIM of 10 x 10 um (206 fF) from the main node to out takes the charge back, because the main node falls
+by about 0.5 V at that instant, and the minimum came to 1.008, 0.985 and 0.904 mA at tt. With ideal capacitors
+in its place, 60 and 120 fF left 0.64 and 0.87 mA at code 15.
+
+These figures come from a whole-circuit transient on the schematic core at a 5 ps largest step, run with
+ngspice outside signoff with the corner's model files, on commit 18d12d2 and its parent.
+
+## Laser current 0.1 mA under the pre-bias at ss_hot
+
+At ss_hot the main cascode sits in triode with no current between pulses, with the main node at out's level
+(1.47 V). The main gate's rise before the switch conducts couples through the switch's gate-drain capacitance,
+lifts the main node and out together by about 40 mV, and the laser current dips by about 0.1 mA: 0.896, 0.873
+and 0.838 mA at codes 15, 7 and 1, where the pre-bias is 0.988 mA. A larger compensation capacitor passes more
+of the lift into out (80 fF more: 0.874, 0.845 and 0.811 mA; 160 fF more: 0.852, 0.819 and 0.783 mA).
+Neutralising capacitors from gn to the main node and from gp to the dummy node took code 15 to 0.918 and
+0.936 mA and code 1 to 0.867 and 0.890 mA at 150 and 300 fF. The dummy gate falls at about half the main gate's
+rate, so they cancel only part of the lift, and each adds its value to a gate's load. They were not kept. The
+same runs gave 0.906, 0.894 and 0.895 mA at ss_cold and 0.967, 0.933 and 0.888 mA at ff_hot (codes 15, 7, 1).
+The minimum-current row stands pending with its figures from the extracted core.
+
+The runs are those of the section above, at ss_hot, ss_cold and ff_hot, with ideal capacitors added.
