@@ -23,6 +23,7 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 .control
+set max_step = 5p
 * code 0 is run for the overstress check only
 foreach code 0 1 7 15
   * restart from the balanced operating point at this code
@@ -30,7 +31,7 @@ foreach code 0 1 7 15
   reset
 
   * run the clock 100 ns before the four measured periods
-  tran 5p 118n 0 5p
+  tran 5p 118n 0 $max_step
   write codes_{$code}.raw
 
   * operating point check: 1 mA pre-bias plus half of the code current

@@ -23,11 +23,12 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load knee=0 resistance=1m
 
 .control
+set max_step = 5p
 foreach code 0 1 15
   * restart from the balanced operating point at this code
   alterparam code = $code
   reset
-  tran 5p 62n 0 5p
+  tran 5p 62n 0 $max_step
   write shorted_{$code}.raw
 
   * operating point check: 1 mA pre-bias plus half of the code current

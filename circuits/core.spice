@@ -12,7 +12,7 @@ XFP inp bootp gp biasp nbias nbias vdd vss follower
 XFN inn bootn gn biasn nbias vss vdd vss follower
 
 * switch, cascodes and pre-bias
-XSW gp gn tail out vcas vld npre vss steering
+XSW gp gn bootp bootn tail out vcas vld npre vss steering
 
 * current DAC
 XDAC tail vdac master b3 b2 b1 b0 vdd vss dac

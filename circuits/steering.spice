@@ -1,6 +1,6 @@
 * Cruvel steering pair
 
-.subckt steering gp gn tail out vcas vld npre vss
+.subckt steering gp gn bootp bootn tail out vcas vld npre vss
 
 * lvt switch pair
 * W 1000 at L 0.15: about 0.85 V of Vgs at 31 mA at ss, -40 C
@@ -31,4 +31,13 @@ XM5 pre npre vss vss sky130_fd_pr__nfet_01v8 w=57 l=0.5 nf=6 ad=8.27 as=11 pd=30
 * lifts out by about 40 mV, which reaches the laser as a dip of 0.7 mA under the pre-bias. The main node
 * falls by about 0.5 V at that instant, so 10 x 10 um of MIM from it takes the same charge back out.
 XC1 out main sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* switch neutralisation
+* The main gate's rise, before the switch conducts, couples through the switch's gate-drain capacitance into
+* the main node, and at ss_hot, where the main cascode sits in triode between pulses, on into out, so the
+* laser dips 0.1 mA under its pre-bias. The dummy gate falls too slowly by design to cancel it, so the
+* opposite bootstrap output, which falls as fast as the main gate rises, takes the charge back through
+* 12 x 12 um of MIM, and the dummy side gets the same.
+XC2 bootn main sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XC3 bootp dummy sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends steering

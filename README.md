@@ -8,7 +8,7 @@ by a 4-bit code, and sinks it from the cathode of an off-chip laser on a 25 ohm 
  inp -+-> limiter pair -+-> follower -||- gp -> lvt pair -- main --- cascode -------- out -> line -> laser -> vld
  inn -+                 +-> follower -||- gn ->          -- dummy -- dummy cascode -- vld
       +-> boot pair ------> M2 of each follower   | tail  |               ^ vcas
-                                                  dac     pre-bias sink
+                                                  dac, keeper   pre-bias cell: cascode and sink on out
                                                   ^ b3 b2 b1 b0
  iref -> bias -> nbias, npre, vmid, vdac, vcas, nlim
 ```
@@ -19,9 +19,11 @@ with its drain driven by a native device from that second pair, drive the gates 
 through 20 pF MIM capacitors. Each follower's sink is split into two halves, both on in the main follower and
 one in the dummy, so the main gate falls fast at the laser's falling edge and the gates cross near the top at
 its rising edge. The pair steers the DAC current between the laser and a dummy path to vld, each under a
-thick-oxide cascode. A 1 mA sink on the laser-side switch drain (main), biased from a diode of its own (npre),
-gives the laser its pre-bias through the main cascode, so that cascode keeps conducting while the laser is
-off. The bias block derives every bias from the 100 uA reference. The datasheet (doc/datasheet.md) has the
+thick-oxide cascode. The laser's 1 mA pre-bias flows in a cell of its own, a thick cascode on vcas from out
+over a sink biased from a diode of its own (npre), so that no gate edge reaches it. A 10 x 10 um MIM from the
+laser-side switch drain (main) to out takes back the charge that the main cascode pushes into out as it turns
+on, and a 15 uA keeper holds the tail, so the pair's drains stay under 1.98 V at code 0. The bias block
+derives every bias from the 100 uA reference. The datasheet (doc/datasheet.md) has the
 operating conditions, the pins, the supply order and the sequence for stopping and restarting the clock.
 
 ## Results

@@ -588,3 +588,11 @@ same runs gave 0.906, 0.894 and 0.895 mA at ss_cold and 0.967, 0.933 and 0.888 m
 The minimum-current row stands pending with its figures from the extracted core.
 
 The runs are those of the section above, at ss_hot, ss_cold and ff_hot, with ideal capacitors added.
+
+Capacitors from the bootstrap outputs instead, which fall and rise as fast as the main gate and are symmetric,
+cancel the lift: 300 fF from bootn to the main node and from bootp to the dummy node (ideal) gave 0.962, 0.951
+and 0.934 mA at ss_hot, 0.993, 0.986 and 0.973 mA at ss_cold, 1.012, 1.003 and 0.964 mA at tt, and 0.945 mA
+at code 1 at ff_hot (codes 15, 7, 1). They load each bootstrap output by their value but take as much Miller
+charge off the switch gates, and ac on the schematic core read 1251 against 1240 MHz at ss_hot and 1688
+against 1680 MHz at tt (`signoff sim signoff/cruvel.toml ac --corner ss_hot,tt --schematic` on a copy with
+them and on commit 5bf1cba). They are kept as 12 x 12 um MIM units.
