@@ -585,8 +585,6 @@ Neutralising capacitors from gn to the main node and from gp to the dummy node t
 0.936 mA and code 1 to 0.867 and 0.890 mA at 150 and 300 fF. The dummy gate falls at about half the main gate's
 rate, so they cancel only part of the lift, and each adds its value to a gate's load. They were not kept. The
 same runs gave 0.906, 0.894 and 0.895 mA at ss_cold and 0.967, 0.933 and 0.888 mA at ff_hot (codes 15, 7, 1).
-The minimum-current row stands pending with its figures from the extracted core.
-
 The runs are those of the section above, at ss_hot, ss_cold and ff_hot, with ideal capacitors added.
 
 Capacitors from the bootstrap outputs instead, which fall and rise as fast as the main gate and are symmetric,
