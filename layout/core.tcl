@@ -4,8 +4,9 @@
 set follower_w 133.04
 set follower_h 129.0
 set dac_w 150.44
-set steering_w 400.0
+set steering_w 420.0
 set steering_h 70.0
+set steering_pair_w 400.0
 
 # floorplan
 set margin 8.0
@@ -14,7 +15,9 @@ set width [expr {2 * $margin + 2 * $follower_w + 2 * $gap + $dac_w}]
 set left_x $margin
 set dac_x [expr {$margin + $follower_w + $gap}]
 set right_x [expr {$width - $margin - $follower_w}]
-set steering_x [expr {($width - $steering_w) / 2.0}]
+# centre the steering pair, whose pre-bias annex reaches into the right margin
+set steering_x [expr {($width - $steering_pair_w) / 2.0}]
+set steering_right [expr {$steering_x + $steering_w}]
 set steering_y 145.0
 
 # bottom channel: met4 buses across the core, met3 drops from the cells' ports
@@ -191,10 +194,16 @@ rect metal4 2.0 [lindex $vss_bus 0] 6.0 [expr {$tap_y + 1.8}]
 set vcas_y [expr {$steering_y + 49.0}]
 rect metal3 0 $vcas_y [expr {$steering_x + 0.5}] [expr {$vcas_y + 2.0}]
 
-# npre from the bottom edge up the left margin to the steering's pre-bias device
-set prebias_gate [expr {$steering_y + 17.9}]
-rect metal3 6.6 $bottom 7.4 [expr {$prebias_gate + 0.65}]
-rect metal3 6.6 $prebias_gate [expr {$steering_x + 0.5}] [expr {$prebias_gate + 0.65}]
+# steering annex taps down the right margin to the vss bus
+rect metal2 [expr {$steering_right - 0.5}] $tap_y [expr {$steering_right + 4.0}] [expr {$tap_y + 2.0}]
+stack [expr {$steering_right + 1.0}] [expr {$tap_y + 0.4}] [expr {$steering_right + 3.5}] [expr {$tap_y + 1.6}] {via2 via3}
+rect metal4 [expr {$steering_right + 0.7}] [lindex $vss_bus 0] [expr {$steering_right + 4.0}] [expr {$tap_y + 1.8}]
+
+# npre from the bottom edge up the right margin to the steering's pre-bias annex
+set npre_x [expr {$steering_right + 4.8}]
+set npre_y [expr {$steering_y + 12.0}]
+rect metal3 $npre_x $bottom [expr {$npre_x + 0.8}] [expr {$npre_y + 0.8}]
+rect metal3 [expr {$steering_right - 0.5}] $npre_y [expr {$npre_x + 0.8}] [expr {$npre_y + 0.8}]
 
 # out and vld: met5 over the steering's met4 bars, for 31 mA
 set bar_y1 [expr {$steering_y + 59.0}]
@@ -216,7 +225,7 @@ set ports [list \
     biasp metal3 [lindex $port(left,bias) 0] $bottom [lindex $port(left,bias) 1] [expr {$bottom + 0.5}] \
     biasn metal3 [lindex $port(right,bias) 0] $bottom [lindex $port(right,bias) 1] [expr {$bottom + 0.5}] \
     nbias metal4 0 [lindex $nbias_bus 0] 0.5 [lindex $nbias_bus 1] \
-    npre metal3 6.6 $bottom 7.4 [expr {$bottom + 0.5}] \
+    npre metal3 $npre_x $bottom [expr {$npre_x + 0.8}] [expr {$bottom + 0.5}] \
     vdac metal3 [lindex $port(dac,vdac) 0] $bottom [lindex $port(dac,vdac) 1] [expr {$bottom + 0.5}] \
     master metal3 [lindex $port(dac,master) 0] $bottom [lindex $port(dac,master) 1] [expr {$bottom + 0.5}] \
     vcas metal3 0 $vcas_y 0.5 [expr {$vcas_y + 2.0}] \

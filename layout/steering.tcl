@@ -5,6 +5,13 @@ set fingers 100
 set finger_w 10
 set lvt_l 0.15
 set cascode_l 0.5
+set prebias_nf 3
+set sink_finger_w 9.5
+set sink_l 0.5
+set sink_nf 6
+set keeper_w 0.9
+set keeper_l 0.5
+set mim_side 10
 
 # columns: fingers per column, pattern of one half, main is A
 set column_nf 10
@@ -37,14 +44,20 @@ set cascode_pad_end 3.785
 set lvt_strip 0.30
 set cascode_strip 0.32
 
-# pre-bias device in the left margin, its lower ring on the lvt row's lower vss line
-set prebias_w 9.5
-set prebias_nf 6
-set prebias_l 0.5
-set prebias_x 9.0
-set prebias_y [expr {$lvt_y - 5.785 + $prebias_w / 2.0 + 0.785}]
-set prebias_pitch 0.79
-set prebias_pad_row [expr {$prebias_w / 2.0 + 0.275}]
+# annex right of the pair: pre-bias cascode and sink in the cascode row, MIM and keeper below them
+# The sink's lower ring sits on the cascode row's lower vss line.
+set outline 420.0
+set prebias_x 405.0
+set sink_x 411.5
+set sink_y [expr {$cascode_y - 5.965 + $sink_finger_w / 2.0 + 0.785}]
+set sink_pitch 0.79
+set sink_pad_row [expr {$sink_finger_w / 2.0 + 0.275}]
+set mim_x 406.9
+set mim_y 24.0
+set keeper_x 411.0
+set keeper_y 6.0
+set npre_x 415.4
+set npre_port {12.0 12.8}
 set plate_inset 4.5
 set lvt_first [expr {-$column_nf * $lvt_pitch / 2.0}]
 set cascode_first [expr {-$column_nf * $cascode_pitch / 2.0}]
@@ -116,9 +129,15 @@ foreach column $columns {
     place sky130_fd_pr__nfet_01v8_lvt $lvt $x $lvt_y $mirror
     place sky130_fd_pr__nfet_g5v0d10v5 $cascode $x $cascode_y $mirror
 }
-place sky130_fd_pr__nfet_01v8 [list w $prebias_w l $prebias_l nf $prebias_nf guard 1 viagb 100 viagt 100] \
-    $prebias_x $prebias_y 1
-puts "steering: placed [llength $columns] lvt and [llength $columns] cascode columns and the pre-bias device"
+place sky130_fd_pr__nfet_g5v0d10v5 [list w $finger_w l $cascode_l nf $prebias_nf \
+    guard 1 viagb 100 viagt 100] $prebias_x $cascode_y 1
+place sky130_fd_pr__nfet_01v8 [list w $sink_finger_w l $sink_l nf $sink_nf guard 1 viagb 100 viagt 100] \
+    $sink_x $sink_y 1
+# The keeper's gate is contacted at the top only, so its source can reach the ring below.
+place sky130_fd_pr__nfet_01v8 [list w $keeper_w l $keeper_l nf 1 guard 1 viagb 100 viagt 100 botc 0] \
+    $keeper_x $keeper_y 1
+place sky130_fd_pr__cap_mim_m3_1 [list w $mim_side l $mim_side] $mim_x $mim_y 1
+puts "steering: placed [llength $columns] lvt and [llength $columns] cascode columns, the pre-bias cell, the keeper and the MIM"
 
 # drop the outline that the generator leaves on the cell
 property FIXED_BBOX {}
@@ -221,37 +240,6 @@ foreach column $columns {
     urect via2 $x $m -1.0 $tie_bottom 1.0 $tie_top
 }
 
-# strap the pre-bias sources to the vss rail and its drains to main
-# Every via here is painted after the metal around it, which would otherwise hide its cut.
-set prebias_first [expr {$prebias_x - $prebias_nf * $prebias_pitch / 2.0}]
-set prebias_last [expr {$prebias_first + $prebias_nf * $prebias_pitch}]
-set drain_riser [expr {$prebias_last - $prebias_pitch}]
-rect m2 2.0 [expr {$prebias_y - 4.2}] [expr {$prebias_last + 0.2}] [expr {$prebias_y - 0.8}]
-rect m2 [expr {$prebias_first + $prebias_pitch - 0.2}] [expr {$prebias_y + 0.8}] \
-    [expr {$drain_riser + 0.2}] [expr {$prebias_y + 4.2}]
-rect m2 [expr {$drain_riser - 0.6}] [expr {$prebias_y + 4.2}] [expr {$drain_riser + 0.2}] $tie_low_top
-rect m2 [expr {$drain_riser - 0.6}] $tie_low_bottom [expr {$margin + $pitch / 2.0 - 4.5}] $tie_low_top
-for {set i 0} {$i <= $prebias_nf} {incr i} {
-    set x [expr {$prebias_first + $i * $prebias_pitch}]
-    rect m1 [expr {$x - $lvt_strip / 2}] [expr {$prebias_y - $prebias_w / 2.0}] \
-        [expr {$x + $lvt_strip / 2}] [expr {$prebias_y + $prebias_w / 2.0}]
-    if {$i % 2} {
-        rect via1 [expr {$x - 0.13}] [expr {$prebias_y + 1.0}] [expr {$x + 0.13}] [expr {$prebias_y + 4.0}]
-    } else {
-        rect via1 [expr {$x - 0.13}] [expr {$prebias_y - 4.0}] [expr {$x + 0.13}] [expr {$prebias_y - 1.0}]
-    }
-}
-
-# join the pre-bias gates and take them to the nbias line
-set y [expr {$prebias_y - $prebias_pad_row}]
-set nbias_line [list [expr {$y - 0.325}] [expr {$y + 0.325}]]
-rect m1 [expr {$prebias_x - 4.3}] [expr {$y - 0.115}] [expr {$prebias_x + 2.3}] [expr {$y + 0.115}]
-rect m1 [expr {$prebias_x - 4.3}] [expr {$y - 0.2}] [expr {$prebias_x - 3.5}] [expr {$y + 0.2}]
-rect m2 3.0 [expr {$y - 0.225}] [expr {$prebias_x - 3.5}] [expr {$y + 0.225}]
-rect m3 0.0 [lindex $nbias_line 0] 3.8 [lindex $nbias_line 1]
-rect via1 [expr {$prebias_x - 4.2}] [expr {$y - 0.15}] [expr {$prebias_x - 3.6}] [expr {$y + 0.15}]
-rect via2 3.1 [expr {$y - 0.2}] 3.7 [expr {$y + 0.2}]
-
 # tail bar
 rect m3 12.0 0.0 [expr {$width - 12.0}] $tail_top
 
@@ -282,7 +270,7 @@ rect via2 [expr {$middle - 1.3}] $tie_high_bottom [expr {$middle - 0.7}] $tie_hi
 rect via2 [expr {$middle + 0.7}] $tie_low_bottom [expr {$middle + 1.3}] $tie_low_top
 
 # vcas line
-rect m3 0.0 $vcas_bottom $width $vcas_top
+rect m3 0.0 $vcas_bottom [expr {$prebias_x - 3.0}] $vcas_top
 
 # collectors, crossing in the middle
 # The vld hop on met2 carries half of the dummy current, so it is drawn 16 um wide.
@@ -306,6 +294,76 @@ for {set x 4.0} {$x < $middle - 6.0} {set x [expr {$x + 10.0}]} {
     rect via3 [expr {$width - $x - 1.0}] [expr {$high_bottom + 0.3}] [expr {$width - $x}] [expr {$high_top - 0.3}]
 }
 
+# strap the pre-bias cascode, drains up to out and sources down to pre
+# Every via here is painted after the metal around it, which would otherwise hide its cut.
+set prebias_first [expr {$prebias_x - $prebias_nf * $cascode_pitch / 2.0}]
+set prebias_edge [expr {$prebias_nf * $cascode_pitch / 2.0 + 0.15}]
+set sink_first [expr {$sink_x - $sink_nf * $sink_pitch / 2.0}]
+set sink_last [expr {$sink_first + $sink_nf * $sink_pitch}]
+rect m2 [expr {$prebias_x - $prebias_edge}] [expr {$cascode_y + 0.8}] [expr {$prebias_x + $prebias_edge}] [expr {$cascode_y + 4.2}]
+rect m2 [expr {$prebias_x - 1.2}] [expr {$cascode_y + 4.2}] [expr {$prebias_x + 1.2}] [expr {$low_top - 0.2}]
+rect m3 [expr {$width - $collector_start}] $low_bottom [expr {$prebias_x + 1.4}] $low_top
+for {set i 0} {$i <= $prebias_nf} {incr i} {
+    set x [expr {$prebias_first + $i * $cascode_pitch}]
+    set side [expr {$i % 2 ? -1 : 1}]
+    rect m1 [expr {$x - $cascode_strip / 2}] [expr {$cascode_y - 5.0}] [expr {$x + $cascode_strip / 2}] [expr {$cascode_y + 5.0}]
+    rect via1 [expr {$x - 0.13}] [expr {$cascode_y + $side * 1.0}] [expr {$x + 0.13}] [expr {$cascode_y + $side * 4.0}]
+}
+rect via2 [expr {$prebias_x - 1.0}] [expr {$low_bottom + 0.3}] [expr {$prebias_x + 1.0}] [expr {$low_top - 0.3}]
+
+# join the pre-bias cascode gates and take them to vcas
+foreach side {1 -1} {
+    set y [expr {$cascode_y + $side * $pad_row}]
+    rect m1 [expr {$prebias_x - 3.9}] [expr {$y - 0.115}] [expr {$prebias_x + 1.02}] [expr {$y + 0.115}]
+    rect m1 [expr {$prebias_x - 3.9}] [expr {$y - 0.2}] [expr {$prebias_x - 3.1}] [expr {$y + 0.2}]
+    rect via1 [expr {$prebias_x - 3.8}] [expr {$y - 0.15}] [expr {$prebias_x - 3.2}] [expr {$y + 0.15}]
+}
+rect m2 [expr {$prebias_x - 3.8}] [expr {$cascode_y - 5.5}] [expr {$prebias_x - 3.2}] [expr {$vcas_top - 0.1}]
+rect via2 [expr {$prebias_x - 3.8}] [expr {$vcas_bottom + 0.2}] [expr {$prebias_x - 3.2}] [expr {$vcas_top - 0.2}]
+
+# strap the sink, drains to pre beside the cascode and sources to the annex's vss rail
+# pre stays on met2 inside the cell's two devices, away from every gate track.
+rect m2 [expr {$prebias_x - $prebias_edge}] [expr {$cascode_y - 4.2}] [expr {$sink_last - $sink_pitch + 0.15}] [expr {$sink_y - 0.8}]
+rect m2 [expr {$sink_first - 0.15}] [expr {$sink_y + 0.8}] $outline [expr {$sink_y + 4.2}]
+for {set i 0} {$i <= $sink_nf} {incr i} {
+    set x [expr {$sink_first + $i * $sink_pitch}]
+    set side [expr {$i % 2 ? -1 : 1}]
+    rect m1 [expr {$x - $lvt_strip / 2}] [expr {$sink_y - $sink_finger_w / 2.0}] \
+        [expr {$x + $lvt_strip / 2}] [expr {$sink_y + $sink_finger_w / 2.0}]
+    rect via1 [expr {$x - 0.13}] [expr {$sink_y + $side * 1.0}] [expr {$x + 0.13}] [expr {$sink_y + $side * 4.0}]
+}
+
+# join the sink gates and take them down the npre line to the keeper and the port
+set y [expr {$sink_y - $sink_pad_row}]
+set keeper_gate [expr {$keeper_y + 0.57}]
+rect m1 [expr {$sink_x - 2.3}] [expr {$y - 0.115}] [expr {$npre_x + 0.4}] [expr {$y + 0.115}]
+rect m1 [expr {$npre_x - 0.4}] [expr {$y - 0.25}] [expr {$npre_x + 0.4}] [expr {$y + 0.25}]
+rect m2 [expr {$npre_x - 0.4}] [expr {$y - 0.25}] [expr {$npre_x + 0.4}] [expr {$y + 0.25}]
+rect m3 [expr {$npre_x - 0.4}] [expr {$keeper_gate - 0.3}] [expr {$npre_x + 0.4}] [expr {$y + 0.3}]
+rect m3 [expr {$npre_x - 0.4}] [lindex $npre_port 0] $outline [lindex $npre_port 1]
+rect via1 [expr {$npre_x - 0.3}] [expr {$y - 0.15}] [expr {$npre_x + 0.3}] [expr {$y + 0.15}]
+rect via2 [expr {$npre_x - 0.3}] [expr {$y - 0.15}] [expr {$npre_x + 0.3}] [expr {$y + 0.15}]
+
+# keeper: drain along to the tail bar, source down to its ring, gate to the npre line
+# The drain runs on met2 under gn's drop, since gn holds the met3 corner beside the tail bar.
+set y $keeper_gate
+set tail_hop [expr {$width - 14.0}]
+rect m1 [expr {$keeper_x - 0.545}] [expr {$keeper_y - 0.605}] [expr {$keeper_x - 0.245}] [expr {$keeper_y + 0.295}]
+rect m1 [expr {$keeper_x + 0.28}] [expr {$keeper_y - 0.97}] [expr {$keeper_x + 0.51}] [expr {$keeper_y - 0.6}]
+rect m2 $tail_hop [expr {$keeper_y - 0.55}] [expr {$keeper_x - 0.265}] [expr {$keeper_y + 0.24}]
+rect m1 [expr {$keeper_x - 0.23}] [expr {$y - 0.115}] [expr {$npre_x + 0.4}] [expr {$y + 0.115}]
+rect m1 [expr {$npre_x - 0.4}] [expr {$y - 0.25}] [expr {$npre_x + 0.4}] [expr {$y + 0.25}]
+rect m2 [expr {$npre_x - 0.4}] [expr {$y - 0.25}] [expr {$npre_x + 0.4}] [expr {$y + 0.25}]
+rect via1 [expr {$keeper_x - 0.525}] [expr {$keeper_y - 0.55}] [expr {$keeper_x - 0.265}] [expr {$keeper_y + 0.24}]
+rect via2 [expr {$tail_hop + 0.2}] [expr {$keeper_y - 0.5}] [expr {$tail_hop + 1.8}] [expr {$keeper_y + 0.19}]
+rect via1 [expr {$npre_x - 0.3}] [expr {$y - 0.15}] [expr {$npre_x + 0.3}] [expr {$y + 0.15}]
+rect via2 [expr {$npre_x - 0.3}] [expr {$y - 0.15}] [expr {$npre_x + 0.3}] [expr {$y + 0.15}]
+
+# MIM: main from the last main column's plate to the bottom plate, top plate up to out
+rect m3 [expr {$width - $margin - $pitch / 2.0 + 4.0}] [expr {$mim_y + 5.05}] [expr {$mim_x + 5.9}] [expr {$plate_bottom + 3.5}]
+rect m4 [expr {$prebias_x - 3.5}] [expr {$mim_y + 4.0}] [expr {$prebias_x - 1.7}] [expr {$low_top - 0.2}]
+rect via3 [expr {$prebias_x - 3.3}] [expr {$low_bottom + 0.3}] [expr {$prebias_x - 1.9}] [expr {$low_top - 0.3}]
+
 # tie the guard rings to vss at both side edges
 set vss_lines [list [expr {$lvt_y - 5.785}] [expr {$lvt_y + 5.785}] \
     [expr {$cascode_y - 5.965}] [expr {$cascode_y + 5.965}]]
@@ -321,6 +379,19 @@ set vss_top [expr {[lindex $vss_lines 3] + 0.3}]
 rect m2 0.0 $vss_bottom 2.0 $vss_top
 rect m2 [expr {$width - 2.0}] $vss_bottom $width $vss_top
 
+# tie the annex to its own vss rail at the right edge, which the core takes down to its vss bus
+# The lvt row's lines stop at the pair, since only met2 and above may run under the MIM.
+set sink_ring [expr {$sink_y - $sink_finger_w / 2.0 - 0.785}]
+set keeper_ring [expr {$keeper_y - 1.08}]
+rect m1 $width [expr {$sink_ring - 0.115}] [expr {$sink_x + 2.9}] [expr {$sink_ring + 0.115}]
+rect m1 $width [expr {$cascode_y + 5.85}] $outline [expr {$cascode_y + 6.08}]
+rect m1 [expr {$keeper_x + 0.9}] [expr {$keeper_ring - 0.115}] $outline [expr {$keeper_ring + 0.115}]
+rect m2 [expr {$outline - 2.0}] [expr {$keeper_ring - 0.3}] $outline $vss_top
+foreach y [list $keeper_ring [expr {$cascode_y + 5.965}]] {
+    rect m1 [expr {$outline - 2.0}] [expr {$y - 0.3}] $outline [expr {$y + 0.3}]
+    rect via1 [expr {$outline - 1.7}] [expr {$y - 0.2}] [expr {$outline - 0.3}] [expr {$y + 0.2}]
+}
+
 # label the ports in the schematic's order
 set ports [list \
     gp m3 [list 3.0 0.0 9.0 1.0] \
@@ -329,7 +400,7 @@ set ports [list \
     out m4 [list 2.0 [expr {$high_top - 1.0}] [expr {$middle - 3.4}] $high_top] \
     vcas m3 [list 0.0 $vcas_bottom 1.0 $vcas_top] \
     vld m4 [list [expr {$middle + 3.4}] [expr {$high_top - 1.0}] [expr {$width - 2.0}] $high_top] \
-    nbias m3 [list 0.0 [lindex $nbias_line 0] 1.0 [lindex $nbias_line 1]] \
+    npre m3 [list [expr {$outline - 1.0}] [lindex $npre_port 0] $outline [lindex $npre_port 1]] \
     vss m2 [list 0.0 20.0 2.0 22.0]]
 set index 1
 foreach {name layer area} $ports {
