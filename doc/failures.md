@@ -594,3 +594,11 @@ at code 1 at ff_hot (codes 15, 7, 1). They load each bootstrap output by their v
 charge off the switch gates, and ac on the schematic core read 1251 against 1240 MHz at ss_hot and 1688
 against 1680 MHz at tt (`signoff sim signoff/cruvel.toml ac --corner ss_hot,tt --schematic` on a copy with
 them and on commit 5bf1cba). They are kept as 12 x 12 um MIM units.
+
+## Via enclosure at the npre stacks
+
+The first `signoff run signoff/core.toml` after the steering cell gained its pre-bias annex failed DRC at the
+sink's and keeper's gate stacks: KLayout's m2.5 (4 markers) and Magic's met2.5 and met2.4 (16 markers). Those
+via1 and via2 stacks were 0.6 x 0.3 um with no met2 around them, so the cut had less than 0.085 um of met2 on
+two adjacent edges. A 0.8 x 0.5 um met2 pad is now painted under each stack before its vias, and the next
+runs passed DRC.
