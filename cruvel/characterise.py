@@ -17,7 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 TOP_CELL = ROOT / "circuits" / "cruvel.spice"
 
-FIXTURE = ROOT / "benches" / "fixture.spice"
+BENCHES = ROOT / "benches"
+
+FIXTURE = BENCHES / "fixture.spice"
 
 # Clock input: 1.2 V common mode, 100 mV on each side, as the bench fixture drives it
 COMMON_MODE = 1.2
@@ -35,6 +37,15 @@ TRAN_START = 102e-9
 TRAN_STOP = 118e-9
 
 PERIODS = 4
+
+# Transistor transient: largest time step
+TRANSIENT_MAX_STEP = 5e-12
+
+# Main-node capacitance: read at 200 MHz, as the tail's
+MAIN_FREQUENCY = 200e6
+
+# Coupling runs of the main-node deck
+COUPLING_POINTS = 16
 
 # Tail capacitance: read at 200 MHz, far above the coupling corner and below the poles
 TAIL_FREQUENCY = 200e6
@@ -68,6 +79,13 @@ BURST_WINDOWS = {"burst_low_50ns_ma": (51.2e-9, 52e-9), "burst_low_100ns_ma": (9
 
 # One term of the .noise summary
 NOISE_TERM = re.compile(r"^\s*onoise_total[._](\S+)\s*=?\s*(\S+)\s*$")
+
+# Block decks: the files that a deck under benches/ includes, its .param lines and its inner nets
+DECK_INCLUDE = re.compile(r"^\.include\s+(header|cells|fixture)\.spice\s*$", re.IGNORECASE | re.MULTILINE)
+
+DECK_PARAMETERS = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+
+DECK_NET = re.compile(r"\bxcore\.(x\w+)\.(\w+)\b")
 
 
 class BenchError(RuntimeError):
@@ -226,6 +244,100 @@ def inner_node(netlist, instance, net):
                 if net in words[1:]:
                     return f"xcore.{instance}.{net}"
     raise BenchError(f"the core's netlist has no net {net} in {instance}")
+
+
+def block_deck(corner, name, parameters, netlist):
+    """A deck from benches/ for this run: its includes on the run's files, its .param values set.
+
+    Every name on the deck's .param lines must be given and every given name must be on them.
+    Inner nets are written as the schematic names them (xcore.xsw.main) and renamed as the run's
+    netlist names them (inner_node).
+    """
+    path = BENCHES / f"{name}.sp"
+    text = path.read_text()
+
+    # Point the includes at the run's header, netlist and the fixture.
+    targets = {"header": corner.header, "cells": corner.netlist, "fixture": FIXTURE}
+    included = set()
+
+    def include(match):
+        included.add(match[1].lower())
+        return f".include {targets[match[1].lower()]}"
+
+    text = DECK_INCLUDE.sub(include, text)
+    if included != set(targets):
+        raise BenchError(f"{path}: includes {', '.join(sorted(included)) or 'nothing'}, not header, cells and fixture")
+
+    # Set the parameters.
+    given = {key.lower(): value for key, value in parameters.items()}
+    found = set()
+
+    def assign(match):
+        words = []
+        for item in match[1].split():
+            key, equals, _ = item.partition("=")
+            if not equals or key.lower() not in given:
+                raise BenchError(f"{path}: the bench sets no parameter {key}")
+            found.add(key.lower())
+            words.append(f"{key}={given[key.lower()]:.10g}")
+        return ".param " + " ".join(words)
+
+    text = DECK_PARAMETERS.sub(assign, text)
+    missing = sorted(set(given) - found)
+    if missing:
+        raise BenchError(f"{path}: no .param line holds {', '.join(missing)}")
+
+    # Name the inner nets.
+    return DECK_NET.sub(lambda match: inner_node(netlist, match[1], match[2]), text)
+
+
+def switch_probe(netlist):
+    """Drain current of the main lvt switch in the transient, as a saved vector and its sign.
+
+    The switch is the lvt device with its gate on gp between the main node and the tail. The
+    extraction renumbers devices and may swap drain and source, so it is found by its terminals,
+    and the sign makes the current positive from the main node into the tail.
+    """
+    main = inner_node(netlist, "xsw", "main")
+    lines = [line.split() for line in netlist.lower().splitlines()]
+
+    def body(cell):
+        heads = [index for index, words in enumerate(lines) if words[:2] == [".subckt", cell]]
+        if len(heads) != 1:
+            raise BenchError(f"the netlist holds no single {cell} subcircuit")
+        found = []
+        for words in lines[heads[0] + 1 :]:
+            if words[:1] == [".ends"]:
+                break
+            found.append(words)
+        return lines[heads[0]][2:], found
+
+    def switches(words_list, gate, drain, source):
+        matches = []
+        for words in words_list:
+            if len(words) > 5 and words[0].startswith("x") and words[5].endswith("nfet_01v8_lvt") and words[2] == gate and {words[1], words[3]} == {drain, source}:
+                matches.append((words[0], words[5], 1 if words[1] == drain else -1))
+        return matches
+
+    # Look in the flattened core, or in the steering cell through its ports.
+    _, core = body("core")
+    if main.startswith("xcore.xsw."):
+        instances = [words for words in core if words[:1] == ["xsw"]]
+        if len(instances) != 1:
+            raise BenchError("the core holds no single steering instance xsw")
+        cell_ports, cell_body = body([word for word in instances[0] if "=" not in word][-1])
+        nets = dict(zip(instances[0][1 : 1 + len(cell_ports)], cell_ports))
+        if "gp" not in nets or "tail" not in nets:
+            raise BenchError("the steering cell is not on gp and tail")
+        found = switches(cell_body, nets["gp"], "main", nets["tail"])
+        path = "xdut.xcore.xsw"
+    else:
+        found = switches(core, "gp", main.removeprefix("xcore."), "tail")
+        path = "xdut.xcore"
+    if len(found) != 1:
+        raise BenchError(f"the netlist holds {len(found)} lvt switches on gp between the main node and the tail, not one")
+    device, cell, sign = found[0]
+    return f"@m.{path}.{device}.m{cell}[id]", sign
 
 
 def limiter_deck(corner):
@@ -445,8 +557,8 @@ print noise_total_a
     )
 
 
-def transient_deck(corner):
-    """Whole circuit at full scale, the model's transistor reference."""
+def transient_deck(corner, switch):
+    """Whole circuit at full scale, the model's transistor reference, with the laser and the switch current."""
     return (
         deck_head(corner, "transistor transient at full scale")
         + top_cell()
@@ -458,9 +570,9 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 .control
-save i(v.xload.vknee)
-tran 5p {TRAN_STOP * 1e9:g}n 0 20p
-write transient.raw i(v.xload.vknee)
+save i(v.xload.vknee) {switch}
+tran {TRANSIENT_MAX_STEP * 1e12:g}p {TRAN_STOP * 1e9:g}n 0 {TRANSIENT_MAX_STEP * 1e12:g}p
+write transient.raw i(v.xload.vknee) {switch}
 .endc
 .end
 """
@@ -559,8 +671,16 @@ def characterise(corner):
     output_pole_off = model.equivalent_pole(off_plot.axis.real, vector(off_plot, "laser"))
     progress(f"output pole {output_pole_off / 1e6:.0f} MHz with the laser off, {output_pole_on / 1e6:.0f} MHz with it on")
 
-    # Run each follower as its gate starts to fall, for its sink current and its load.
+    # Hold the main node in the off state for the cascode's curve, the node's capacitance and its coupling to out.
     netlist = corner.netlist.read_text()
+    parameters = {"limiter_high": levels["limiter_high_v"], "limiter_low": levels["limiter_low_v"], "gate_swing": swing}
+    points = range(1, COUPLING_POINTS + 1)
+    names = ["main_off_v", "out_off_v", "laser_off_a"] + [f"{quantity}_{index}" for index in points for quantity in ("coupling_level", "coupling", "main_held")]
+    held = simulate(corner, "main_node", block_deck(corner, "main_node", parameters, netlist), names)
+    check_current("main node, off state", held["laser_off_a"], PRE_BIAS)
+    main = main_stage(corner, held, states["laser_on_a"])
+
+    # Run each follower as its gate starts to fall, for its sink current and its load.
     sources = [inner_node(netlist, instance, "source") for instance in ("xfp", "xfn")]
     names = [f"{quantity}_{side}_{unit}" for side in ("main", "dummy") for quantity, unit in (("source", "v"), ("sink", "a"))]
     followers = simulate(corner, "followers", follower_deck(corner, levels, swing, *sources), names)
@@ -614,7 +734,55 @@ def characterise(corner):
         sink_dummy=sinks["dummy"],
         load_main=loads["main"],
         load_dummy=loads["dummy"],
+        **main,
     )
+
+
+def main_stage(corner, held, laser_on):
+    """The main node's parameters from its deck: the held sweep, the off-state capacitance and the coupling to out."""
+
+    # Read the held sweep and check that it spans the laser's on and off states.
+    sweep = raw.read(corner.folder / "main_sweep.raw")
+    voltage = sweep.axis.real
+    node = vector(sweep, "node").real
+    laser = vector(sweep, "laser").real
+    if voltage.size < 8 or numpy.any(numpy.diff(voltage) <= 0):
+        raise BenchError("main node: the held sweep does not rise in 8 or more steps")
+    if not (laser[0] > laser_on and voltage[-1] > held["main_off_v"]):
+        raise BenchError(f"main node: the held sweep gives {laser[0] * 1e3:.3f} mA at {voltage[0]:.2f} V and ends at {voltage[-1]:.3f} V, short of the on state or the off level")
+
+    # Take the capacitance of the free node at MAIN_FREQUENCY.
+    plot = raw.read(corner.folder / "main_node.raw")
+    frequency = plot.axis.real
+    admittance = 1 / vector(plot, "main")
+    capacitance = float(numpy.interp(MAIN_FREQUENCY, frequency, admittance.imag) / (2 * math.pi * MAIN_FREQUENCY))
+    if not (frequency[0] <= MAIN_FREQUENCY <= frequency[-1] and capacitance > 0):
+        raise BenchError(f"main node: {capacitance:.3g} F at {MAIN_FREQUENCY:.3g} Hz is not a capacitance")
+
+    # Put the coupling on the sweep's levels.
+    points = range(1, COUPLING_POINTS + 1)
+    levels = numpy.array([held[f"coupling_level_{index}"] for index in points])
+    coupling = numpy.array([held[f"coupling_{index}"] for index in points])
+    loaded = numpy.array([held[f"main_held_{index}"] for index in points])
+    if numpy.any(numpy.diff(levels) <= 0):
+        raise BenchError("main node: the coupling runs' levels do not rise")
+
+    # Report the swing, the capacitance across it and the charge that the coupling moves.
+    on_level = float(numpy.interp(laser_on, laser[::-1], voltage[::-1]))
+    swing = (levels >= on_level) & (levels <= held["main_off_v"])
+    grid = numpy.linspace(on_level, held["main_off_v"], 200)
+    charge = numpy.trapezoid(numpy.interp(grid, levels, coupling), grid)
+    progress(f"main node: {on_level:.3f} V on, {held['main_off_v']:.3f} V off, {capacitance * 1e12:.3f} pF off")
+    if numpy.any(swing):
+        progress(f"main node held across the swing: {loaded[swing].min() * 1e12:.3f} to {loaded[swing].max() * 1e12:.3f} pF, coupling to out {coupling[swing].min() * 1e15:+.1f} to {coupling[swing].max() * 1e15:+.1f} fF")
+    progress(f"main node: the coupling to out moves {charge * 1e15:+.1f} fC over the swing")
+    return {
+        "main_voltage": voltage,
+        "main_current": node,
+        "main_laser": laser,
+        "main_coupling": numpy.interp(voltage, levels, coupling),
+        "main_capacitance": capacitance,
+    }
 
 
 def negative_noise(log_path):
@@ -635,10 +803,14 @@ def negative_noise(log_path):
 
 
 def transistor_edges(corner):
-    """Rise and fall of the whole circuit's transient, extracted core included."""
-    simulate(corner, "transient", transient_deck(corner))
+    """Edges of the laser current and of the main switch's current in the whole circuit's transient."""
+    switch, sign = switch_probe(corner.netlist.read_text())
+    simulate(corner, "transient", transient_deck(corner, switch))
     plot = raw.read(corner.folder / "transient.raw")
-    return edges.measure(plot.axis.real, vector(plot, "i(v.xload.vknee)").real, TRAN_START, model.PERIOD, PERIODS)
+    time = plot.axis.real
+    laser = edges.measure(time, vector(plot, "i(v.xload.vknee)").real, TRAN_START, model.PERIOD, PERIODS)
+    switched = edges.measure(time, sign * vector(plot, switch).real, TRAN_START, model.PERIOD, PERIODS)
+    return laser, switched
 
 
 def figure(name, value):
@@ -711,7 +883,7 @@ def main():
         corner = corner_from_environment()
         progress(f"corner {corner.name}, {corner.vdd} V, {corner.temperature} C, in {corner.folder}")
         driver = characterise(corner)
-        measured = transistor_edges(corner)
+        measured, switch_measured = transistor_edges(corner)
         time, switched = model.switch_current(driver)
         current = model.output_current(driver, time, switched)
         modelled = model.measure_edges(time, current)
@@ -728,9 +900,12 @@ def main():
     # Report the codes and the edges.
     for code in range(16):
         progress(f"code {code}: on {driver.code_on[code] * 1e3:.4f} mA, off {driver.code_off[code] * 1e3:.4f} mA, error {errors[code]:+.2f}%")
-    rise = measured.rise[0]
+    rise, fall = measured.rise[0], measured.fall[0]
     for name, result in (("as built", modelled), ("balance-only pole", balance_only), ("on-state pole", on_state_only), ("transistors", measured)):
-        progress(f"{name}: rise {result.rise[0] * 1e12:.1f} ps ({100 * (result.rise[0] - rise) / rise:+.1f}%), fall {result.fall[0] * 1e12:.1f} ps")
+        progress(f"{name}: rise {result.rise[0] * 1e12:.1f} ps ({100 * (result.rise[0] - rise) / rise:+.1f}%), fall {result.fall[0] * 1e12:.1f} ps ({100 * (result.fall[0] - fall) / fall:+.1f}%)")
+    switch_rise = switch_measured.rise[0]
+    for name, result in (("model", switch_edges), ("transistors", switch_measured)):
+        progress(f"switch current, {name}: rise {result.rise[0] * 1e12:.1f} ps, fall {result.fall[0] * 1e12:.1f} ps, high {result.periods[0].high * 1e3:.3f} mA")
     progress(f"depth: noise {density * 1e12:.1f} pA per root Hz, cyclic error {sweep.error_pct:.3f}% of {sweep.range:.4f} m")
     progress(
         f"burst start: rest {rest * 1e3:.3f} mA, low level {lows['burst_low_50ns_ma'] * 1e3:.3f} mA at 50 ns and"
@@ -755,8 +930,13 @@ def main():
     figure("rise_model_ps", modelled.rise[0] * 1e12)
     figure("rise_transistor_ps", rise * 1e12)
     figure("rise_linear_ps", model.linear_rise(driver) * 1e12)
+    figure("fall_error_pct", 100 * abs(modelled.fall[0] - fall) / fall)
     figure("fall_model_ps", modelled.fall[0] * 1e12)
-    figure("fall_transistor_ps", measured.fall[0] * 1e12)
+    figure("fall_transistor_ps", fall * 1e12)
+    figure("switch_rise_error_pct", 100 * abs(switch_edges.rise[0] - switch_rise) / switch_rise)
+    figure("switch_rise_model_ps", switch_edges.rise[0] * 1e12)
+    figure("switch_rise_transistor_ps", switch_rise * 1e12)
+    figure("switch_fall_transistor_ps", switch_measured.fall[0] * 1e12)
     figure("input_bandwidth_mhz", driver.input_bandwidth / 1e6)
     figure("input_frequency_mhz", driver.input_frequency / 1e6)
     figure("input_q", driver.input_q)
@@ -768,8 +948,8 @@ def main():
     figure("sink_dummy_ma", driver.sink_dummy * 1e3)
     figure("load_main_pf", driver.load_main * 1e12)
     figure("load_dummy_pf", driver.load_dummy * 1e12)
-    figure("switch_rise_model_ps", switch_edges.rise[0] * 1e12)
     figure("switch_fall_model_ps", switch_edges.fall[0] * 1e12)
+    figure("main_capacitance_pf", driver.main_capacitance * 1e12)
     figure("pre_bias_ma", driver.pre_bias * 1e3)
     figure("dac_error_max_pct", float(numpy.max(numpy.abs(errors))))
     figure("noise_density_pa", density * 1e12)

@@ -84,6 +84,13 @@ class Model:
     sink_dummy           the same for the dummy follower (A)
     load_main            capacitance that the main sink discharges, referred to the switch gate (F)
     load_dummy           the same for the dummy follower (F)
+    main_voltage         main node levels of the held sweep, increasing (V)
+    main_current         current that the main cascode brings into the main node at each level, less
+                         any sink on that node, with the switch off and the laser load on out (A)
+    main_laser           laser current at each level (A)
+    main_coupling        capacitance from the main node into the current that the chip draws from out,
+                         out held, at each level (F)
+    main_capacitance     capacitance of the main node in the off state (F)
     """
 
     limiter_gain: float
@@ -108,6 +115,11 @@ class Model:
     sink_dummy: float
     load_main: float
     load_dummy: float
+    main_voltage: numpy.ndarray
+    main_current: numpy.ndarray
+    main_laser: numpy.ndarray
+    main_coupling: numpy.ndarray
+    main_capacitance: float
 
     def to_record(self):
         """The parameters as plain lists and numbers, for a JSON record of the run."""
@@ -483,7 +495,7 @@ def burst_current(model, periods, code=FULL_SCALE_CODE, samples_per_period=SAMPL
     # Run one period of rest and then the burst.
     step = PERIOD / samples_per_period
     time = numpy.arange(-samples_per_period, periods * samples_per_period) * step
-    current = output_current(model, time, steer(model, *burst_gates(model, time), step, code), code)
+    current = output_current(model, time, steer(model, *burst_gates(model, time), step, code))
     return float(current[0]), time[samples_per_period:], current[samples_per_period:]
 
 
@@ -493,20 +505,101 @@ def _check_code(code):
         raise ModelError(f"no code {code}")
 
 
-def output_current(model, time, switched, code=FULL_SCALE_CODE, poles=None):
-    """Laser current from the switch current: i_laser = I_off + OUT(i_sw).
+def main_curve(model):
+    """The held sweep of the main node, checked; returns v, i_n, i_L and C_x on its levels.
 
-    OUT is the output stage with the off-state pole on rising and the on-state pole on falling
-    current, unless poles gives (rising, falling). The laser line's delay is left out.
+    i_n must not rise with v: where the cascode turns off its current falls, and dips of the
+    node current under CURRENT_RESOLUTION, the solver's tolerance, are flattened.
     """
-    rising, falling = (model.output_pole_off, model.output_pole_on) if poles is None else poles
-    return model.code_off[code] + output_stage(switched, rising, falling, time[1] - time[0])
+    voltage = numpy.asarray(model.main_voltage, dtype=float)
+    curves = [numpy.asarray(values, dtype=float) for values in (model.main_current, model.main_laser, model.main_coupling)]
+    if voltage.ndim != 1 or voltage.size < 8 or any(curve.shape != voltage.shape for curve in curves):
+        raise ModelError("the main node's sweep needs 8 or more levels, each with its node current, laser current and coupling")
+    if not all(numpy.all(numpy.isfinite(values)) for values in (voltage, *curves)):
+        raise ModelError("the main node's sweep holds NaN or infinite values")
+    if numpy.any(numpy.diff(voltage) <= 0):
+        raise ModelError("the main node's levels must increase")
+    node, laser, coupling = curves
+    falling = numpy.minimum.accumulate(node)
+    if numpy.any(node - falling > CURRENT_RESOLUTION):
+        raise ModelError("the main node's current rises with its voltage, so the cascode's curve is not a cascode's")
+    capacitance = float(model.main_capacitance)
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise ModelError(f"a main-node capacitance of {capacitance:.3g} F must be positive and finite")
+    return voltage, falling, laser, coupling
+
+
+def main_node(model, switched, step):
+    """Main node through each edge; returns its voltage and the current that the chip draws from out.
+
+    C_m dv_m/dt = i_n(v_m) - i_sw
+    i_out = i_L(v_m) - C_x(v_m) dv_m/dt
+
+    i_n is the current that the cascode brings into the main node at v_m, less any sink on that
+    node, and i_L the laser current at v_m, both from the held sweep with the laser load on out,
+    so out is taken at its settled level for each current. C_m is the node's capacitance in the
+    off state, and C_x the capacitance from the main node into out's current (the MIM to out and
+    the cascode's drain share of its channel charge). The node is integrated by backward Euler on
+    the piecewise-linear i_n, which stays stable however small C_m is. It starts where i_n meets
+    the first switch current. Left out: out's own motion, which moves i_n through the cascode's
+    drain, and the rise of C_m as the cascode turns on.
+    """
+    voltage, node, laser, coupling = main_curve(model)
+    switched = numpy.asarray(switched, dtype=float)
+    if switched.ndim != 1 or switched.size == 0 or not numpy.all(numpy.isfinite(switched)):
+        raise ModelError("the switch current must be finite and sampled on one grid")
+    if not numpy.max(switched) <= node[0]:
+        raise ModelError(f"the main node's sweep reaches {node[0] * 1e3:.3f} mA, short of the switch's {numpy.max(switched) * 1e3:.3f} mA")
+
+    # Write i_n as a + b v on each segment, held flat beyond the sweep.
+    inner = numpy.diff(node) / numpy.diff(voltage)
+    slopes = numpy.r_[0.0, inner, 0.0].tolist()
+    offsets = numpy.r_[node[0], node[:-1] - inner * voltage[:-1], node[-1]].tolist()
+    bounds = [-math.inf, *voltage.tolist(), math.inf]
+
+    # Start where the cascode carries the first switch current.
+    level = float(numpy.interp(switched[0], node[::-1], voltage[::-1]))
+    segment = int(numpy.searchsorted(voltage, level, side="right"))
+    rate = model.main_capacitance / step
+
+    # Step each sample implicitly, moving to the segment that holds the new level.
+    levels = numpy.empty(switched.size)
+    for index, current in enumerate(switched.tolist()):
+        direction = 0
+        while True:
+            following = (rate * level + offsets[segment] - current) / (rate - slopes[segment])
+            if following < bounds[segment] and direction <= 0:
+                segment, direction = segment - 1, -1
+            elif following > bounds[segment + 1] and direction >= 0:
+                segment, direction = segment + 1, 1
+            else:
+                break
+        # A level that rounding puts just past a segment's end is held on it.
+        level = min(max(following, bounds[segment]), bounds[segment + 1])
+        levels[index] = level
+    change = numpy.diff(numpy.r_[levels[0], levels]) / step
+    drawn = numpy.interp(levels, voltage, laser) - numpy.interp(levels, voltage, coupling) * change
+    return levels, drawn
+
+
+def output_current(model, time, switched, poles=None):
+    """Laser current from the switch current: the main-node stage, then the output stage.
+
+    i_laser = OUT(i_out), with i_out from main_node. OUT is the output stage with out's own pole,
+    the off-state pole from an AC current into out with the cascode off, on both edges, since
+    the main node that the on-state pole reads through the cascode in triode is integrated in
+    main_node. poles gives (rising, falling) in its place. The laser line's delay is left out.
+    """
+    rising, falling = (model.output_pole_off, model.output_pole_off) if poles is None else poles
+    step = time[1] - time[0]
+    _, drawn = main_node(model, switched, step)
+    return output_stage(drawn, rising, falling, step)
 
 
 def laser_current(model, code=FULL_SCALE_CODE, poles=None, samples_per_period=SAMPLES_PER_PERIOD):
     """Large-signal laser current under the clock over whole periods: switch_current, then output_current."""
     time, switched = switch_current(model, code, samples_per_period)
-    return time, output_current(model, time, switched, code, poles)
+    return time, output_current(model, time, switched, poles)
 
 
 def measure_edges(time, current):

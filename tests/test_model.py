@@ -58,6 +58,19 @@ def pair_sweep():
     return gate, device(GATE_BIAS + gate / 2 - tail) / FULL_SCALE, tail
 
 
+# Main node: a cascode of 0.2 S below 1.5 V, off above it, and the 1 mA pre-bias in a cell of its own
+MAIN_LEVELS = numpy.linspace(0.3, 1.8, 301)
+
+MAIN_CONDUCTANCE = 0.2
+
+MAIN_OFF = 1.5
+
+
+def main_cascode(level):
+    """Linear cascode current into the main node."""
+    return MAIN_CONDUCTANCE * numpy.maximum(MAIN_OFF - numpy.asarray(level, dtype=float), 0)
+
+
 def driver(**changes):
     """A model with round parameters on a square-law pair."""
     gate, share, tail = pair_sweep()
@@ -84,6 +97,11 @@ def driver(**changes):
         sink_dummy=1.0,
         load_main=1e-12,
         load_dummy=1e-12,
+        main_voltage=MAIN_LEVELS,
+        main_current=main_cascode(MAIN_LEVELS),
+        main_laser=main_cascode(MAIN_LEVELS) + 1e-3,
+        main_coupling=numpy.zeros(MAIN_LEVELS.size),
+        main_capacitance=1e-18,
     )
     parameters.update(changes)
     return model.Model(**parameters)
@@ -265,9 +283,10 @@ def test_settled_gates_need_the_measured_periods():
 
 
 def test_slow_dummy_slows_the_rise_and_slow_main_the_fall():
-    fast = model.edges_of(driver())
-    slow_dummy = model.edges_of(driver(sink_dummy=1e-3, load_dummy=1e-12))
-    slow_main = model.edges_of(driver(sink_main=1e-3, load_main=1e-12))
+    poles = (4.5e9, 1.8e9)
+    fast = model.edges_of(driver(), poles=poles)
+    slow_dummy = model.edges_of(driver(sink_dummy=1e-3, load_dummy=1e-12), poles=poles)
+    slow_main = model.edges_of(driver(sink_main=1e-3, load_main=1e-12), poles=poles)
     assert slow_dummy.rise[0] > 1.5 * fast.rise[0]
     assert slow_dummy.fall[0] < 1.1 * fast.fall[0]
     assert slow_main.fall[0] > 1.15 * fast.fall[0]
@@ -304,7 +323,7 @@ def test_clock_edges_period_and_phase():
 
 def test_modelled_edges_follow_the_output_poles_when_the_input_is_fast():
     fast = driver(input_frequency=1e12, limiter_gain=100.0)
-    result = model.edges_of(fast)
+    result = model.edges_of(fast, poles=(4.5e9, 1.8e9))
     assert result.rise[0] == pytest.approx(math.log(4) / (2 * math.pi * 4.5e9), rel=0.05)
     assert result.fall[0] == pytest.approx(math.log(4) / (2 * math.pi * 1.8e9), rel=0.05)
     assert result.periods[0].high == pytest.approx(31e-3, rel=1e-3)
