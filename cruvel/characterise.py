@@ -59,6 +59,12 @@ OPEN_RESISTANCE = 1e12
 
 CLOSED_RESISTANCE = 1e-3
 
+# Main follower's holding source: through a choke for the main gate's share, so that the source holds
+# its level but floats on the sink above a few kHz, as it does while the follower slews
+SHORT_INDUCTANCE = 1e-15
+
+CHOKE_INDUCTANCE = 1.0
+
 # Depth-error record: 60 distances, 2000 periods each, 10 ps samples
 DISTANCE_POINTS = 60
 
@@ -462,22 +468,28 @@ print laser_off_a out_off_v
     )
 
 
-def follower_deck(corner, levels, swing, main_source, dummy_source):
+def follower_deck(corner, levels, swing, main_source, dummy_source, main_node):
     """Each follower's sink current and load as its gate starts to fall.
 
     The main gate falls from the on state and the dummy gate from the off state. The follower's
     source is held at its own level while its input drops to the limiter's low level, so M1 is off
     and the holding source takes the sink's current, and then an AC volt on that source gives the
-    load's admittance and the gate's response.
+    load's admittance and the gate's response. With the main follower's source held through a choke,
+    so that it floats on the sink in AC, an AC current into the main node gives the share of its
+    swing that reaches gp.
     """
     lines = [
         deck_head(corner, "follower sinks and loads"),
         on_state(levels, swing),
         "* holding sources on the followers' sources, open until connected",
-        f"Rholdp {main_source} holdp {OPEN_RESISTANCE:g}",
+        f"Rholdp {main_source} holdl {OPEN_RESISTANCE:g}",
+        f"Lholdp holdl holdp {SHORT_INDUCTANCE:g}",
         "Vholdp holdp 0 dc 0 ac 0",
         f"Rholdn {dummy_source} holdn {OPEN_RESISTANCE:g}",
         "Vholdn holdn 0 dc 0 ac 0",
+        "",
+        "* test current into the main node",
+        f"Imain 0 {main_node} dc 0 ac 0",
         "",
         ".control",
     ]
@@ -488,7 +500,10 @@ def follower_deck(corner, levels, swing, main_source, dummy_source):
         lines += ["op", f"let sink_{side}_a = -i(vhold{suffix})", f"print sink_{side}_a"]
         lines += ["alter @vlp[acmag] = 0", "alter @vln[acmag] = 0", f"alter @vhold{suffix}[acmag] = 1", "ac dec 40 10meg 20g"]
         lines += [f"let load = -i(vhold{suffix})", f"let gate = v(xcore.{gate})", f"write follower_{side}.raw load gate"]
-        lines += [f"alter @vhold{suffix}[acmag] = 0", f"alter rhold{suffix} = {OPEN_RESISTANCE:g}", ""]
+        lines += [f"alter @vhold{suffix}[acmag] = 0"]
+        if on:
+            lines += [f"alter lholdp = {CHOKE_INDUCTANCE:g}", "alter @imain[acmag] = 1", "ac dec 40 10meg 20g", f"let gate = v(xcore.{gate})", f"let main = v({main_node})", "write follower_miller.raw gate main", "alter @imain[acmag] = 0", f"alter lholdp = {SHORT_INDUCTANCE:g}"]
+        lines += [f"alter rhold{suffix} = {OPEN_RESISTANCE:g}", ""]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -511,6 +526,21 @@ def gate_load(frequency, admittance, gate, at=LOAD_FREQUENCY):
     if not (numpy.isfinite(susceptance) and numpy.isfinite(share) and susceptance > 0 and 0 < share <= 1):
         raise BenchError(f"the follower's source is not a capacitance at {at:.3g} Hz with its gate following")
     return float(susceptance / (2 * math.pi * at) / share)
+
+
+def gate_share(frequency, gate, main, at=LOAD_FREQUENCY):
+    """Share of the main node's swing on the main gate, |v_gate / v_main| at one frequency."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    gate = numpy.asarray(gate, dtype=complex)
+    main = numpy.asarray(main, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 2 or gate.shape != frequency.shape or main.shape != frequency.shape:
+        raise BenchError("the main gate's share needs the gate's and the main node's responses on the sweep")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"the main node's sweep does not reach {at:.3g} Hz")
+    share = float(numpy.interp(at, frequency, numpy.abs(gate)) / numpy.interp(at, frequency, numpy.abs(main)))
+    if not (math.isfinite(share) and 0 <= share < 1):
+        raise BenchError(f"the main gate follows {share:.3g} of the main node at {at:.3g} Hz, not a share under one")
+    return share
 
 
 def dac_deck(corner, levels, swing):
@@ -683,7 +713,7 @@ def characterise(corner):
     # Run each follower as its gate starts to fall, for its sink current and its load.
     sources = [inner_node(netlist, instance, "source") for instance in ("xfp", "xfn")]
     names = [f"{quantity}_{side}_{unit}" for side in ("main", "dummy") for quantity, unit in (("source", "v"), ("sink", "a"))]
-    followers = simulate(corner, "followers", follower_deck(corner, levels, swing, *sources), names)
+    followers = simulate(corner, "followers", follower_deck(corner, levels, swing, *sources, inner_node(netlist, "xsw", "main")), names)
     sinks, loads = {}, {}
     for side in ("main", "dummy"):
         sinks[side] = followers[f"sink_{side}_a"]
@@ -692,6 +722,10 @@ def characterise(corner):
         plot = raw.read(corner.folder / f"follower_{side}.raw")
         loads[side] = gate_load(plot.axis.real, vector(plot, "load"), vector(plot, "gate"))
         progress(f"{side} follower: source at {followers[f'source_{side}_v']:.3f} V, sink {sinks[side] * 1e3:.3f} mA, load {loads[side] * 1e12:.3f} pF at the gate, slew {sinks[side] / loads[side] / 1e9:.2f} V/ns")
+
+    plot = raw.read(corner.folder / "follower_miller.raw")
+    main["main_gate_share"] = gate_share(plot.axis.real, vector(plot, "gate"), vector(plot, "main"))
+    progress(f"main gate: {main['main_gate_share']:.3f} of the main node's swing with M1 off")
 
     # Read the DAC levels of every code.
     names = [f"laser_{state}_{code}_a" for code in range(16) for state in ("on", "off")]

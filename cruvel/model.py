@@ -33,6 +33,15 @@ MEASURED_PERIODS = 4
 # Explicit tail steps: at most a fifth of the tail's time constant
 TAIL_STEP_LIMIT = 0.2
 
+# Main gate and main node solved by passes, until the switch current moves by a thousandth of full scale
+# Each pass takes the mean of the last two main-node records, since the full record overshoots and the
+# passes swing about the answer.
+COUPLED_PASSES = 30
+
+COUPLED_RELAXATION = 0.5
+
+COUPLED_TOLERANCE = 1e-3
+
 # Switch curve from the sweep: points 1 uV apart at least
 DEVICE_RESOLUTION = 1e-6
 
@@ -91,6 +100,8 @@ class Model:
     main_coupling        capacitance from the main node into the current that the chip draws from out,
                          out held, at each level (F)
     main_capacitance     capacitance of the main node in the off state (F)
+    main_gate_share      share of the main node's swing that reaches the main gate with the laser on
+                         and the main follower's M1 off (V/V)
     """
 
     limiter_gain: float
@@ -120,6 +131,7 @@ class Model:
     main_laser: numpy.ndarray
     main_coupling: numpy.ndarray
     main_capacitance: float
+    main_gate_share: float
 
     def to_record(self):
         """The parameters as plain lists and numbers, for a JSON record of the run."""
@@ -334,17 +346,29 @@ def slew(samples, rate, step):
     return numpy.maximum.accumulate(samples + ramp) - ramp
 
 
-def follow(model, drive, step):
+def follow(model, drive, step, main_node=None):
     """Main and dummy follower outputs for a linear gate difference, before the coupling.
 
-    u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2), each slew-limited at its own follower's rate.
+    u_p = SL_p(v_g / 2 - k dv_m) + k dv_m, u_n = SL_n(-v_g / 2)
+
+    Each is slew-limited at its own follower's rate. k is the share of the main node's swing
+    that reaches the main gate (main_gate_share) and dv_m the main node from its first sample, or
+    zero without a main-node record. While the main follower slews, its sink must also take the
+    charge that a rising main node pushes through the main switch, which holds gp up (the
+    switch's Miller plateau at the laser's fall); while M1 conducts, the follower holds its gate.
     """
     main_rate, dummy_rate = model.slew_rates
     drive = numpy.asarray(drive, dtype=float)
-    return slew(drive / 2, main_rate, step), slew(-drive / 2, dummy_rate, step)
+    share = float(model.main_gate_share)
+    if not (math.isfinite(share) and 0 <= share < 1):
+        raise ModelError(f"a main-gate share of {share:.3g} of the main node must lie from 0 to 1")
+    pushed = numpy.zeros(drive.size) if main_node is None else share * (numpy.asarray(main_node, dtype=float) - main_node[0])
+    if pushed.shape != drive.shape:
+        raise ModelError("the main node and the gate drive must be sampled on one grid")
+    return slew(drive / 2 - pushed, main_rate, step) + pushed, slew(-drive / 2, dummy_rate, step)
 
 
-def settled_gates(model, drive, step, samples_per_period=SAMPLES_PER_PERIOD):
+def settled_gates(model, drive, step, samples_per_period=SAMPLES_PER_PERIOD, main_node=None):
     """Switch gates under a settled clock: v = V_mid + u - <u>, the mean taken over the measured periods.
 
     The gate bias resistor carries no average current once the clock has run for many coupling
@@ -354,30 +378,60 @@ def settled_gates(model, drive, step, samples_per_period=SAMPLES_PER_PERIOD):
     window = slice(-MEASURED_PERIODS * samples_per_period - 1, -1)
     if len(drive) < MEASURED_PERIODS * samples_per_period + 1:
         raise ModelError(f"a gate record of {len(drive)} samples is shorter than the measured periods")
-    return tuple(model.gate_bias + output - numpy.mean(output[window]) for output in follow(model, drive, step))
+    return tuple(model.gate_bias + output - numpy.mean(output[window]) for output in follow(model, drive, step, main_node))
 
 
-def switch_device(model):
+def coupled_switch(model, gates, step, code=FULL_SCALE_CODE):
+    """Switch current with the main gate and the main node solved together.
+
+    gates(v_m) gives both gates for a main-node record, or without one for None. The first pass
+    takes no main node, and each further pass moves the main-node record half way to the one that
+    the pass before gives (main_node), until the switch current moves by under COUPLED_TOLERANCE
+    of the code's current.
+    """
+    switched = steer(model, *gates(None), step, code)
+    if model.main_gate_share == 0:
+        return switched
+    limit = COUPLED_TOLERANCE * (model.code_on[code] - model.code_off[code])
+    levels, _ = main_node(model, switched, step)
+    for _ in range(COUPLED_PASSES):
+        following = steer(model, *gates(levels), step, code)
+        if numpy.max(numpy.abs(following - switched)) <= limit:
+            return following
+        switched = following
+        levels = levels + COUPLED_RELAXATION * (main_node(model, switched, step)[0] - levels)
+    raise ModelError(f"the main gate and the main node do not settle together in {COUPLED_PASSES} passes")
+
+
+def switch_device(model, side="main"):
     """Drain current of one switch against its gate-source voltage, from the steering sweep.
 
     At half gate difference x the laser-side device carries S(x) (I_on - I_off) at full scale
-    and v_gs = V_mid + x - T(x), so the sweep traces the device's own curve. The other device is
-    taken to follow the same curve, though its drain sits at another voltage. Returns v_gs
-    (increasing) and the current.
+    with v_gs = V_mid + x - T(x), and the dummy device carries (1 - S(x)) (I_on - I_off) with
+    v_gs = V_mid - x - T(x), so the sweep traces each device's own curve at its own drain: the
+    main switch's drain follows the main node, in triode at the slow corners while the laser is
+    on, and the dummy's sits under its cascode at vld. Returns v_gs (increasing) and the current.
     """
-    gate_source = model.gate_bias + model.steering_gate / 2 - model.steering_tail
-    current = model.steering_share * (model.code_on[FULL_SCALE_CODE] - model.code_off[FULL_SCALE_CODE])
+    full_scale = model.code_on[FULL_SCALE_CODE] - model.code_off[FULL_SCALE_CODE]
+    if side == "main":
+        gate_source = model.gate_bias + model.steering_gate / 2 - model.steering_tail
+        current = model.steering_share * full_scale
+    elif side == "dummy":
+        gate_source = (model.gate_bias - model.steering_gate / 2 - model.steering_tail)[::-1]
+        current = ((1 - model.steering_share) * full_scale)[::-1]
+    else:
+        raise ModelError(f"no switch {side}")
 
     # Keep the points where the gate voltage still rises; fully on, the tail follows the gate.
     kept = gate_source > numpy.maximum.accumulate(numpy.concatenate([[-numpy.inf], gate_source[:-1]])) + DEVICE_RESOLUTION
     gate_source, current = gate_source[kept], current[kept]
     if gate_source.size < 8:
-        raise ModelError("the steering sweep gives fewer than 8 points of the switch's curve")
-    # The pre-bias sink on the main node follows that node's voltage, so the sweep can dip by the
-    # solver's tolerance where the switch is off; such dips are flattened, larger ones refused.
+        raise ModelError(f"the steering sweep gives fewer than 8 points of the {side} switch's curve")
+    # The sweep can dip by the solver's tolerance where the switch is off; such dips are flattened,
+    # larger ones refused.
     rising = numpy.maximum.accumulate(current)
     if numpy.any(rising - current > CURRENT_RESOLUTION):
-        raise ModelError("the steering sweep gives a switch current that falls as its gate-source voltage rises")
+        raise ModelError(f"the steering sweep gives a {side} switch current that falls as its gate-source voltage rises")
     return gate_source, rising
 
 
@@ -385,14 +439,16 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     """Laser-side switch current under the clock, before the output stage; returns time and current.
 
     v_lim = V_s tanh(A v_in / V_s)
-    v_g = a_f H2_in(v_lim), u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2)
+    v_g = a_f H2_in(v_lim), u_p = SL_p(v_g / 2 - k dv_m) + k dv_m, u_n = SL_n(-v_g / 2)
     v_p = V_mid + u_p - <u_p>, v_n = V_mid + u_n - <u_n>
-    C_t dv_t/dt = i_d(v_p - v_t) + i_d(v_n - v_t) - (I_on - I_off)
-    i_sw = i_d(v_p - v_t)
+    C_t dv_t/dt = i_p(v_p - v_t) + i_n(v_n - v_t) - (I_on - I_off)
+    i_sw = i_p(v_p - v_t)
 
     H2_in is the second-order response from the input to the gates (second_order), SL each
     follower's falling-edge slew (slew), and <u> its mean over the measured periods
-    (settled_gates). i_d is one switch's current from the steering sweep, and the tail node's
+    (settled_gates). v_m is the main node (main_node), solved with the gates by passes
+    (coupled_switch). i_p and i_n are the main and the dummy switch's own curves from the
+    steering sweep (switch_device), and the tail node's
     capacitance C_t holds the common source through a fast edge, which the DC steering transfer
     does not show. I_on and I_off are the code's DC levels. Left out: the followers' own pole
     while they conduct, apart from its share in H2_in, and the limiting inside the limiter,
@@ -405,8 +461,7 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     count = (SETTLING_PERIODS + MEASURED_PERIODS) * samples_per_period + 1
     time = numpy.arange(count) * step
     drive = gate_drive(model, clock(time), step)
-    main, dummy = settled_gates(model, drive, step, samples_per_period)
-    return time, steer(model, main, dummy, step, code)
+    return time, coupled_switch(model, lambda levels: settled_gates(model, drive, step, samples_per_period, levels), step, code)
 
 
 def steer(model, main_gate, dummy_gate, step, code=FULL_SCALE_CODE):
@@ -422,8 +477,9 @@ def steer(model, main_gate, dummy_gate, step, code=FULL_SCALE_CODE):
         raise ModelError("the two gates must be sampled on one grid")
 
     # Check that the tail's explicit steps are short against its time constant.
-    gate_source, device = switch_device(model)
-    steepest = float(numpy.max(numpy.diff(device) / numpy.diff(gate_source)))
+    main_source, main_device = switch_device(model, "main")
+    dummy_source, dummy_device = switch_device(model, "dummy")
+    steepest = max(float(numpy.max(numpy.diff(device) / numpy.diff(source))) for source, device in ((main_source, main_device), (dummy_source, dummy_device)))
     if not model.tail_capacitance > 0 or 2 * steepest * step / model.tail_capacitance > TAIL_STEP_LIMIT:
         raise ModelError(f"a tail capacitance of {model.tail_capacitance:.3g} F is too small for steps of {step:.3g} s")
 
@@ -434,14 +490,14 @@ def steer(model, main_gate, dummy_gate, step, code=FULL_SCALE_CODE):
     tail = float(numpy.interp(first_difference, model.steering_gate, model.steering_tail)) + common
     laser_side = numpy.empty(main_gate.size)
     for index, (main_level, dummy_level) in enumerate(zip(main_gate.tolist(), dummy_gate.tolist())):
-        main = numpy.interp(main_level - tail, gate_source, device)
-        dummy = numpy.interp(dummy_level - tail, gate_source, device)
+        main = numpy.interp(main_level - tail, main_source, main_device)
+        dummy = numpy.interp(dummy_level - tail, dummy_source, dummy_device)
         tail += step * (main + dummy - dac) / model.tail_capacitance
         laser_side[index] = main
     return laser_side
 
 
-def burst_gates(model, time):
+def burst_gates(model, time, main_node=None):
     """Main and dummy gates after the clock restarts from rest, the first rising edge crossing at t = 0.
 
     v_in = -a until t = -T/4, within the clock's low half before its first edge, then the clock
@@ -468,7 +524,7 @@ def burst_gates(model, time):
     # Hold the input low, then run the clock and drive the gates through the coupling.
     driven = numpy.where(time < -PERIOD / 4, -INPUT_AMPLITUDE, clock(time))
     drive = gate_drive(model, driven, step)
-    return tuple(model.gate_bias + output - low_pass(output, corner, step) for output in follow(model, drive, step))
+    return tuple(model.gate_bias + output - low_pass(output, corner, step) for output in follow(model, drive, step, main_node))
 
 
 def settling_periods(corner, residue):
@@ -495,7 +551,7 @@ def burst_current(model, periods, code=FULL_SCALE_CODE, samples_per_period=SAMPL
     # Run one period of rest and then the burst.
     step = PERIOD / samples_per_period
     time = numpy.arange(-samples_per_period, periods * samples_per_period) * step
-    current = output_current(model, time, steer(model, *burst_gates(model, time), step, code))
+    current = output_current(model, time, coupled_switch(model, lambda levels: burst_gates(model, time, levels), step, code))
     return float(current[0]), time[samples_per_period:], current[samples_per_period:]
 
 
