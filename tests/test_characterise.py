@@ -198,3 +198,91 @@ def test_gate_load_of_a_bad_run_fails(case):
         admittance = admittance[:-3]
     with pytest.raises(characterise.BenchError):
         characterise.gate_load(frequency, admittance, gate)
+
+
+def run_corner(folder):
+    """A corner whose header and netlist are empty files in a folder."""
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    return characterise.Corner("tt", 1.8, 27.0, folder, folder / "header.spice", folder / "cells.spice")
+
+
+MAIN_NODE_PARAMETERS = {"limiter_high": 1.6916, "limiter_low": 1.0514, "gate_swing": 0.2832}
+
+FLAT_STEERING = """
+.subckt core inp inn bootp bootn biasp biasn nbias npre vdac master vcas b3 b2 b1 b0 out vdd vld vss
+XM0 xsw_main vcas out vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5
+XM1 tail gn xsw_dummy vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15
+XM5 tail gp xsw_main vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15
+.ends core
+"""
+
+CELL_STEERING = """
+.subckt steering g1 g2 common out vcas vld npre vss
+XM1 main g1 common vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15
+XM2 dummy g2 common vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15
+.ends steering
+.subckt core inp inn bootp bootn biasp biasn nbias npre vdac master vcas b3 b2 b1 b0 out vdd vld vss
+XSW gp gn tail out vcas vld npre vss steering
+.ends core
+"""
+
+
+def test_block_deck_points_its_includes_sets_its_parameters_and_names_its_nets(tmp_path):
+    corner = run_corner(tmp_path)
+    text = characterise.block_deck(corner, "main_node", MAIN_NODE_PARAMETERS, FLAT_STEERING)
+    assert f".include {corner.header}" in text and f".include {corner.netlist}" in text
+    assert f".include {characterise.FIXTURE}" in text
+    assert ".param limiter_high=1.6916 limiter_low=1.0514 gate_swing=0.2832" in text
+    assert "xcore.xsw_main" in text and "xcore.xsw.main" not in text
+    schematic = characterise.block_deck(corner, "main_node", MAIN_NODE_PARAMETERS, CELL_STEERING)
+    assert "Imain 0 xcore.xsw.main dc 0 ac 0" in schematic
+
+
+@pytest.mark.parametrize("parameters", [{"limiter_high": 1.7, "limiter_low": 1.05}, {**MAIN_NODE_PARAMETERS, "vcas_shift": 0.1}])
+def test_block_deck_with_a_parameter_missing_or_unknown_fails(tmp_path, parameters):
+    with pytest.raises(characterise.BenchError):
+        characterise.block_deck(run_corner(tmp_path), "main_node", parameters, FLAT_STEERING)
+
+
+def test_switch_probe_finds_the_main_switch_by_its_terminals():
+    # The extraction swapped the switch's drain and source, so its current counts negative.
+    assert characterise.switch_probe(FLAT_STEERING) == ("@m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8_lvt[id]", -1)
+    assert characterise.switch_probe(CELL_STEERING) == ("@m.xdut.xcore.xsw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]", 1)
+
+
+@pytest.mark.parametrize("netlist", [FLAT_STEERING.replace("XM5 tail gp", "XM5 tail gn"), FLAT_STEERING.replace("XM1 tail gn xsw_dummy", "XM1 tail gp xsw_main"), "* no core\n"])
+def test_switch_probe_without_exactly_one_main_switch_fails(netlist):
+    with pytest.raises(characterise.BenchError):
+        characterise.switch_probe(netlist)
+
+
+def test_transistor_transient_steps_at_its_largest_step(monkeypatch, tmp_path):
+    corner = run_corner(tmp_path)
+    assert "tran 5p 118n 0 5p" in characterise.transient_deck(corner, "@m.x[id]")
+    monkeypatch.setattr(characterise, "TRANSIENT_MAX_STEP", 2.5e-12)
+    deck = characterise.transient_deck(corner, "@m.x[id]")
+    assert "tran 2.5p 118n 0 2.5p" in deck
+    assert "save i(v.xload.vknee) @m.x[id]" in deck
+
+
+def test_gate_share_is_the_ratio_of_the_swings():
+    frequency = numpy.geomspace(1e7, 2e10, 400)
+    main = numpy.full(frequency.size, 0.02 - 0.01j)
+    gate = 0.46 * main
+    assert characterise.gate_share(frequency, gate, main) == pytest.approx(0.46, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["above one", "short sweep", "garbled"])
+def test_gate_share_of_a_bad_run_fails(case):
+    frequency = numpy.geomspace(1e7, 2e10, 400)
+    main = numpy.full(frequency.size, 0.02 + 0j)
+    gate = 0.46 * main
+    if case == "above one":
+        gate = 2 * main
+    elif case == "short sweep":
+        frequency = numpy.geomspace(1e7, 5e8, 400)
+    else:
+        gate = gate[:-3]
+    with pytest.raises(characterise.BenchError):
+        characterise.gate_share(frequency, gate, main)

@@ -102,6 +102,7 @@ def driver(**changes):
         main_laser=main_cascode(MAIN_LEVELS) + 1e-3,
         main_coupling=numpy.zeros(MAIN_LEVELS.size),
         main_capacitance=1e-18,
+        main_gate_share=0.0,
     )
     parameters.update(changes)
     return model.Model(**parameters)
@@ -491,3 +492,95 @@ def test_settling_periods_of_the_coupling_corner():
 def test_settling_periods_refuse_bad_inputs(corner, residue):
     with pytest.raises(model.ModelError):
         model.settling_periods(corner, residue)
+
+
+def main_step(fitted, current=30e-3, samples=3000, step=0.05e-12):
+    """Main node and drawn current for a switch current that steps from nothing to current."""
+    switched = numpy.r_[0.0, numpy.full(samples, current)]
+    return model.main_node(fitted, switched, step)
+
+
+def test_main_node_settles_with_its_time_constant():
+    # A linear cascode of 0.2 S on 1.5 pF: the node falls by I / G with tau = C / G = 7.5 ps, and
+    # backward Euler at tau / 150 holds the 20-80% time to tau ln 4 within 1%.
+    step = 0.05e-12
+    fitted = driver(main_capacitance=1.5e-12)
+    levels, drawn = main_step(fitted, step=step)
+    assert levels[0] == pytest.approx(MAIN_OFF, abs=1e-9)
+    assert levels[-1] == pytest.approx(MAIN_OFF - 30e-3 / MAIN_CONDUCTANCE, abs=1e-9)
+    assert drawn[-1] == pytest.approx(31e-3, rel=1e-6)
+    rise = rise_of_step((drawn[1:] - drawn[0]) / 30e-3, step)
+    assert rise == pytest.approx(1.5e-12 / MAIN_CONDUCTANCE * math.log(4), rel=0.01)
+
+
+def test_main_node_coupling_adds_its_charge_to_the_rising_edge():
+    # The node falls by 0.15 V, so 0.2 pF from it into out draws 30 fC more from out on a rising edge.
+    step = 0.05e-12
+    coupled = driver(main_capacitance=1.5e-12, main_coupling=numpy.full(MAIN_LEVELS.size, 0.2e-12))
+    plain = driver(main_capacitance=1.5e-12)
+    levels, drawn = main_step(coupled, step=step)
+    _, without = main_step(plain, step=step)
+    extra = drawn - without
+    assert numpy.all(extra[1:] >= 0)
+    assert numpy.sum(extra) * step == pytest.approx(0.2e-12 * 0.15, rel=1e-6)
+
+
+def test_tiny_main_node_follows_the_cascode_at_once():
+    levels, drawn = main_step(driver(main_capacitance=1e-18), samples=20)
+    assert numpy.allclose(drawn[1:], 31e-3, rtol=1e-3)
+
+
+@pytest.mark.parametrize(
+    "changes, message",
+    [
+        (dict(main_voltage=MAIN_LEVELS[::-1]), "increase"),
+        (dict(main_current=-main_cascode(MAIN_LEVELS)), "rises"),
+        (dict(main_capacitance=0.0), "capacitance"),
+        (dict(main_capacitance=numpy.nan), "capacitance"),
+        (dict(main_laser=numpy.zeros(5)), "8 or more"),
+        (dict(main_coupling=numpy.full(MAIN_LEVELS.size, numpy.nan)), "NaN"),
+    ],
+)
+def test_main_node_refuses_a_bad_sweep(changes, message):
+    with pytest.raises(model.ModelError, match=message):
+        main_step(driver(**changes), samples=10)
+
+
+def test_main_node_refuses_a_switch_current_beyond_its_sweep():
+    with pytest.raises(model.ModelError, match="short of"):
+        main_step(driver(), current=0.5)
+
+
+def test_dummy_curve_of_a_symmetric_pair_is_the_same_device():
+    gate_source, current = model.switch_device(driver(), "dummy")
+    conducting = (current > 0.01 * FULL_SCALE) & (current < 0.99 * FULL_SCALE)
+    assert numpy.count_nonzero(conducting) > 20
+    assert numpy.allclose(current[conducting], device(gate_source[conducting]), rtol=1e-6)
+    with pytest.raises(model.ModelError, match="no switch"):
+        model.switch_device(driver(), "other")
+
+
+def test_rising_main_node_slows_the_slewing_main_gate_by_its_share():
+    # The main gate slews at 1 V/ns; a main node rising at 2 V/ns with a share of 0.25 leaves 0.5 V/ns.
+    step = 1e-12
+    fitted = driver(sink_main=1e-3, load_main=1e-12, main_gate_share=0.25)
+    drive = numpy.r_[0.8, numpy.full(300, -0.8)]
+    main_node = 0.6 + 2e9 * step * numpy.arange(drive.size)
+    main, dummy = model.follow(fitted, drive, step, main_node)
+    assert numpy.allclose(numpy.diff(main[1:200]), -0.5e9 * step, rtol=0, atol=1e-12)
+    alone, same_dummy = model.follow(fitted, drive, step)
+    assert numpy.allclose(numpy.diff(alone[1:200]), -1e9 * step, rtol=0, atol=1e-12)
+    assert numpy.array_equal(dummy, same_dummy)
+
+
+@pytest.mark.parametrize("share", [-0.1, 1.0, numpy.nan])
+def test_main_gate_share_out_of_range_is_refused(share):
+    with pytest.raises(model.ModelError, match="share"):
+        model.follow(driver(main_gate_share=share), numpy.zeros(10), 1e-12, numpy.zeros(10))
+
+
+def test_main_gate_share_slows_the_fall_and_not_the_rise():
+    plain = model.edges_of(driver(main_capacitance=1.5e-12, sink_main=3e-3, load_main=1.5e-12))
+    held = model.edges_of(driver(main_capacitance=1.5e-12, sink_main=3e-3, load_main=1.5e-12, main_gate_share=0.4))
+    assert held.fall[0] > 1.05 * plain.fall[0]
+    assert held.rise[0] == pytest.approx(plain.rise[0], rel=0.02)
