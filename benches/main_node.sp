@@ -46,7 +46,8 @@ let out_off_v = v(out)
 let laser_off_a = i(v.xload.vknee)
 print main_off_v out_off_v laser_off_a
 
-* The sweep stops 0.1 V above the off level, where the cascode no longer conducts.
+* The sweep stops 0.1 V above the off level, where the cascode no longer conducts. The end is
+* kept as a variable, because the AC run below makes a plot of its own that hides the op's vectors.
 let top = main_off_v + 0.1
 set sweep_top = $&top
 
