@@ -33,6 +33,15 @@ MEASURED_PERIODS = 4
 # Explicit tail steps: at most a fifth of the tail's time constant
 TAIL_STEP_LIMIT = 0.2
 
+# Main gate and main node solved by passes, until the switch current moves by a thousandth of full scale
+# Each pass takes the mean of the last two main-node records, since the full record overshoots and the
+# passes swing about the answer.
+COUPLED_PASSES = 30
+
+COUPLED_RELAXATION = 0.5
+
+COUPLED_TOLERANCE = 1e-3
+
 # Switch curve from the sweep: points 1 uV apart at least
 DEVICE_RESOLUTION = 1e-6
 
@@ -84,6 +93,15 @@ class Model:
     sink_dummy           the same for the dummy follower (A)
     load_main            capacitance that the main sink discharges, referred to the switch gate (F)
     load_dummy           the same for the dummy follower (F)
+    main_voltage         main node levels of the held sweep, increasing (V)
+    main_current         current that the main cascode brings into the main node at each level, less
+                         any sink on that node, with the switch off and the laser load on out (A)
+    main_laser           laser current at each level (A)
+    main_coupling        capacitance from the main node into the current that the chip draws from out,
+                         out held, at each level (F)
+    main_capacitance     capacitance of the main node in the off state (F)
+    main_gate_share      share of the main node's swing that reaches the main gate with the laser on
+                         and the main follower's M1 off (V/V)
     """
 
     limiter_gain: float
@@ -108,6 +126,12 @@ class Model:
     sink_dummy: float
     load_main: float
     load_dummy: float
+    main_voltage: numpy.ndarray
+    main_current: numpy.ndarray
+    main_laser: numpy.ndarray
+    main_coupling: numpy.ndarray
+    main_capacitance: float
+    main_gate_share: float
 
     def to_record(self):
         """The parameters as plain lists and numbers, for a JSON record of the run."""
@@ -322,17 +346,29 @@ def slew(samples, rate, step):
     return numpy.maximum.accumulate(samples + ramp) - ramp
 
 
-def follow(model, drive, step):
+def follow(model, drive, step, main_node=None):
     """Main and dummy follower outputs for a linear gate difference, before the coupling.
 
-    u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2), each slew-limited at its own follower's rate.
+    u_p = SL_p(v_g / 2 - k dv_m) + k dv_m, u_n = SL_n(-v_g / 2)
+
+    Each is slew-limited at its own follower's rate. k is the share of the main node's swing
+    that reaches the main gate (main_gate_share) and dv_m the main node from its first sample, or
+    zero without a main-node record. While the main follower slews, its sink must also take the
+    charge that a rising main node pushes through the main switch, which holds gp up (the
+    switch's Miller plateau at the laser's fall); while M1 conducts, the follower holds its gate.
     """
     main_rate, dummy_rate = model.slew_rates
     drive = numpy.asarray(drive, dtype=float)
-    return slew(drive / 2, main_rate, step), slew(-drive / 2, dummy_rate, step)
+    share = float(model.main_gate_share)
+    if not (math.isfinite(share) and 0 <= share < 1):
+        raise ModelError(f"a main-gate share of {share:.3g} of the main node must lie from 0 to 1")
+    pushed = numpy.zeros(drive.size) if main_node is None else share * (numpy.asarray(main_node, dtype=float) - main_node[0])
+    if pushed.shape != drive.shape:
+        raise ModelError("the main node and the gate drive must be sampled on one grid")
+    return slew(drive / 2 - pushed, main_rate, step) + pushed, slew(-drive / 2, dummy_rate, step)
 
 
-def settled_gates(model, drive, step, samples_per_period=SAMPLES_PER_PERIOD):
+def settled_gates(model, drive, step, samples_per_period=SAMPLES_PER_PERIOD, main_node=None):
     """Switch gates under a settled clock: v = V_mid + u - <u>, the mean taken over the measured periods.
 
     The gate bias resistor carries no average current once the clock has run for many coupling
@@ -342,30 +378,60 @@ def settled_gates(model, drive, step, samples_per_period=SAMPLES_PER_PERIOD):
     window = slice(-MEASURED_PERIODS * samples_per_period - 1, -1)
     if len(drive) < MEASURED_PERIODS * samples_per_period + 1:
         raise ModelError(f"a gate record of {len(drive)} samples is shorter than the measured periods")
-    return tuple(model.gate_bias + output - numpy.mean(output[window]) for output in follow(model, drive, step))
+    return tuple(model.gate_bias + output - numpy.mean(output[window]) for output in follow(model, drive, step, main_node))
 
 
-def switch_device(model):
+def coupled_switch(model, gates, step, code=FULL_SCALE_CODE):
+    """Switch current with the main gate and the main node solved together.
+
+    gates(v_m) gives both gates for a main-node record, or without one for None. The first pass
+    takes no main node, and each further pass moves the main-node record half way to the one that
+    the pass before gives (main_node), until the switch current moves by under COUPLED_TOLERANCE
+    of the code's current.
+    """
+    switched = steer(model, *gates(None), step, code)
+    if model.main_gate_share == 0:
+        return switched
+    limit = COUPLED_TOLERANCE * (model.code_on[code] - model.code_off[code])
+    levels, _ = main_node(model, switched, step)
+    for _ in range(COUPLED_PASSES):
+        following = steer(model, *gates(levels), step, code)
+        if numpy.max(numpy.abs(following - switched)) <= limit:
+            return following
+        switched = following
+        levels = levels + COUPLED_RELAXATION * (main_node(model, switched, step)[0] - levels)
+    raise ModelError(f"the main gate and the main node do not settle together in {COUPLED_PASSES} passes")
+
+
+def switch_device(model, side="main"):
     """Drain current of one switch against its gate-source voltage, from the steering sweep.
 
     At half gate difference x the laser-side device carries S(x) (I_on - I_off) at full scale
-    and v_gs = V_mid + x - T(x), so the sweep traces the device's own curve. The other device is
-    taken to follow the same curve, though its drain sits at another voltage. Returns v_gs
-    (increasing) and the current.
+    with v_gs = V_mid + x - T(x), and the dummy device carries (1 - S(x)) (I_on - I_off) with
+    v_gs = V_mid - x - T(x), so the sweep traces each device's own curve at its own drain: the
+    main switch's drain follows the main node, in triode at the slow corners while the laser is
+    on, and the dummy's sits under its cascode at vld. Returns v_gs (increasing) and the current.
     """
-    gate_source = model.gate_bias + model.steering_gate / 2 - model.steering_tail
-    current = model.steering_share * (model.code_on[FULL_SCALE_CODE] - model.code_off[FULL_SCALE_CODE])
+    full_scale = model.code_on[FULL_SCALE_CODE] - model.code_off[FULL_SCALE_CODE]
+    if side == "main":
+        gate_source = model.gate_bias + model.steering_gate / 2 - model.steering_tail
+        current = model.steering_share * full_scale
+    elif side == "dummy":
+        gate_source = (model.gate_bias - model.steering_gate / 2 - model.steering_tail)[::-1]
+        current = ((1 - model.steering_share) * full_scale)[::-1]
+    else:
+        raise ModelError(f"no switch {side}")
 
     # Keep the points where the gate voltage still rises; fully on, the tail follows the gate.
     kept = gate_source > numpy.maximum.accumulate(numpy.concatenate([[-numpy.inf], gate_source[:-1]])) + DEVICE_RESOLUTION
     gate_source, current = gate_source[kept], current[kept]
     if gate_source.size < 8:
-        raise ModelError("the steering sweep gives fewer than 8 points of the switch's curve")
-    # The pre-bias sink on the main node follows that node's voltage, so the sweep can dip by the
-    # solver's tolerance where the switch is off; such dips are flattened, larger ones refused.
+        raise ModelError(f"the steering sweep gives fewer than 8 points of the {side} switch's curve")
+    # The sweep can dip by the solver's tolerance where the switch is off; such dips are flattened,
+    # larger ones refused.
     rising = numpy.maximum.accumulate(current)
     if numpy.any(rising - current > CURRENT_RESOLUTION):
-        raise ModelError("the steering sweep gives a switch current that falls as its gate-source voltage rises")
+        raise ModelError(f"the steering sweep gives a {side} switch current that falls as its gate-source voltage rises")
     return gate_source, rising
 
 
@@ -373,14 +439,16 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     """Laser-side switch current under the clock, before the output stage; returns time and current.
 
     v_lim = V_s tanh(A v_in / V_s)
-    v_g = a_f H2_in(v_lim), u_p = SL_p(v_g / 2), u_n = SL_n(-v_g / 2)
+    v_g = a_f H2_in(v_lim), u_p = SL_p(v_g / 2 - k dv_m) + k dv_m, u_n = SL_n(-v_g / 2)
     v_p = V_mid + u_p - <u_p>, v_n = V_mid + u_n - <u_n>
-    C_t dv_t/dt = i_d(v_p - v_t) + i_d(v_n - v_t) - (I_on - I_off)
-    i_sw = i_d(v_p - v_t)
+    C_t dv_t/dt = i_p(v_p - v_t) + i_n(v_n - v_t) - (I_on - I_off)
+    i_sw = i_p(v_p - v_t)
 
     H2_in is the second-order response from the input to the gates (second_order), SL each
     follower's falling-edge slew (slew), and <u> its mean over the measured periods
-    (settled_gates). i_d is one switch's current from the steering sweep, and the tail node's
+    (settled_gates). v_m is the main node (main_node), solved with the gates by passes
+    (coupled_switch). i_p and i_n are the main and the dummy switch's own curves from the
+    steering sweep (switch_device), and the tail node's
     capacitance C_t holds the common source through a fast edge, which the DC steering transfer
     does not show. I_on and I_off are the code's DC levels. Left out: the followers' own pole
     while they conduct, apart from its share in H2_in, and the limiting inside the limiter,
@@ -393,8 +461,7 @@ def switch_current(model, code=FULL_SCALE_CODE, samples_per_period=SAMPLES_PER_P
     count = (SETTLING_PERIODS + MEASURED_PERIODS) * samples_per_period + 1
     time = numpy.arange(count) * step
     drive = gate_drive(model, clock(time), step)
-    main, dummy = settled_gates(model, drive, step, samples_per_period)
-    return time, steer(model, main, dummy, step, code)
+    return time, coupled_switch(model, lambda levels: settled_gates(model, drive, step, samples_per_period, levels), step, code)
 
 
 def steer(model, main_gate, dummy_gate, step, code=FULL_SCALE_CODE):
@@ -410,8 +477,9 @@ def steer(model, main_gate, dummy_gate, step, code=FULL_SCALE_CODE):
         raise ModelError("the two gates must be sampled on one grid")
 
     # Check that the tail's explicit steps are short against its time constant.
-    gate_source, device = switch_device(model)
-    steepest = float(numpy.max(numpy.diff(device) / numpy.diff(gate_source)))
+    main_source, main_device = switch_device(model, "main")
+    dummy_source, dummy_device = switch_device(model, "dummy")
+    steepest = max(float(numpy.max(numpy.diff(device) / numpy.diff(source))) for source, device in ((main_source, main_device), (dummy_source, dummy_device)))
     if not model.tail_capacitance > 0 or 2 * steepest * step / model.tail_capacitance > TAIL_STEP_LIMIT:
         raise ModelError(f"a tail capacitance of {model.tail_capacitance:.3g} F is too small for steps of {step:.3g} s")
 
@@ -422,14 +490,14 @@ def steer(model, main_gate, dummy_gate, step, code=FULL_SCALE_CODE):
     tail = float(numpy.interp(first_difference, model.steering_gate, model.steering_tail)) + common
     laser_side = numpy.empty(main_gate.size)
     for index, (main_level, dummy_level) in enumerate(zip(main_gate.tolist(), dummy_gate.tolist())):
-        main = numpy.interp(main_level - tail, gate_source, device)
-        dummy = numpy.interp(dummy_level - tail, gate_source, device)
+        main = numpy.interp(main_level - tail, main_source, main_device)
+        dummy = numpy.interp(dummy_level - tail, dummy_source, dummy_device)
         tail += step * (main + dummy - dac) / model.tail_capacitance
         laser_side[index] = main
     return laser_side
 
 
-def burst_gates(model, time):
+def burst_gates(model, time, main_node=None):
     """Main and dummy gates after the clock restarts from rest, the first rising edge crossing at t = 0.
 
     v_in = -a until t = -T/4, within the clock's low half before its first edge, then the clock
@@ -456,7 +524,7 @@ def burst_gates(model, time):
     # Hold the input low, then run the clock and drive the gates through the coupling.
     driven = numpy.where(time < -PERIOD / 4, -INPUT_AMPLITUDE, clock(time))
     drive = gate_drive(model, driven, step)
-    return tuple(model.gate_bias + output - low_pass(output, corner, step) for output in follow(model, drive, step))
+    return tuple(model.gate_bias + output - low_pass(output, corner, step) for output in follow(model, drive, step, main_node))
 
 
 def settling_periods(corner, residue):
@@ -483,7 +551,7 @@ def burst_current(model, periods, code=FULL_SCALE_CODE, samples_per_period=SAMPL
     # Run one period of rest and then the burst.
     step = PERIOD / samples_per_period
     time = numpy.arange(-samples_per_period, periods * samples_per_period) * step
-    current = output_current(model, time, steer(model, *burst_gates(model, time), step, code), code)
+    current = output_current(model, time, coupled_switch(model, lambda levels: burst_gates(model, time, levels), step, code))
     return float(current[0]), time[samples_per_period:], current[samples_per_period:]
 
 
@@ -493,20 +561,101 @@ def _check_code(code):
         raise ModelError(f"no code {code}")
 
 
-def output_current(model, time, switched, code=FULL_SCALE_CODE, poles=None):
-    """Laser current from the switch current: i_laser = I_off + OUT(i_sw).
+def main_curve(model):
+    """The held sweep of the main node, checked; returns v, i_n, i_L and C_x on its levels.
 
-    OUT is the output stage with the off-state pole on rising and the on-state pole on falling
-    current, unless poles gives (rising, falling). The laser line's delay is left out.
+    i_n must not rise with v: where the cascode turns off its current falls, and dips of the
+    node current under CURRENT_RESOLUTION, the solver's tolerance, are flattened.
     """
-    rising, falling = (model.output_pole_off, model.output_pole_on) if poles is None else poles
-    return model.code_off[code] + output_stage(switched, rising, falling, time[1] - time[0])
+    voltage = numpy.asarray(model.main_voltage, dtype=float)
+    curves = [numpy.asarray(values, dtype=float) for values in (model.main_current, model.main_laser, model.main_coupling)]
+    if voltage.ndim != 1 or voltage.size < 8 or any(curve.shape != voltage.shape for curve in curves):
+        raise ModelError("the main node's sweep needs 8 or more levels, each with its node current, laser current and coupling")
+    if not all(numpy.all(numpy.isfinite(values)) for values in (voltage, *curves)):
+        raise ModelError("the main node's sweep holds NaN or infinite values")
+    if numpy.any(numpy.diff(voltage) <= 0):
+        raise ModelError("the main node's levels must increase")
+    node, laser, coupling = curves
+    falling = numpy.minimum.accumulate(node)
+    if numpy.any(node - falling > CURRENT_RESOLUTION):
+        raise ModelError("the main node's current rises with its voltage, so the cascode's curve is not a cascode's")
+    capacitance = float(model.main_capacitance)
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise ModelError(f"a main-node capacitance of {capacitance:.3g} F must be positive and finite")
+    return voltage, falling, laser, coupling
+
+
+def main_node(model, switched, step):
+    """Main node through each edge; returns its voltage and the current that the chip draws from out.
+
+    C_m dv_m/dt = i_n(v_m) - i_sw
+    i_out = i_L(v_m) - C_x(v_m) dv_m/dt
+
+    i_n is the current that the cascode brings into the main node at v_m, less any sink on that
+    node, and i_L the laser current at v_m, both from the held sweep with the laser load on out,
+    so out is taken at its settled level for each current. C_m is the node's capacitance in the
+    off state, and C_x the capacitance from the main node into out's current (the MIM to out and
+    the cascode's drain share of its channel charge). The node is integrated by backward Euler on
+    the piecewise-linear i_n, which stays stable however small C_m is. It starts where i_n meets
+    the first switch current. Left out: out's own motion, which moves i_n through the cascode's
+    drain, and the rise of C_m as the cascode turns on.
+    """
+    voltage, node, laser, coupling = main_curve(model)
+    switched = numpy.asarray(switched, dtype=float)
+    if switched.ndim != 1 or switched.size == 0 or not numpy.all(numpy.isfinite(switched)):
+        raise ModelError("the switch current must be finite and sampled on one grid")
+    if not numpy.max(switched) <= node[0]:
+        raise ModelError(f"the main node's sweep reaches {node[0] * 1e3:.3f} mA, short of the switch's {numpy.max(switched) * 1e3:.3f} mA")
+
+    # Write i_n as a + b v on each segment, held flat beyond the sweep.
+    inner = numpy.diff(node) / numpy.diff(voltage)
+    slopes = numpy.r_[0.0, inner, 0.0].tolist()
+    offsets = numpy.r_[node[0], node[:-1] - inner * voltage[:-1], node[-1]].tolist()
+    bounds = [-math.inf, *voltage.tolist(), math.inf]
+
+    # Start where the cascode carries the first switch current.
+    level = float(numpy.interp(switched[0], node[::-1], voltage[::-1]))
+    segment = int(numpy.searchsorted(voltage, level, side="right"))
+    rate = model.main_capacitance / step
+
+    # Step each sample implicitly, moving to the segment that holds the new level.
+    levels = numpy.empty(switched.size)
+    for index, current in enumerate(switched.tolist()):
+        direction = 0
+        while True:
+            following = (rate * level + offsets[segment] - current) / (rate - slopes[segment])
+            if following < bounds[segment] and direction <= 0:
+                segment, direction = segment - 1, -1
+            elif following > bounds[segment + 1] and direction >= 0:
+                segment, direction = segment + 1, 1
+            else:
+                break
+        # A level that rounding puts just past a segment's end is held on it.
+        level = min(max(following, bounds[segment]), bounds[segment + 1])
+        levels[index] = level
+    change = numpy.diff(numpy.r_[levels[0], levels]) / step
+    drawn = numpy.interp(levels, voltage, laser) - numpy.interp(levels, voltage, coupling) * change
+    return levels, drawn
+
+
+def output_current(model, time, switched, poles=None):
+    """Laser current from the switch current: the main-node stage, then the output stage.
+
+    i_laser = OUT(i_out), with i_out from main_node. OUT is the output stage with out's own pole,
+    the off-state pole from an AC current into out with the cascode off, on both edges, since
+    the main node that the on-state pole reads through the cascode in triode is integrated in
+    main_node. poles gives (rising, falling) in its place. The laser line's delay is left out.
+    """
+    rising, falling = (model.output_pole_off, model.output_pole_off) if poles is None else poles
+    step = time[1] - time[0]
+    _, drawn = main_node(model, switched, step)
+    return output_stage(drawn, rising, falling, step)
 
 
 def laser_current(model, code=FULL_SCALE_CODE, poles=None, samples_per_period=SAMPLES_PER_PERIOD):
     """Large-signal laser current under the clock over whole periods: switch_current, then output_current."""
     time, switched = switch_current(model, code, samples_per_period)
-    return time, output_current(model, time, switched, code, poles)
+    return time, output_current(model, time, switched, poles)
 
 
 def measure_edges(time, current):
