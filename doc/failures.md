@@ -602,3 +602,34 @@ sink's and keeper's gate stacks: KLayout's m2.5 (4 markers) and Magic's met2.5 a
 via1 and via2 stacks were 0.6 x 0.3 um with no met2 around them, so the cut had less than 0.085 um of met2 on
 two adjacent edges. A 0.8 x 0.5 um met2 pad is now painted under each stack before its vias, and the next
 runs passed DRC.
+
+## Model fall 13 to 21% short with a main-node stage
+
+With the main-node stage (the main node integrated from a held sweep of it and its off-state capacitance), the
+model's fall was 20.8, 21.3, 12.9 and 19.4% short of the transistors' at tt, ss_cold, ss_hot and ff_hot, because
+its switch current fell too fast (62.3 against 86.0 ps at ss_cold). The dummy switch took the main switch's
+curve, which triode limits while the laser is on, and nothing held gp while the main node rose. The dummy now
+takes its own curve from the steering sweep, and the main gate rises by a measured share of the main node's
+swing while its follower slews (`signoff sim signoff/cruvel.toml model --corner C --schematic` on commits
+ca8be5e and d9915a4).
+
+## Model fall 34% long at ss_hot with the main-gate share
+
+With the main gate's share of the main node's rise, the fall error came to 4.8, 12.3, 33.6 and 4.3% at tt,
+ss_cold, ss_hot and ff_hot on the schematic core (commit d9915a4). The share is read in the on state, with the
+switch in deep triode (0.537 at ss_hot), so it overstates the gate-drain coupling through the rest of the fall
+(switch fall 159.7 against 88.5 ps at ss_hot). Not fixed. With the three attempts above, the project's fall row
+stands pending at ss_hot with its best figure (12.9% short, without the share).
+
+## Gate share read ten times low with the follower's source held
+
+The main gate's share of the main node's swing came out 0.034 at ss_cold when the follower's source was held by
+a voltage source, which absorbs the coupled charge. The source is now held through a 1 H choke, so it keeps its
+level in the operating point but floats on the sink in AC, and the share reads 0.460 (`... model --corner
+ss_cold --schematic`).
+
+## Old extraction refused after the steering schematic changed
+
+`signoff sim` refuses build/layout/core.spice ("not an extraction of this cell") as soon as the steering
+schematic gains devices that the drawn core lacks, so no bench runs on the extracted core between a schematic
+change and its redraw. Redraw the cell in the same change, or run with `--schematic` until it lands.
