@@ -138,6 +138,30 @@ foreach side {left right} {
     set port($side,boot) [list [expr {$boot_x - 0.1}] [expr {$boot_x + 0.1}]]
 }
 
+# bootp and bootn up the gaps beside the DAC and over it to the steering's neutralisation MIMs
+# The two routes are mirror images on met4, 0.5 um wide. Each crosses its in stub once, then keeps to the
+# middle of its gap and to the channel above the DAC, clear of the gate bars and the tail riser.
+set boot_route 0.25
+set boot_jog_y 10.0
+set boot_channel_y 130.0
+foreach side {left right} boot_in {185.75 214.25} {
+    lassign $port($side,boot) a b
+    set boot_x [expr {($a + $b) / 2.0}]
+    set gap_x [expr {$side eq "left" ? $dac_x - $gap / 2.0 : $dac_x + $dac_w + $gap / 2.0}]
+    set in_x [expr {$steering_x + $boot_in}]
+    # A via3 under 0.32 um square writes no cut, so the stack is 0.4 um.
+    stack [expr {$boot_x - 0.2}] 0.6 [expr {$boot_x + 0.2}] 1.0 {via2 via3}
+    foreach {x1 y1 x2 y2} [list \
+            $boot_x 0.6 $boot_x $boot_jog_y \
+            $boot_x $boot_jog_y $gap_x $boot_jog_y \
+            $gap_x $boot_jog_y $gap_x $boot_channel_y \
+            $gap_x $boot_channel_y $in_x $boot_channel_y \
+            $in_x $boot_channel_y $in_x [expr {$steering_y + 0.5}]] {
+        rect metal4 [expr {min($x1, $x2) - $boot_route}] [expr {min($y1, $y2) - $boot_route}] \
+            [expr {max($x1, $x2) + $boot_route}] [expr {max($y1, $y2) + $boot_route}]
+    }
+}
+
 # DAC ports: met2 pads, each up to a met3 drop
 set dac_ports {b3 20.30 21.50 b2 52.40 53.60 b1 84.50 85.70 b0 116.60 117.80 vdd 142.64 143.84 vdac 146.74 147.74 master 148.74 149.74}
 foreach {name x1 x2} $dac_ports {

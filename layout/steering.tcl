@@ -12,14 +12,16 @@ set sink_nf 6
 set keeper_w 0.9
 set keeper_l 0.5
 set mim_side 10
+set neutral_side 12
 
 # columns: fingers per column, pattern of one half, main is A
 set column_nf 10
 set half_pattern {A B B A A B B A A B}
 
 # floorplan in um, origin at the lower left
+# The end margins are kept at 8 um, so the gap between the two halves holds both neutralisation MIMs.
 set width 400.0
-set margin 14.0
+set margin 8.0
 set pitch 18.0
 set tail_top 10.0
 set gate_low {12.0 13.2}
@@ -59,6 +61,13 @@ set keeper_y 6.0
 set npre_x 415.4
 set npre_port {12.0 12.8}
 set plate_inset 4.5
+
+# neutralisation MIMs side by side in the middle gap, at the lvt row, each centre this far from the middle
+# Their height is set by the rules: 1.2 um of bottom plate and 1.34 um of MIM to the gate bar and the middle tie.
+# Each MIM's bottom plate contact faces the middle, and bootp and bootn leave at the outer edges.
+set neutral_offset 8.0
+set neutral_y 24.2
+set neutral_route {6.0 6.5}
 set lvt_first [expr {-$column_nf * $lvt_pitch / 2.0}]
 set cascode_first [expr {-$column_nf * $cascode_pitch / 2.0}]
 
@@ -137,7 +146,10 @@ place sky130_fd_pr__nfet_01v8 [list w $sink_finger_w l $sink_l nf $sink_nf guard
 place sky130_fd_pr__nfet_01v8 [list w $keeper_w l $keeper_l nf 1 guard 1 viagb 100 viagt 100 botc 0] \
     $keeper_x $keeper_y 1
 place sky130_fd_pr__cap_mim_m3_1 [list w $mim_side l $mim_side] $mim_x $mim_y 1
-puts "steering: placed [llength $columns] lvt and [llength $columns] cascode columns, the pre-bias cell, the keeper and the MIM"
+set neutral [list w $neutral_side l $neutral_side]
+place sky130_fd_pr__cap_mim_m3_1 $neutral [expr {$middle - $neutral_offset}] $neutral_y 1
+place sky130_fd_pr__cap_mim_m3_1 $neutral [expr {$middle + $neutral_offset}] $neutral_y -1
+puts "steering: placed [llength $columns] lvt and [llength $columns] cascode columns, the pre-bias cell, the keeper and three MIMs"
 
 # drop the outline that the generator leaves on the cell
 property FIXED_BBOX {}
@@ -364,11 +376,29 @@ rect m3 [expr {$width - $margin - $pitch / 2.0 + 4.0}] [expr {$mim_y + 5.05}] [e
 rect m4 [expr {$prebias_x - 3.5}] [expr {$mim_y + 4.0}] [expr {$prebias_x - 1.7}] [expr {$low_top - 0.2}]
 rect via3 [expr {$prebias_x - 3.3}] [expr {$low_bottom + 0.3}] [expr {$prebias_x - 1.9}] [expr {$low_top - 0.3}]
 
+# neutralisation MIMs: bottom plates over the low tie onto the high tie, top plates down to bootp and bootn
+# In the left half the high tie is dummy and in the right half main, so both plates meet their node alike.
+# The top plate routes run 4 um into the plate: read back from GDS, its contact starts inside the via3 cuts.
+lassign $neutral_route route_inner route_outer
+foreach side {-1 1} {
+    set centre [expr {$middle + $side * $neutral_offset}]
+    rect m3 [expr {$centre - 1.0}] [expr {$neutral_y + $neutral_side / 2.0}] [expr {$centre + 1.0}] $tie_high_top
+    rect via2 [expr {$centre - 1.0}] $tie_high_bottom [expr {$centre + 1.0}] $tie_high_top
+    rect m4 [expr {$centre + $side * $route_inner}] 0.0 [expr {$centre + $side * $route_outer}] [expr {$neutral_y - 2.0}]
+}
+
 # tie the guard rings to vss at both side edges
 set vss_lines [list [expr {$lvt_y - 5.785}] [expr {$lvt_y + 5.785}] \
     [expr {$cascode_y - 5.965}] [expr {$cascode_y + 5.965}]]
+# The lvt row's upper line breaks under the neutralisation MIMs, whose rings stay tied by their lower line.
+set neutral_clear [expr {$neutral_offset + $neutral_side / 2.0 + 1.5}]
 foreach y $vss_lines {
-    rect m1 0.0 [expr {$y - 0.115}] $width [expr {$y + 0.115}]
+    if {$y == [lindex $vss_lines 1]} {
+        rect m1 0.0 [expr {$y - 0.115}] [expr {$middle - $neutral_clear}] [expr {$y + 0.115}]
+        rect m1 [expr {$middle + $neutral_clear}] [expr {$y - 0.115}] $width [expr {$y + 0.115}]
+    } else {
+        rect m1 0.0 [expr {$y - 0.115}] $width [expr {$y + 0.115}]
+    }
     foreach x [list 0.0 [expr {$width - 2.0}]] {
         rect m1 $x [expr {$y - 0.3}] [expr {$x + 2.0}] [expr {$y + 0.3}]
         rect via1 [expr {$x + 0.3}] [expr {$y - 0.2}] [expr {$x + 1.7}] [expr {$y + 0.2}]
@@ -396,6 +426,8 @@ foreach y [list $keeper_ring [expr {$cascode_y + 5.965}]] {
 set ports [list \
     gp m3 [list 3.0 0.0 9.0 1.0] \
     gn m3 [list [expr {$width - 9.0}] 0.0 [expr {$width - 3.0}] 1.0] \
+    bootp m4 [list [expr {$middle - $neutral_offset - $route_outer}] 0.0 [expr {$middle - $neutral_offset - $route_inner}] 1.0] \
+    bootn m4 [list [expr {$middle + $neutral_offset + $route_inner}] 0.0 [expr {$middle + $neutral_offset + $route_outer}] 1.0] \
     tail m3 [list [expr {$middle - 10.0}] 0.0 [expr {$middle + 10.0}] 1.0] \
     out m4 [list 2.0 [expr {$high_top - 1.0}] [expr {$middle - 3.4}] $high_top] \
     vcas m3 [list 0.0 $vcas_bottom 1.0 $vcas_top] \
