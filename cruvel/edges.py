@@ -143,21 +143,28 @@ def worst(values):
     return float(values[index]), index
 
 
-def measure(time, current, start, period, count, band=TAIL_BAND):
+def measure(time, current, start, period, count, band=TAIL_BAND, clock_rise=None):
     """Measure edges, duty distortion, swing, overshoot and fall tail over count periods from start.
 
-    The fall tail ends where the current stays within band (amperes) of the period's low level.
+    The fall tail ends where the current stays within band (amperes) of the period's low level. It is
+    read only until the input clock's next rising zero crossing, one of clock_rise + k * period, so a
+    disturbance that the next input edge causes is not taken for the tail. clock_rise defaults to
+    start, since the benches start their windows on such a crossing.
     """
 
     # Check the inputs and the window.
     time, current = _check_inputs(time, current, start, period, count)
     if not numpy.isfinite(band) or band <= 0:
         raise EdgeInputError(f"the tail band {band} must be a finite current above zero")
+    if clock_rise is None:
+        clock_rise = start
+    if not numpy.isfinite(clock_rise):
+        raise EdgeInputError(f"the clock's rising crossing {clock_rise} must be a finite time")
 
     # Measure each period on its own levels.
     periods = []
     for index in range(count):
-        periods.append(_measure_period(time, current, index, start + index * period, period, band))
+        periods.append(_measure_period(time, current, index, start + index * period, period, band, clock_rise))
     return Measurement(tuple(periods))
 
 
@@ -192,7 +199,7 @@ def _check_inputs(time, current, start, period, count):
     return time, current
 
 
-def _measure_period(time, current, index, start, length, band):
+def _measure_period(time, current, index, start, length, band, clock_rise):
     """Find the levels and edges of one period by iterating to settled levels."""
 
     # Estimate the levels from the spread of the period.
@@ -219,7 +226,7 @@ def _measure_period(time, current, index, start, length, band):
 
     # Find the peak of the high stretch and the tail of the low one.
     _, high_stretch = _stretch(time, current, rising.middle, falling.middle, start, end)
-    tail, settled = _fall_tail(time, current, falling.middle, rising.first, start, end, low, band)
+    tail, settled = _fall_tail(time, current, falling.middle, rising.first, clock_rise, start, end, low, band)
     return Period(
         index, start, length, float(low), float(high), rising, falling, float(numpy.max(high_stretch)), tail, settled
     )
@@ -365,22 +372,33 @@ def _settled_level(time, current, begin, end, window_start, window_end):
     return float(numpy.median(_resample(time, current, intervals)))
 
 
-def _fall_tail(time, current, begin, end, window_start, window_end, low, band):
+def _fall_tail(time, current, begin, rise_start, clock_rise, window_start, window_end, low, band):
     """Time from begin until the current stays within band of low, and whether it settled.
 
-    The stretch runs to the next rise's first threshold, wrapped into the window. That rise leaves
-    the band upwards, so the band is held only up to its last upward crossing of the band's top.
-    A current that is out of the band just before the rise leaves it has not settled, and its
-    tail is the whole stretch.
+    The tail is read from begin to the input clock's next rising zero crossing, or to the next rise's
+    first threshold when that comes first, both wrapped into the window. When the rise ends the
+    stretch, it leaves the band upwards, so the band is held only up to its last upward crossing of
+    the band's top. A current that is out of the band where the stretch ends has not settled, and
+    its tail is the whole low stretch, up to the next rise's first threshold.
     """
 
-    # Cut the stretch where the next rise leaves the band.
-    times, currents = _stretch(time, current, begin, end, window_start, window_end)
-    whole = float(times[-1] - begin)
-    under_top = numpy.flatnonzero(currents <= low + band)
-    if under_top.size == 0 or currents[under_top[-1]] < low - band:
-        return whole, False
-    departure = int(under_top[-1])
+    # End the stretch at the next input crossing, or at the next rise if that comes first.
+    length = window_end - window_start
+    rise_at = begin + (rise_start - begin) % length
+    clock_at = begin + ((clock_rise - begin) % length or length)
+    whole = float(rise_at - begin)
+    times, currents = _stretch(time, current, begin, min(rise_at, clock_at), window_start, window_end)
+
+    # Hold the band up to the crossing, or up to where the next rise leaves it.
+    if clock_at < rise_at:
+        departure = len(currents) - 1
+        if abs(currents[departure] - low) > band:
+            return whole, False
+    else:
+        under_top = numpy.flatnonzero(currents <= low + band)
+        if under_top.size == 0 or currents[under_top[-1]] < low - band:
+            return whole, False
+        departure = int(under_top[-1])
 
     # Find the last entry into the band before the departure.
     outside = numpy.flatnonzero(numpy.abs(currents[: departure + 1] - low) > band)
@@ -398,13 +416,13 @@ def _stretch(time, current, begin, end, window_start, window_end):
     period, so its times keep increasing.
     """
 
-    # Wrap the end into the window and split the stretch where it wraps.
+    # Place the end within one period after begin and split the stretch where it wraps.
     length = window_end - window_start
-    end = window_start + (end - window_start) % length
-    if end > begin:
+    end = begin + ((end - begin) % length or length)
+    if end <= window_end:
         pieces = [(begin, end, 0.0)]
     else:
-        pieces = [(begin, window_end, 0.0), (window_start, end, length)]
+        pieces = [(begin, window_end, 0.0), (window_start, end - length, length)]
 
     # Join the samples inside each piece, with the current interpolated at the ends.
     times, currents = [], []

@@ -53,7 +53,9 @@ def run_tran(options):
     )
 
     # Measure the window and report each period.
-    result = measure(plot.axis, current, options.start, options.period, options.count, options.tail_band)
+    result = measure(
+        plot.axis, current, options.start, options.period, options.count, options.tail_band, options.clock_rise
+    )
     for period in result.periods:
         _progress(
             options,
@@ -66,7 +68,7 @@ def run_tran(options):
             _progress(
                 options,
                 f"period {period.index}: the current does not stay within {options.tail_band * 1e3:.4g} mA"
-                " of the low level before the next rise; the fall tail is the whole low stretch",
+                " of the low level by the input's next rising crossing; the fall tail is the whole low stretch",
             )
 
     # Print the worst cases.
@@ -136,6 +138,11 @@ def _parser():
         type=_positive,
         default=TAIL_BAND,
         help="amperes, distance from the low level that ends the fall tail (default 0.3m)",
+    )
+    tran.add_argument(
+        "--clock-rise",
+        type=_number,
+        help="seconds, a rising zero crossing of the input clock, where each fall tail reading ends (default --start)",
     )
     tran.set_defaults(run=run_tran)
 

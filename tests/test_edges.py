@@ -239,6 +239,41 @@ def test_low_level_that_never_settles_reports_the_whole_low_stretch():
     assert result.fall_tail[0] == pytest.approx(1.948e-9, abs=3e-12)
 
 
+def test_dip_after_the_clock_crossing_is_not_taken_for_the_tail():
+    time = grid()
+    dip = bump(time, -0.6e-3, 4.15e-9, 30e-12)
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 100e-12, 200e-12, 2e-9) + dip
+    result = measure(time, current, 4e-9, PERIOD, 4, clock_rise=0.0)
+    assert result.fall_tail[0] == pytest.approx(98e-12, abs=0.2e-12)
+    assert all(period.tail_settled for period in result.periods)
+
+
+def test_tail_is_read_to_the_given_clock_crossing():
+    time = grid()
+    dip = bump(time, -0.6e-3, 4.15e-9, 30e-12)
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 100e-12, 200e-12, 2e-9) + dip
+    result = measure(time, current, 4e-9, PERIOD, 4, clock_rise=4.25e-9)
+    leaving = 30e-12 * math.sqrt(2 * math.log(0.6 / 0.3))
+    assert result.fall_tail[0] == pytest.approx(4.15e-9 + leaving - 2.35e-9, abs=0.2e-12)
+
+
+def test_excursion_through_the_clock_crossing_is_unsettled():
+    time = grid()
+    excursion = bump(time, 1e-3, 4e-9, 30e-12)
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 100e-12, 200e-12, 2e-9) + excursion
+    result = measure(time, current, 4e-9, PERIOD, 4)
+    for period in result.periods:
+        assert not period.tail_settled
+        assert period.tail == pytest.approx(period.rising.first + PERIOD - period.falling.middle, abs=1e-15)
+
+
+def test_clock_crossing_that_is_not_a_time_fails():
+    time = grid()
+    current = trapezoid(time, LOW, HIGH, 0.3e-9, 100e-12, 100e-12, 2e-9)
+    with pytest.raises(EdgeInputError, match="rising crossing"):
+        measure(time, current, 4e-9, PERIOD, 4, clock_rise=float("nan"))
+
+
 @pytest.mark.parametrize("band", [0, -0.3e-3, float("nan"), float("inf")])
 def test_tail_band_that_is_not_a_positive_current_fails(band):
     time = grid()
