@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # bench post scripts call python3, which must be the environment's
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all test pytest layout extract capm-drc signoff transient plots layout-plot bootstrap restart-hazard startup crossings shorted-laser dac-mismatch clean
+.PHONY: all test pytest layout extract capm-drc signoff transient plots layout-plot bootstrap restart-hazard startup crossings shorted-laser dac-mismatch step-study clean
 
 all: test
 
@@ -130,6 +130,15 @@ startup: $(VENV)/ready extract
 layout-plot: layout
 	klayout -zz -r layout/render.py -rd gds=$(LAYOUT)/core.gds -rd png=doc/layout.png \
 		-rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=900 -rd height=600
+
+# halve the largest step of every bench that reads an edge, at ss_cold and ff_hot, and compare the figures
+# The copies under build/step-study run the settled levels again at reltol 1e-4, set in their [spice]
+# options, because the default reltol lets a 31 mA level move by about 31 uA, as much as its tolerance.
+# STEP_STUDY_FLAGS can pick benches or corners (--bench, --corner) or the schematic core (--schematic).
+STEP_STUDY_FLAGS ?=
+
+step-study: $(VENV)/ready extract
+	$(PYTHON) -m cruvel.step_study $(STEP_STUDY_FLAGS)
 
 # run tran at the crossings of supply against process and of passives against transistors
 crossings: $(VENV)/ready extract

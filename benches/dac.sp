@@ -23,6 +23,7 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 .control
+set max_step = 5p
 save i(v.xload.vknee) v(xdut.xcore.tail) v(xdut.master)
 let steered = vector(16)
 let mean = vector(16)
@@ -34,7 +35,7 @@ while code < 16
   reset
 
   * run the clock 100 ns before the three measured periods
-  tran 20p 114n 0 20p
+  tran 20p 114n 0 $max_step
 
   * settled high and low levels of each period
   meas tran high1 avg i(v.xload.vknee) from=103.2n to=104n

@@ -41,9 +41,10 @@ Esnd nsink 0 xdut.xcore.xfn_source 0 1
 Xsn nsink sinkgate 0 0 sky130_fd_pr__nfet_01v8 w={sink_w} l={sink_l} nf={sink_nf} ad={sink_ad} as={sink_as} pd={sink_pd} ps={sink_ps}
 
 .control
+set max_step = 5p
 save i(v.xload.vknee) v(pdrain) v(psource) v(ndrain) v(nsource) @m.xfp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save v(psink) v(nsink) @m.xsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xsn.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10p 106n 0 20p
+tran 10p 106n 0 $max_step
 
 * operating point check: 1 mA pre-bias plus half of 30 mA
 meas tran laser_mean_a avg i(v.xload.vknee) from=102n to=106n

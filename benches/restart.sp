@@ -24,8 +24,9 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 .control
+set max_step = 5p
 save i(v.xload.vknee)
-tran 10p 422n 0 20p
+tran 10p 422n 0 $max_step
 write restart.raw
 
 * laser low level in the first periods after the restart, code 0

@@ -32,7 +32,8 @@ Vos os 0 0
 Xoff od og os 0 sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15 nf=100 ad=165 as=194 pd=1033 ps=1238.8
 
 .control
-tran 5p 118n 0 20p
+set max_step = 5p
+tran 5p 118n 0 $max_step
 write tran.raw
 
 * laser and supply

@@ -36,6 +36,8 @@ TRAN_STOP = 118e-9
 
 PERIODS = 4
 
+TRANSIENT_MAX_STEP = 5e-12
+
 # Tail capacitance: read at 200 MHz, far above the coupling corner and below the poles
 TAIL_FREQUENCY = 200e6
 
@@ -459,7 +461,7 @@ Xload out vld laser_load
 
 .control
 save i(v.xload.vknee)
-tran 5p {TRAN_STOP * 1e9:g}n 0 20p
+tran 5p {TRAN_STOP * 1e9:g}n 0 {TRANSIENT_MAX_STEP * 1e12:g}p
 write transient.raw i(v.xload.vknee)
 .endc
 .end
