@@ -22,7 +22,10 @@ its rising edge. The pair steers the DAC current between the laser and a dummy p
 thick-oxide cascode. The laser's 1 mA pre-bias flows in a cell of its own, a thick cascode on vcas from out
 over a sink biased from a diode of its own (npre), so that no gate edge reaches it. A 10 x 10 um MIM from the
 laser-side switch drain (main) to out takes back the charge that the main cascode pushes into out as it turns
-on, and a 15 uA keeper holds the tail, so the pair's drains stay under 1.98 V at code 0. The bias block
+on, and a 15 uA keeper holds the tail, so the pair's drains stay under 1.98 V at code 0. Two 12 x 12 um MIMs
+neutralise the switches: the boot pair's output on the dummy side (bootn), which falls as the main gate rises,
+takes back through one of them the charge that the main switch's gate-drain capacitance puts on the main node
+before each rising edge, and the other does the same on the dummy side. The bias block
 derives every bias from the 100 uA reference. The datasheet (doc/datasheet.md) has the
 operating conditions, the pins, the supply order and the sequence for stopping and restarting the clock.
 
@@ -102,8 +105,9 @@ redraws the datasheet plots from the typical runs of the last `make signoff`, an
 drain on vdd, `make crossings` and `make shorted-laser` run the crossing corners and the overstress check with
 a shorted laser, `make dac-mismatch` runs the DAC's mismatch samples at ff_hot, `make restart-hazard`
 raises the code together with a clock restart, `make startup` brings up vld and then vdd with the clock running
-and times the laser swing (tt, ss_cold and ss_hot, about two minutes each), and `make capm-drc` runs the capm.10
-deck on the drawn core alone. Each of these fails when a signoff run in it fails, and `make transient`
+and times the laser swing (tt, ss_cold and ss_hot, about two minutes each), `make capm-drc` runs the capm.10
+deck on the drawn core alone, and `make step-study` halves the largest time step of every bench that reads an
+edge at ss_cold and ff_hot and prints each figure's change against its tolerance (about an hour, outside CI). Each of these fails when a signoff run in it fails, and `make transient`
 draws its plot first. A row that misses fails `signoff sim`, even when the row is pending.
 
 ## Layout of the project
@@ -111,7 +115,7 @@ draws its plot first. A row that misses fails `signoff sim`, even when the row i
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block: limiter, follower, steering, dac, bias, core and the top, cruvel |
-| benches/ | ngspice decks: tran, ac, dac, headroom, restart, core, shorted and startup, with the shared sources and laser load, and the configurations of the crossings and of the records run outside CI |
+| benches/ | ngspice decks: tran, ac, dac, codes, headroom, restart, core, shorted, startup and the model's main-node block run, with the shared sources and laser load, and the configurations of the crossings and of the records run outside CI |
 | layout/ | Magic scripts for the follower, steering, DAC and core cells, the layout picture script |
 | rules/ | the project's KLayout deck for capm.10 |
 | cruvel/ | Python: raw file reader, edge, bandwidth and overstress extractors, the model, its bench and the depth demodulation, finger merge, KLayout deck run and marker report check, plots |

@@ -633,3 +633,22 @@ ss_cold --schematic`).
 `signoff sim` refuses build/layout/core.spice ("not an extraction of this cell") as soon as the steering
 schematic gains devices that the drawn core lacks, so no bench runs on the extracted core between a schematic
 change and its redraw. Redraw the cell in the same change, or run with `--schematic` until it lands.
+
+## Neutralisation MIMs open after the GDS round trip
+
+The first drawing of the two neutralisation MIMs passed Magic's own extraction but failed LVS in `signoff run
+signoff/core.toml --only drc,lvs`: both top plates were nets of their own, and capm.2b_a and capm.11 flagged the
+plates 1.1 um from the gp and gn bars. Two causes. The bootp and bootn routes met each top plate in its outer
+0.3 um, while the contact read back from GDS starts at the via3 cuts, so they now run 4 um into the plate. The
+stack that takes bootp and bootn from met2 to met4 was 0.3 um square, under the 0.32 um at which a via3 writes a
+cut, so it is now 0.4 um. The MIMs sit 0.1 um higher, at the one height that keeps 1.2 um of bottom plate and
+1.34 um of MIM to both the gate bar and the middle tie.
+
+## Off DAC gates under vss at ff_hot
+
+At ff_hot the supply is 1.98 V, so a node that dips 2 mV under vss puts a 1.8 V device over the limit. An off
+bit's gate is held at vss by a 4 um pull-down, and at each clock edge the tail's swing couples through the off
+units' gate-drain overlap into it: 2.6 mV under vss at code 1 and 19 mV at code 7 on the extracted core, so the
+pass gate's pfet saw 1.9845 V from drain to body and the row overstress_code1 missed by 2.5 mV (`signoff sim
+signoff/cruvel.toml codes --corner ff_hot`, commit 72ee13d). In a copy with the pull-down at 40 um, code 1 still
+read 1.9821 V, and at 80 um 1.9816 V, inside the solver's tolerance.
