@@ -48,5 +48,7 @@ XM3 vdac bit gate vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.
 XM4 vdac bitn gate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=8.58 ps=8.58
 
 * pull-down when off
-XM5 gate bitn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* wide to hold the off gate within 2 mV of vss against the tail's coupling at the clock edges,
+* because ff_hot's 1.98 V supply is the devices' limit and any dip overstresses XM4 and XM5
+XM5 gate bitn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=10 ad=11.6 as=13.9 pd=42.9 ps=51.5
 .ends dac_switch

@@ -367,20 +367,30 @@ proc gate_switch {xs ys bit} {
     device sky130_fd_pr__pfet_01v8 [expr {$xs + 4.0}] $ys {w 4 l 0.15 nf 1 botc 0 viagb 100}
     device sky130_fd_pr__pfet_01v8_lvt [expr {$xs + 8.5}] $ys {w 8 l 0.35 nf 1 botc 0 viagb 100}
     device sky130_fd_pr__nfet_01v8_lvt [expr {$xs + 13.5}] $ys {w 8 l 0.15 nf 2 viagr 100}
-    device sky130_fd_pr__nfet_01v8 [expr {$xs + 18.0}] $ys {w 4 l 0.15 nf 1 botc 0 viagb 100}
+    device sky130_fd_pr__nfet_01v8 [expr {$xs + 19.5}] $ys {w 8 l 0.15 nf 10 viagb 100}
 
     # connect the strips to the bitn, gate and vdac tracks
     rect metal2 [expr {$xs - 0.42}] [expr {$ys - 0.58}] [expr {$xs + 3.98}] [expr {$ys - 0.32}]
-    rect metal2 [expr {$xs + 8.62}] [expr {$ys - 0.13}] [expr {$xs + 17.98}] [expr {$ys + 0.13}]
-    foreach {x y} {-0.22 -0.45  3.78 -0.45  8.82 0  13.02 0  13.98 0  17.78 0  8.18 0.45  13.5 0.45} {
+    rect metal2 [expr {$xs + 8.62}] [expr {$ys - 0.13}] [expr {$xs + 21.62}] [expr {$ys + 0.13}]
+    foreach {x y} {-0.22 -0.45  3.78 -0.45  8.82 0  13.02 0  13.98 0  8.18 0.45  13.5 0.45} {
         set x [expr {$xs + $x}]
         set y [expr {$ys + $y}]
         rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
         via1_at $x $y
     }
 
-    # tie the inverter and pull-down sources to their rings
-    foreach {x y} {0.22 -1.6  4.22 -2.7  18.22 -2.7} {
+    # put the pull-down's drains on the gate track and its sources on a vss strap
+    set x_pull [expr {$xs + 19.5}]
+    for {set k 0} {$k <= 10} {incr k} {
+        set x [expr {$x_pull + ($k - 5) * 0.48}]
+        set y [expr {$k % 2 ? $ys : $ys - 1.0}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        via1_at $x $y
+    }
+    rect metal2 [expr {$x_pull - 2.6}] [expr {$ys - 1.2}] [expr {$x_pull + 2.6}] [expr {$ys - 0.8}]
+
+    # tie the inverter sources to their rings
+    foreach {x y} {0.22 -1.6  4.22 -2.7} {
         set x [expr {$xs + $x}]
         rect metal1 [expr {$x - 0.115}] [expr {$ys + $y}] [expr {$x + 0.115}] [expr {$ys - 1.0}]
     }
@@ -390,22 +400,31 @@ proc gate_switch {xs ys bit} {
     lassign $::y_vdd_rail vdd1 vdd2
     set y_vss [expr {($vss1 + $vss2) / 2.0}]
     set y_vdd [expr {($vdd1 + $vdd2) / 2.0}]
-    foreach {x y_ring y_rail} [list 0 -1.6 $y_vss  4.0 -2.6 $y_vdd  8.5 -4.6 $y_vdd  14.55 -4.6 $y_vss  18.0 -2.6 $y_vss] {
+    foreach {x y_ring y_rail} [list 0 -1.6 $y_vss  4.0 -2.6 $y_vdd  8.5 -4.6 $y_vdd  14.55 -4.6 $y_vss  19.5 -4.7 $y_vss] {
         set x [expr {$xs + $x}]
         rect metal1 [expr {$x - 0.2}] [expr {$ys + $y_ring}] [expr {$x + 0.2}] [expr {$y_rail - 0.2}]
         via1_at $x $y_rail
     }
 
+    # drop the pull-down's vss strap to the rail
+    rect metal2 [expr {$x_pull + 2.2}] $vss2 [expr {$x_pull + 2.6}] [expr {$ys - 0.8}]
+
     # take the gate pads up to the bit and bitn tracks
     set y_bit [expr {$ys + 6.0}]
     set y_bitn [expr {$ys + 6.8}]
     rect metal2 [expr {$xs - 0.3}] [expr {$y_bit - 0.2}] [expr {$xs + 13.94}] [expr {$y_bit + 0.2}]
-    rect metal2 [expr {$xs + 1.8}] [expr {$y_bitn - 0.2}] [expr {$xs + 18.2}] [expr {$y_bitn + 0.2}]
-    foreach {x y_pad y_track} [list 0 1.0 $y_bit  4.0 2.0 $y_bit  13.74 4.2 $y_bit  8.5 4.0 $y_bitn  18.0 2.0 $y_bitn] {
+    rect metal2 [expr {$xs + 1.8}] [expr {$y_bitn - 0.2}] [expr {$x_pull + 3.2}] [expr {$y_bitn + 0.2}]
+    foreach {x y_pad y_track} [list 0 1.0 $y_bit  4.0 2.0 $y_bit  13.74 4.2 $y_bit  8.5 4.0 $y_bitn] {
         set x [expr {$xs + $x}]
         rect metal1 [expr {$x - 0.15}] [expr {$ys + $y_pad}] [expr {$x + 0.15}] [expr {$y_track + 0.2}]
         via1_at $x $y_track
     }
+
+    # join the pull-down's top and bottom gate pads to bitn
+    rect metal1 [expr {$x_pull - 1.825}] [expr {$ys + 4.16}] [expr {$x_pull + 3.0}] [expr {$ys + 4.39}]
+    rect metal1 [expr {$x_pull - 2.305}] [expr {$ys - 4.39}] [expr {$x_pull + 3.0}] [expr {$ys - 4.16}]
+    rect metal1 [expr {$x_pull + 2.7}] [expr {$ys - 4.39}] [expr {$x_pull + 3.0}] [expr {$y_bitn + 0.2}]
+    via1_at [expr {$x_pull + 2.85}] $y_bitn
 
     # jump the inverter's output up to bitn
     rect metal1 [expr {$xs + 1.8}] [expr {$ys - 0.6}] [expr {$xs + 2.2}] [expr {$y_bitn + 0.2}]
@@ -436,7 +455,7 @@ foreach bit {3 2 1 0} i {0 1 2 3} {
     set switch_x($bit) $xs
     set bit_x($bit) [gate_switch $xs $y_switch $bit]
 }
-set switch_right [expr {$switch_x(0) + 19.5}]
+set switch_right [expr {$switch_x(0) + 23.5}]
 
 # lay the supply rails and the shared vdac line of the switches
 lassign $y_vss_rail y1 y2

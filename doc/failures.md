@@ -633,3 +633,27 @@ ss_cold --schematic`).
 `signoff sim` refuses build/layout/core.spice ("not an extraction of this cell") as soon as the steering
 schematic gains devices that the drawn core lacks, so no bench runs on the extracted core between a schematic
 change and its redraw. Redraw the cell in the same change, or run with `--schematic` until it lands.
+
+## Off DAC gate lines below vss at ff_hot
+
+At ff_hot the supply is 1.98 V, the limit of the 1.8 V devices, so an off gate line leaves no room below vss.
+At every clock edge the tail swings and couples through the off units' gate-drain overlap into their gate
+line, which the pull-down of the gate switch (XM5 of dac_switch, W 4 um) held only loosely. The b3 line, with
+eight units on it, dipped 4.5 mV below vss at code 1 and 19 mV at code 7. The b3 pass-gate pfet then saw
+1.9845 V from drain to body and its pull-down as much from gate to source, and overstress_code1 missed by
+2.5 mV on the extracted core. The pull-down is now W 80 um at L 0.15 um in 10 fingers of 8 um, as tall as the
+pass-gate pfet beside it, and the b3 line dips 1.3 mV at code 1. A scratch run of the extracted netlist with
+the pull-down at W 40 um in 4 fingers still left code 1 at 1.9821 V, over the 1.98198 V threshold.
+
+| Code | Worst voltage before (V) | After (V) | Worst device after |
+|---|---|---|---|
+| 0 | 1.9812 | 1.9806 | b3 pass-gate pfet, drain to body |
+| 1 | 1.9845 | 1.9816 | b3 pull-down, gate to drain at the first clock edge (2.2 ns) |
+| 7 | 1.9989 | 1.9869 | b3 pass-gate pfet, drain to body |
+| 15 | 1.9806 | 1.9810 | b3 pass-gate pfet, gate to body |
+
+Code 7, which has no row, still exceeds 1.98 V. There b3 is the only off bit and its line dips 6.9 mV at the
+edges.
+
+Figures from `signoff sim signoff/cruvel.toml codes --corner ff_hot` on the extracted core (limiter and bias
+on their schematics), before on commit 72ee13d and after with the wider pull-down.
