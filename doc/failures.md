@@ -644,11 +644,26 @@ stack that takes bootp and bootn from met2 to met4 was 0.3 um square, under the 
 cut, so it is now 0.4 um. The MIMs sit 0.1 um higher, at the one height that keeps 1.2 um of bottom plate and
 1.34 um of MIM to both the gate bar and the middle tie.
 
-## Off DAC gates under vss at ff_hot
+## Off DAC gate lines below vss at ff_hot
 
-At ff_hot the supply is 1.98 V, so a node that dips 2 mV under vss puts a 1.8 V device over the limit. An off
-bit's gate is held at vss by a 4 um pull-down, and at each clock edge the tail's swing couples through the off
-units' gate-drain overlap into it: 2.6 mV under vss at code 1 and 19 mV at code 7 on the extracted core, so the
-pass gate's pfet saw 1.9845 V from drain to body and the row overstress_code1 missed by 2.5 mV (`signoff sim
-signoff/cruvel.toml codes --corner ff_hot`, commit 72ee13d). In a copy with the pull-down at 40 um, code 1 still
-read 1.9821 V, and at 80 um 1.9816 V, inside the solver's tolerance.
+At ff_hot the supply is 1.98 V, the limit of the 1.8 V devices, so an off gate line leaves no room below vss.
+At every clock edge the tail swings and couples through the off units' gate-drain overlap into their gate
+line, which the pull-down of the gate switch (XM5 of dac_switch, W 4 um) held only loosely. The b3 line, with
+eight units on it, dipped 4.5 mV below vss at code 1 and 19 mV at code 7. The b3 pass-gate pfet then saw
+1.9845 V from drain to body and its pull-down as much from gate to source, and overstress_code1 missed by
+2.5 mV on the extracted core. The pull-down is now W 80 um at L 0.15 um in 10 fingers of 8 um, as tall as the
+pass-gate pfet beside it, and the b3 line dips 1.3 mV at code 1. A scratch run of the extracted netlist with
+the pull-down at W 40 um in 4 fingers still left code 1 at 1.9821 V, over the 1.98198 V threshold.
+
+| Code | Worst voltage before (V) | After (V) | Worst device after |
+|---|---|---|---|
+| 0 | 1.9812 | 1.9806 | b3 pass-gate pfet, drain to body |
+| 1 | 1.9845 | 1.9816 | b3 pull-down, gate to drain at the first clock edge (2.2 ns) |
+| 7 | 1.9989 | 1.9869 | b3 pass-gate pfet, drain to body |
+| 15 | 1.9806 | 1.9810 | b3 pass-gate pfet, gate to body |
+
+Code 7, which has no row, still exceeds 1.98 V. There b3 is the only off bit and its line dips 6.9 mV at the
+edges.
+
+Figures from `signoff sim signoff/cruvel.toml codes --corner ff_hot` on the extracted core (limiter and bias
+on their schematics), before on commit 72ee13d and after on commit 01d6af7.
