@@ -23,7 +23,8 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 .control
-set max_step = 5p
+* The step study moved the spread of the rising delays by 0.68 ps at 5 ps, so the step is 2.5 ps.
+set max_step = 2.5p
 * code 0 is run for the overstress check only
 foreach code 0 1 7 15
   * restart from the balanced operating point at this code

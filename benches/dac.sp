@@ -23,7 +23,8 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 .control
-set max_step = 5p
+* The step study moved the low codes' peaks by up to 0.14% of their level at 5 ps, so the step is 2.5 ps.
+set max_step = 2.5p
 save i(v.xload.vknee) v(xdut.xcore.tail) v(xdut.master)
 let steered = vector(16)
 let mean = vector(16)

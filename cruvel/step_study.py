@@ -61,8 +61,17 @@ SPICE_OPTIONS = 'options = "method=gear"'
 
 TIGHT_OPTIONS = f'options = "method=gear reltol={TIGHT_RELTOL}"'
 
+# depth: 0.5 ps of pulse centre as distance, c * 0.5 ps / 2
+DEPTH_TOLERANCE_MM = 0.075
+
 # Tolerance kinds: (bench, figure, kind), first match wins, shell patterns
 KINDS = (
+    ("codes", "*_delay_ps_*", "delay"),
+    ("codes", "centre_ps_*", "delay"),
+    ("codes", "overshoot_pct_*", "overshoot"),
+    ("codes", "min_ma_*", "minimum"),
+    ("codes", "min_spread_ma", "minimum"),
+    ("codes", "depth_offset_mm_*", "depth"),
     ("*", "*fall_tail*_ps", "edge"),
     ("*", "*dcd*_ps", "duty"),
     ("*", "*delay*_ps", "delay"),
@@ -96,6 +105,7 @@ LEGEND = {
     "overshoot": "0.1 percentage points",
     "peak": "0.1% of its settled level",
     "minimum": "10 uA",
+    "depth": f"{DEPTH_TOLERANCE_MM} mm, the depth of 0.5 ps of pulse centre",
     "settled": f"0.1% of the figure, both runs at reltol {TIGHT_RELTOL}",
 }
 
@@ -150,16 +160,21 @@ def needs_tight(bench):
 
 def tolerance(kind, figure, value, figures, index=0):
     """Largest change that a figure of a kind may show, in the figure's unit."""
+    unit_name = re.sub(r"_\d+$", "", figure)
     if kind in ("edge", "settled"):
         return (0.01 if kind == "edge" else 0.001) * abs(value)
     if kind in ("delay", "duty"):
-        if not figure.endswith("_ps"):
+        if not unit_name.endswith("_ps"):
             raise StudyError(f"{figure}: a {kind} figure must be in ps")
         return 0.5 if kind == "delay" else 1.0
     if kind == "overshoot":
-        if not figure.endswith("_pct"):
+        if not unit_name.endswith("_pct"):
             raise StudyError(f"{figure}: an overshoot figure must be in %")
         return 0.1
+    if kind == "depth":
+        if not unit_name.endswith("_mm"):
+            raise StudyError(f"{figure}: a depth figure must be in mm")
+        return DEPTH_TOLERANCE_MM
     if kind == "peak":
         level = figure.replace("peak", "high", 1)
         if level not in figures or len(figures[level]) <= index:
@@ -167,7 +182,7 @@ def tolerance(kind, figure, value, figures, index=0):
         return 0.001 * abs(figures[level][index])
     if kind == "minimum":
         for suffix, amount in MINIMUM_TOLERANCE.items():
-            if figure.endswith(suffix):
+            if unit_name.endswith(suffix):
                 return amount
         raise StudyError(f"{figure}: a minimum must be in A, mA or uA")
     raise StudyError(f"{figure}: unknown kind {kind}")

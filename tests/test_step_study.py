@@ -61,6 +61,11 @@ def test_deck_without_exactly_one_step_line_fails(text):
         ("dac", "error_pct", None),
         ("codes", "delay_code_1_ps", "delay"),
         ("codes", "laser_min_ma", "minimum"),
+        ("codes", "rise_delay_ps_1", "delay"),
+        ("codes", "centre_ps_15", "delay"),
+        ("codes", "overshoot_pct_7", "overshoot"),
+        ("codes", "min_ma_1", "minimum"),
+        ("codes", "depth_offset_mm_1", "depth"),
         ("model", "rise_transistor_ps", "edge"),
         ("model", "rise_error_pct", None),
         ("headroom", "margin_mv", None),
@@ -78,6 +83,15 @@ def test_tolerances_follow_the_test_conditions():
     assert tolerance("minimum", "laser_min_ma", 0.7, {}) == pytest.approx(0.01)
     assert tolerance("settled", "swing_ma", 30.0, {}) == pytest.approx(0.03)
     assert tolerance("peak", "peak_ma_1", 3.8, {"high_ma_1": [3.0]}) == pytest.approx(0.003)
+
+
+def test_figures_of_one_code_keep_their_unit():
+    assert tolerance("delay", "rise_delay_ps_1", 447.0, {}) == 0.5
+    assert tolerance("overshoot", "overshoot_pct_15", 0.07, {}) == 0.1
+    assert tolerance("minimum", "min_ma_7", 0.97, {}) == pytest.approx(0.01)
+    assert tolerance("depth", "depth_offset_mm_1", -3.3, {}) == pytest.approx(0.075)
+    with pytest.raises(StudyError, match="mm"):
+        tolerance("depth", "depth_offset_ps_1", 3.3, {})
 
 
 def test_figure_in_an_unexpected_unit_fails():
