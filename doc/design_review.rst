@@ -5,11 +5,11 @@ The plan was reviewed before any circuit was drawn. The review worked concrete c
 (headroom, range, stability and start-up at the worst corner, with real loads) and reported only faults it
 could show. A later read of the plan added two cases about the test conditions and the clock restart, a pass
 over the plan of the drawn core added R10 to R17, and the model added R18. A review of the drawn core and the
-model added R19 to R27, and a review of the plan for the falling-edge pre-emphasis and the whole IP drawn added
-R28 to R32. This table keeps every finding with the fix that was taken and the test or run that covers it. A run
+model added R19 to R27, a review of the plan for the falling-edge pre-emphasis and the whole IP drawn added
+R28 to R32, and a review of the landed gate drive and of the plan for output cells added R33 to R41. This table keeps every finding with the fix that was taken and the test or run that covers it. A run
 named ``BENCH at CORNER`` is ``signoff sim signoff/cruvel.toml BENCH --corner CORNER``, which simulates the core
 as drawn and extracted and the limiter and bias cell as schematics. Run A is ``signoff run
-signoff/cruvel.toml`` on commit bf48c51, as in the datasheet.
+signoff/cruvel.toml`` on commit RUNA, and runs C and S1 and S2 are those of the datasheet.
 
 Findings
 --------
@@ -275,6 +275,72 @@ Findings
      - Each limiter output's route under 10 fF. The followers' inputs now sit at the core's bottom edge beside
        the DAC, about 7 fF of met2 from a centred limiter.
      - Covered by the later work that draws the whole IP; not built yet.
+   * - R33
+     - The transient benches ran at a 20 ps largest step, at which their edges are not converged (ss_cold
+       rise 108.2 ps at 20 ps, 114.3 ps at 5 ps), and the model's rise agreement held only through that error.
+     - serious
+     - Each bench's step is set by a step study with the tolerances of the test conditions: 5 ps for tran,
+       restart, headroom and the model's transient, 2.5 ps for dac and codes. The model has a main-node stage
+       (the cascode's current against the held main node, the main node's off-state capacitance), the dummy
+       switch's own curve and the main gate's share of the main node's swing, and prints its fall and its
+       switch current's rise against the transistors'.
+     - ``make step-study`` (runs S1 and S2 of the datasheet); the rows model_agreement (rise 7.8, 6.8, 1.9 and
+       10.3% at tt, ss_cold, ss_hot and ff_hot in run A) and model_fall_agreement (0.9, 11.8, 28.3 and 4.8%,
+       missed at ss_hot after three recorded attempts and in the pending list); switch current rise 2.0,
+       16.6, 15.8 and 2.1%.
+   * - R34
+     - gp's rise coupled through the main switch into the main node and starved the 1 mA pre-bias in the main
+       cascode, so the laser dipped to 0.39 mA at code 1 (tt).
+     - serious
+     - The pre-bias flows in a cell of its own, a thick cascode on vcas from out over a sink on npre, with no
+       switch below it. A MIM from the main node to out takes back the main cascode's turn-on charge, and
+       two MIMs from bootn to the main node and from bootp to the dummy node neutralise the switches'
+       gate-drain capacitance.
+     - The codes bench and the row pre_bias_floor (run A); the planted fault prebias_on_main, which ties the
+       cell back to the main node (0.836 mA at code 1, tt).
+   * - R35
+     - One pair sized for 31 mA gives every code the same main-node and tail charge, so the low codes' pulses
+       come late and overshoot.
+     - serious
+     - Output cells in proportion to each bit's current.
+     - Covered by the later output-cell work; not built yet. The codes bench prints the delays, pulse centre
+       and overshoot per code (run A), and the finding stands in the pending list.
+   * - R36
+     - The fall tail was read into the next rising edge, where the dip of R34 left the 0.3 mA band.
+     - lesser
+     - The tail is read only until the input's next rising zero crossing.
+     - tests/test_edges.py (a synthetic fall followed by a dip before the next edge).
+   * - R37
+     - A tail with no current floated and let the lvt drains rise over 1.98 V at code 0.
+     - serious
+     - A 15 uA keeper on the tail from npre. At ff_hot the off DAC gates dipped under vss at the edges, so each
+       gate switch's pull-down is 80 um wide.
+     - The codes bench's overstress check at codes 0, 1 and 15 at every corner (rows overstress_code0, 1 and
+       15, run A) and with the shorted laser (run C). Code 7, which has no row, exceeds 1.98 V at ff_hot (see
+       the datasheet).
+   * - R38
+     - A switch with no current carries less gate charge, so the low codes' gates slew faster and cross earlier.
+     - serious
+     - A share of each follower sink switched with the bits.
+     - Covered by the later output-cell work; not built yet, in the pending list.
+   * - R39
+     - With the pre-bias out of the main cascode each fall ends in subthreshold, so the fall tail and the
+       pre-bias floor cannot both hold with the emphasis off.
+     - serious
+     - The pre-bias row holds and the fall tail stands pending with its figure.
+     - tran in run A (492.6 to 643.2 ps, pending); the output cells and the pre-emphasis, which is sized on
+       them, cover the rest and are not built yet.
+   * - R40
+     - Off cells' cascodes hang their main nodes on out at the slow corners.
+     - lesser
+     - Carried in the bandwidth budget.
+     - Covered by the later output-cell work; not built yet, in the pending list.
+   * - R41
+     - A 1% tolerance cannot hold for figures near zero.
+     - lesser
+     - Absolute tolerances for delays, pulse centre, duty-cycle distortion, overshoot, the laser's minimum
+       and depth offsets, and settled levels compared at reltol 1e-4.
+     - tests/test_step_study.py; ``make step-study``.
 
 Lesser findings
 ---------------

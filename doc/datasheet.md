@@ -307,31 +307,31 @@ tolerance (it fails above 1.98198 V).
 ## Crossings and a shorted laser
 
 Run C runs tran, with its overstress check, at the crossings of the specification's ranges, and the same check
-with the laser shorted (knee and resistance at zero, so out sits between 2.84 and 3.66 V).
+at codes 0, 1 and 15 with the laser shorted (knee and resistance at zero, so out sits between 2.83 and 3.65 V).
 
 | Crossing | Rise | Fall | DCD | Swing | Settled gate swing | Off branch | Overshoot | Fall tail | Peak lvt drain | Worst 1.8 V device |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C, vdd 1.98 V, vld 3.6 V, high passives | 67.2 ps | 126.2 ps | 31.0 ps | 30.41 mA | 0.623 V | 0.000% | 2.61% | 1922 ps | 1.64 V | 1.9802 V |
-| ff, 85 C, vdd 1.62 V, vld 3.0 V, low passives | 136.3 ps | 157.5 ps | 11.5 ps | 29.23 mA | 0.453 V | 0.265% | 0.03% | 434 ps | 1.38 V | 1.62 V |
-| ss, -40 C, vdd 1.62 V, vld 3.0 V, low passives | 86.9 ps | 129.7 ps | 10.0 ps | 29.73 mA | 0.469 V | 0.000% | 0.23% | 396 ps | 1.23 V | 1.62 V |
-| ff, 85 C, vdd 1.98 V, vld 3.6 V, high passives | 92.6 ps | 146.1 ps | 27.6 ps | 30.33 mA | 0.607 V | 0.004% | 0.38% | 432 ps | 1.87 V | 1.9805 V |
-| ff_hot, laser shorted | | | | | | | | | | 1.9806 V |
+| ss, -40 C, vdd 1.98 V, vld 3.6 V, high passives | 60.8 ps | 122.9 ps | 36.3 ps | 30.39 mA | 0.622 V | 0.000% | 1.86% | 445 ps | 1.60 V | 1.9806 V |
+| ff, 85 C, vdd 1.62 V, vld 3.0 V, low passives | 145.1 ps | 160.7 ps | 17.7 ps | 29.23 mA | 0.452 V | 0.251% | 0.03% | 543 ps | 1.36 V | 1.62 V |
+| ss, -40 C, vdd 1.62 V, vld 3.0 V, low passives | 88.5 ps | 125.4 ps | 13.9 ps | 29.71 mA | 0.467 V | 0.000% | 0.16% | 453 ps | 1.20 V | 1.63 V |
+| ff, 85 C, vdd 1.98 V, vld 3.6 V, high passives | 97.1 ps | 144.3 ps | 35.5 ps | 30.30 mA | 0.606 V | 0.004% | 0.35% | 529 ps | 1.82 V | 1.9809 V |
+
+With the laser shorted at ff_hot the worst 1.8 V device reads 1.9806 V at code 0, 1.9816 V at code 1 and
+1.9810 V at code 15, each a DAC gate switch's pass-gate pfet or pull-down at a clock edge.
 
 The specification's rows (swing, rise, fall and duty-cycle distortion) hold at every crossing, and no 1.8 V
 device exceeds the overstress check's 1.98198 V. The settled gate swing misses the project's 0.50 V at fast, hot
 and low supply, where the limiter pair does not switch fully, and at slow, cold and low passives, while the off
-branch stays under 0.5%. The fall tail misses 400 ps at three crossings. At slow, cold, high supply and high
-passives the low level ripples at the edge of the 0.3 mA band, so in three of the four periods the current
-enters the band for good only at the end of the half period (1922 ps), and in the fourth after 402 ps. These
-misses are in the pending list. At fast, hot and high passives the lvt drain peaks at 1.87 V, over the plan's
-1.8 V budget though under the device's 1.98 V, because vcas grows with the poly sheet.
+branch stays under 0.5%. The fall tail misses 400 ps at every crossing, as at the corners. These misses are in
+the pending list. At fast, hot and high passives the lvt drain peaks at 1.82 V, over the plan's 1.8 V budget
+though under the device's 1.98 V, because vcas grows with the poly sheet.
 
 ## Layout
 
 The core is one cell of 452.5 x 250 um (113130 um2), drawn by layout/core.tcl from three cells placed with the
 kit's device generators: the followers (layout/follower.tcl, the N side mirrored), the steering pair with the
-pre-bias sink (layout/steering.tcl) and the DAC (layout/dac.tcl). `make layout` writes build/layout/core.mag and
-core.gds. Run B passes DRC with zero errors in the kit's KLayout deck and Magic's rules, LVS matches (73 devices,
+pre-bias cell, the keeper and three MIMs (layout/steering.tcl) and the DAC (layout/dac.tcl). `make layout` writes build/layout/core.mag and
+core.gds. Run B passes DRC with zero errors in the kit's KLayout deck and Magic's rules, LVS matches (78 devices,
 19 ports), and the project's deck for the kit's rule capm.10 finds no marker. The planted MIM fault gives 2812
 markers in the same run.
 
@@ -341,14 +341,15 @@ markers in the same run.
 |---|---|
 | Followers | M1 in its own deep n-well with a p-well tap on its source, M2 native, the two sink halves, and eleven 30 x 30 um MIM units beside the devices, only met3 under any MIM; device rows and the in and boot pins beside the DAC |
 | Switching pair and cascodes | 10 um fingers, nf 100 each, columns in ABBA order, main and dummy wiring mirrored, out and vld as met4 bars under met5 |
-| Pre-bias sink | W 57 um at L 0.5 um beside the lvt row, its gate (npre) brought to the core's bottom edge |
-| DAC | 4 x 4 common-centroid array with the vdac master in a unit's place, dummies around it, gate lines in the channels |
+| Pre-bias cell | a thick cascode (W 30 um) on vcas from out and its sink (W 57 um at L 0.5 um) side by side in an annex right of the pair, the sink's gate (npre) brought down the core's right margin |
+| Keeper and MIMs | the 15 uA tail keeper and the 10 x 10 um MIM from the main node to out below the annex; the two 12 x 12 um neutralisation MIMs side by side in the gap between the pair's halves, bootp and bootn brought up mirrored met4 routes from the followers |
+| DAC | 4 x 4 common-centroid array with the vdac master in a unit's place, dummies around it, gate lines in the channels; each bit's gate switch with an 80 um pull-down |
 
 The follower pins (inp, inn, bootp, bootn) sit on met2 at the core's bottom edge, 145.5, 307.0, 143.0 and
 309.5 um from its left edge, so a limiter centred below the core reaches each within about 7 fF of wire on met2. That
 estimate takes 0.079 fF per um from a Magic extraction of a trial route drawn while the followers were redrawn,
 which is not part of the project. The core carries the extracted capacitance of its wiring
-(7513 fF in run B) and a linear capacitance of about 21 fF for each follower's p-well over its deep n-well.
+(7716 fF in run B) and a linear capacitance of about 21 fF for each follower's p-well over its deep n-well.
 
 The extraction has no resistance, so the return paths were worked out from the drawn metal (sheet resistances
 of the kit's Magic technology file, met3 0.047 ohm per square) on the DAC, steering pair and vss bus as they
