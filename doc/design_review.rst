@@ -372,6 +372,6 @@ Lesser findings
        (``depth_error_burst_pct``, within 0.008% of the range of the settled record in run A).
    * - The supply-order start-up needs several hundred nanoseconds after vdd for the laser swing, set by vcas
        charging its decoupling, which the datasheet did not state.
-     - ``make startup`` (run F of the datasheet: 1.15 to 1.77 us from vdd at 90%); the datasheet states it.
+     - ``make startup`` (run F of the datasheet: 1.14 to 1.75 us from vdd at 90%); the datasheet states it.
    * - The headroom bench read M1's gate at the limiter output, ahead of its 440 ohm resistor.
      - The resistor is gone, so M1's gate is the limiter output.

@@ -61,10 +61,10 @@ when the swing first holds.
 
 | Figure | tt | ss_cold | ss_hot | Unit |
 |---|---|---|---|---|
-| Time from vdd at 90% to a swing of 27 mA | 1.15 | 1.21 | 1.77 | us |
-| vcas at that time | 1.59 | 1.65 | 1.80 | V |
+| Time from vdd at 90% to a swing of 27 mA | 1.14 | 1.20 | 1.75 | us |
+| vcas at that time | 1.58 | 1.64 | 1.79 | V |
 | vcas 6 us into the run | 2.40 | 2.50 | 2.47 | V |
-| Swing at the end of the run | 30.18 | 29.55 | 29.04 | mA |
+| Swing at the end of the run | 30.12 | 29.50 | 29.01 | mA |
 
 The switch gates are AC-coupled, so when the clock stops both gates settle to their common bias and the laser
 carries half the set current. Follow this sequence:
@@ -75,7 +75,7 @@ carries half the set current. Follow this sequence:
 
 The restart bench follows this sequence from a static input (inp low) and is held by two rows of the project's
 configuration (run A: swing at least 29.07 mA, duty-cycle distortion at most 33.0 ps). If you raise the code
-together with the clock restart (run H, tt), the low level is 1.157 mA 50 ns after the restart and 1.025 mA after
+together with the clock restart (run H, tt), the low level is 1.172 mA 50 ns after the restart and 1.085 mA after
 100 ns, against 1.005 and 1.004 mA in the stated sequence (run A, tt).
 
 ## Modulation
@@ -138,14 +138,14 @@ capacitance no longer loads the output.
 
 | Corner | Limiter output, bootstrapped | Limiter output, drain on vdd | Ratio | Laser, bootstrapped | Laser, drain on vdd | Unit |
 |---|---|---|---|---|---|---|
-| tt | 2979 | 2917 | 1.02 | 1673 | 1633 | MHz |
-| ss_cold | 2734 | 2646 | 1.03 | 1474 | 1400 | MHz |
-| ss_hot | 2492 | 2454 | 1.02 | 1245 | 1192 | MHz |
-| ff_hot | 3292 | 3251 | 1.01 | 1714 | 1744 | MHz |
+| tt | 2998 | 2861 | 1.05 | 1688 | 1550 | MHz |
+| ss_cold | 2767 | 2562 | 1.08 | 1489 | 1290 | MHz |
+| ss_hot | 2515 | 2422 | 1.04 | 1251 | 1110 | MHz |
+| ff_hot | 3303 | 3219 | 1.03 | 1720 | 1669 | MHz |
 
 The ratio of 1.25 that the design aimed at is missed. A smaller M2 with a pmos source into M1's drain gave 0.69
 at ss_hot, because the whole transient load current still passes through M2 (see the design failures). The
-extracted core reaches 1037 MHz at ss_hot against 1245 MHz on the schematic core, so the drawn wiring, not the
+extracted core reaches 1044 MHz at ss_hot against 1251 MHz on the schematic core, so the drawn wiring, not the
 bootstrap, keeps the slow corner from the 1.2 GHz stretch goal.
 
 ## Current setting
