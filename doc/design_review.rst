@@ -9,7 +9,7 @@ model added R19 to R27, a review of the plan for the falling-edge pre-emphasis a
 R28 to R32, and a review of the landed gate drive and of the plan for output cells added R33 to R41. This table keeps every finding with the fix that was taken and the test or run that covers it. A run
 named ``BENCH at CORNER`` is ``signoff sim signoff/cruvel.toml BENCH --corner CORNER``, which simulates the core
 as drawn and extracted and the limiter and bias cell as schematics. Run A is ``signoff run
-signoff/cruvel.toml`` on commit RUNA, and runs C and S1 and S2 are those of the datasheet.
+signoff/cruvel.toml`` on commit 0e471a9, and runs C and S are those of the datasheet.
 
 Findings
 --------
@@ -284,7 +284,7 @@ Findings
        (the cascode's current against the held main node, the main node's off-state capacitance), the dummy
        switch's own curve and the main gate's share of the main node's swing, and prints its fall and its
        switch current's rise against the transistors'.
-     - ``make step-study`` (runs S1 and S2 of the datasheet); the rows model_agreement (rise 7.8, 6.8, 1.9 and
+     - ``make step-study`` (run S of the datasheet); the rows model_agreement (rise 7.8, 6.8, 1.9 and
        10.3% at tt, ss_cold, ss_hot and ff_hot in run A) and model_fall_agreement (0.9, 11.8, 28.3 and 4.8%,
        missed at ss_hot after three recorded attempts and in the pending list); switch current rise 2.0,
        16.6, 15.8 and 2.1%.

@@ -31,48 +31,53 @@ operating conditions, the pins, the supply order and the sequence for stopping a
 
 ## Results
 
-The core (followers, switching pair, cascodes, pre-bias sink and DAC) is drawn and extracted, and every row
-below is measured with the extracted core and the limiter and bias cell as schematics, by `signoff run
-signoff/cruvel.toml` on commit bf48c51, the model's rows by its model bench in the same run. The datasheet
-lists every figure at every corner with its run and its source.
+The core (followers, switching pair, cascodes, pre-bias cell, keeper and DAC) is drawn and extracted, and every
+row below is measured with the extracted core and the limiter and bias cell as schematics, by `signoff run
+signoff/cruvel.toml` on commit 0e471a9, the model's rows by its model bench in the same run. Every transient
+runs at a largest step that the step study (`make step-study`) shows converged. The datasheet lists every
+figure at every corner with its run and its source.
 
 | Row | Limit | Worst value | Corner | Bench |
 |---|---|---|---|---|
-| Bandwidth, 20 mA setting | 800 MHz min | 1037 MHz | ss_hot | ac |
-| Rise, 20 to 80%, 30 mA | 400 ps max | 147 ps | ss_hot | tran |
-| Fall, 80 to 20%, 30 mA | 400 ps max | 169 ps | ss_hot | tran |
-| Duty-cycle distortion | 120 ps max | 34.3 ps | ff_hot | tran |
+| Bandwidth, 20 mA setting | 800 MHz min | 1044 MHz | ss_hot | ac |
+| Rise, 20 to 80%, 30 mA | 400 ps max | 156 ps | ss_hot | tran |
+| Fall, 80 to 20%, 30 mA | 400 ps max | 175 ps | ss_hot | tran |
+| Duty-cycle distortion | 120 ps max | 40.8 ps | ff_hot | tran |
 | Laser current swing, 30 mA setting | 27 mA min | 29.0 mA | ss_hot | tran |
-| Code error against code times 2 mA | 10% max | 3.50% | ss_hot | dac |
-| Code error, 30 mismatch samples at tt | 10% max | 2.69% | tt | dac |
-| Smallest step between codes | 0 mA min | 1.67 mA | ss_hot | dac |
+| Code error against code times 2 mA | 10% max | 3.55% | ss_hot | dac |
+| Code error, 30 mismatch samples at tt | 10% max | 2.12% | tt | dac |
+| Smallest step between codes | 0 mA min | 1.68 mA | ss_hot | dac |
 | vdd current at typical | 30 mA max | 10.7 mA | tt | tran |
-| Follower M1 Vds minus Vdsat | 100 mV min | 265 mV | ss_cold | headroom |
-| Model rise time against transistors | 15% max | 14.8% | ss_cold | model |
-| Cyclic depth error, model (stretch) | 1% max | 1.12%, missed | tt | model |
+| Follower M1 Vds minus Vdsat | 100 mV min | 160 mV | ss_cold | headroom |
+| Model rise time against transistors | 15% max | 10.3% | ff_hot | model |
+| Cyclic depth error, model (stretch) | 1% max | 1.13%, missed | tt | model |
 
-The project holds its gate drive and edges to rows of its own in the same run:
+The project holds its gate drive, edges, pre-bias and device voltages to rows of its own in the same run:
 
 | Row | Limit | Worst value | Corner | Bench |
 |---|---|---|---|---|
-| Settled gate swing at the switch pair | 0.50 V min | 0.517 V | ss_hot | tran |
-| Off-branch current | 0.5% max | 0.092% | ss_hot | tran |
-| Laser overshoot, code 15 | 5% max | 0.68% | ff_hot | tran |
-| Fall tail | 400 ps max | 513 ps, missed | ss_hot | tran |
+| Settled gate swing at the switch pair | 0.50 V min | 0.516 V | ss_hot | tran |
+| Off-branch current | 0.5% max | 0.085% | ss_hot | tran |
+| Laser overshoot, code 15 | 5% max | 0.74% | ff_hot | tran |
+| Fall tail | 400 ps max | 643 ps, missed | ss_hot | tran |
+| Laser current minimum, codes 1, 7 and 15 | 0.9 mA min | 0.943 mA | ss_hot | codes |
+| Room under 1.98 V of the worst 1.8 V device, codes 0, 1 and 15 | 0 mV min | 0.38 mV (code 1) | ff_hot | codes |
 | Follower sink Vds minus Vdsat, slow corners | 50 mV min | 96 mV | ss_hot | headroom |
+| Model fall time against transistors | 15% max | 28.3%, missed | ss_hot | model |
 
-The fall tail misses at every corner and stands in the pending list (signoff/pending) with the misses of the
-crossings and the low codes' overshoot, so the verdict of `signoff run signoff/cruvel.toml` is SIGNOFF OPEN.
-The stretch rows of 1.2 GHz at the slow corners (1037 MHz at ss_hot) and of 1% depth error (1.08 to 1.12%) are
-missed and gate nothing. `signoff run signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match
-and zero markers of the project's capm.10 deck, and simulates the core alone.
+The fall tail and the model's fall miss and stand in the pending list (signoff/pending) with the misses of the
+crossings, the low codes' overshoot, a planted fault that the design no longer shows and the parts not built
+yet, so the verdict of `signoff run signoff/cruvel.toml` is SIGNOFF OPEN. The stretch rows of 1.2 GHz at the
+slow corners (1044 MHz at ss_hot) and of 1% depth error (1.09 to 1.13%) are missed and gate nothing. `signoff
+run signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and zero markers of the project's
+capm.10 deck, and simulates the core alone; it ends in SIGNOFF PASS.
 
 The model (cruvel/model.py) has the limiter's limiting, a two-pole (second-order) response from the input to
 the switch gates fitted to the limiter and core AC runs, each follower's falling slew, the switching pair with
-its tail node integrated through each edge, an output stage with the laser-off pole on rising and the on-state
+its tail node integrated through each edge, the main node integrated below the switch, an output stage with the laser-off pole on rising and the on-state
 pole on falling current, each code's DAC level, the pre-bias and a .noise estimate of the laser current noise.
 Its bench runs the block simulations at the corner of the run through signoff, fits the model, compares its
-rise with a transient of the whole circuit, and demodulates the modelled current for the depth error, once with
+rise and fall with a transient of the whole circuit, and demodulates the modelled current for the depth error, once with
 a settled clock and once from a clock restart at full scale, where the coupled gates settle with the coupling
 corner.
 

@@ -11,16 +11,17 @@ The runs behind the figures:
 
 | Run | Command | Commit | Core |
 |---|---|---|---|
-| A | `signoff run signoff/cruvel.toml` (every bench at every corner, 30 mismatch samples of dac at tt, the model bench, the planted faults) | bf48c51 | extracted |
-| B | `signoff run signoff/core.toml` (DRC, LVS, extraction, capm.10, the core alone, the planted MIM fault) | 9a148a3 | extracted |
-| C | `make crossings` and `make shorted-laser` | bf48c51 | extracted |
-| D | `make dac-mismatch` (30 samples of dac at ff_hot) | bf48c51 | extracted |
-| E | `make bootstrap` (ac with the schematic core, with and without the bootstrap) | bf48c51 | schematic |
-| F | `make startup` (tt, ss_cold and ss_hot) | bf48c51 | extracted |
-| H | `make restart-hazard` (tt) | bf48c51 | extracted |
+| A | `signoff run signoff/cruvel.toml` (every bench at every corner, 30 mismatch samples of dac at tt, the model bench, the planted faults) | 0e471a9 | extracted |
+| B | `signoff run signoff/core.toml` (DRC, LVS, extraction, capm.10, the core alone, the planted MIM fault) | 5c53854 | extracted |
+| C | `make crossings` and `make shorted-laser` | 5c53854 | extracted |
+| D | `make dac-mismatch` (30 samples of dac at ff_hot) | RUND | extracted |
+| E | `make bootstrap` (ac with the schematic core, with and without the bootstrap) | 5c53854 | schematic |
+| F | `make startup` (tt, ss_cold and ss_hot) | 5c53854 | extracted |
+| H | `make restart-hazard` (tt) | 5c53854 | extracted |
+| S | `make step-study` (every edge bench at ss_cold and ff_hot, at its largest step and at half of it) | RUNS | extracted |
 
-Commit 9a148a3 differs from bf48c51 in the pending list, the Makefile's plot targets and a plot's legend only, so both carry the
-same circuits and layout. The plots were drawn by `make plots` at commit 9a148a3 from the typical runs of run A.
+Commits 5c53854 and 0e471a9 carry the same circuits, layout and benches, and differ in the records only. The
+plots were drawn by `make plots` at commit a9398ea from the typical runs of run A.
 
 ## Operating conditions
 
@@ -74,9 +75,9 @@ carries half the set current. Follow this sequence:
 3. Raise the code.
 
 The restart bench follows this sequence from a static input (inp low) and is held by two rows of the project's
-configuration (run A: swing at least 29.07 mA, duty-cycle distortion at most 33.0 ps). If you raise the code
+configuration (run A: swing at least 29.07 mA, duty-cycle distortion at most 39.9 ps). If you raise the code
 together with the clock restart (run H, tt), the low level is 1.172 mA 50 ns after the restart and 1.085 mA after
-100 ns, against 1.005 and 1.004 mA in the stated sequence (run A, tt).
+100 ns, against 0.986 and 0.986 mA in the stated sequence (run A, tt).
 
 ## Modulation
 
@@ -85,25 +86,25 @@ code 10 with balanced inputs and reads the -3 dB point against 50 MHz.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Bandwidth, 20 mA setting | 800 min | 1381 | 1242 | 1037 | 1390 | MHz |
-| Rise, 20 to 80% | 400 max | 86.4 | 108.2 | 147.1 | 85.2 | ps |
-| Fall, 80 to 20% | 400 max | 138.4 | 151.4 | 169.3 | 139.8 | ps |
-| Duty-cycle distortion | 120 max | 20.4 | 13.6 | 8.7 | 34.3 | ps |
-| Laser current swing, code 15 | 27 min | 30.13 | 29.49 | 29.00 | 30.37 | mA |
-| Overshoot above the settled high level | 5 max | 0.44 | 0.02 | 0.06 | 0.68 | % |
-| Fall tail | 400 max | 415.7 | 452.1 | 512.8 | 414.8 | ps |
+| Bandwidth, 20 mA setting | 800 min | 1392 | 1257 | 1044 | 1392 | MHz |
+| Rise, 20 to 80% | 400 max | 88.2 | 117.2 | 156.3 | 82.2 | ps |
+| Fall, 80 to 20% | 400 max | 135.5 | 153.6 | 175.1 | 137.8 | ps |
+| Duty-cycle distortion | 120 max | 26.4 | 20.0 | 16.5 | 40.8 | ps |
+| Laser current swing, code 15 | 27 min | 30.10 | 29.48 | 29.02 | 30.34 | mA |
+| Overshoot above the settled high level | 5 max | 0.39 | 0.03 | 0.07 | 0.74 | % |
+| Fall tail | 400 max | 492.6 | 549.2 | 643.2 | 503.9 | ps |
 | vdd current while modulating | 30 max at tt | 10.70 | 8.98 | 9.53 | 12.50 | mA |
 
 The overshoot and fall-tail limits are the project's own rows. The fall tail runs from the falling 50% crossing
-until the current stays within 0.3 mA of its low level. It misses 400 ps at every corner and stands in the
-pending list after three recorded attempts (see the design failures). The stretch goal of 1.2 GHz at the slow
-corners is met at ss_cold and missed at ss_hot (1037 MHz). Its best extracted figure, 1074 MHz (`signoff run
-signoff/cruvel.toml` on commit 6cb0934), came with the gates ringing near 1 GHz before the follower was
-redesigned; the damped gate drive and the pre-bias diode cost 37 MHz of it.
+until the current stays within 0.3 mA of its low level, read no further than the input's next rising zero
+crossing. It misses 400 ps at every corner and stands in the pending list. With the pre-bias in a cell of its
+own, the main cascode ends each fall in subthreshold, so the tail is longer than the 415 to 513 ps it read with
+the pre-bias in the main cascode, and the falling-edge pre-emphasis is what is meant to shorten it. The stretch
+goal of 1.2 GHz at the slow corners is met at ss_cold and missed at ss_hot (1044 MHz).
 
-![Laser current at tt, code 15, extracted core, with the model aligned on the first rising edge (make plots, commit 9a148a3, from run A)](laser_tt.png)
+![Laser current at tt, code 15, extracted core, with the model aligned on the first rising edge (make plots, commit a9398ea, from run A)](laser_tt.png)
 
-![Response from input to laser current at tt, code 10, extracted core, with the model's response normalised at 50 MHz (make plots, commit 9a148a3, from run A)](ac_tt.png)
+![Response from input to laser current at tt, code 10, extracted core, with the model's response normalised at 50 MHz (make plots, commit a9398ea, from run A)](ac_tt.png)
 
 ## Gate drive
 
@@ -119,13 +120,16 @@ From run A. The settled figures are the means of the last 0.8 ns of each half pe
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Settled gate swing at the switch pair, smaller gate | 0.50 min | 0.555 | 0.520 | 0.517 | 0.539 | V |
-| Peak-to-peak gate swing | | 0.565 | 0.530 | 0.526 | 0.545 | V |
-| Off-branch current, worst settled half period | 0.5 max | 0.0009 | 0.0002 | 0.092 | 0.016 | % of 30 mA |
-| Follower sink Vds minus Vdsat, worst instant | 50 min | | 141.9 | 95.9 | | mV |
-| Follower M1 Vds minus Vdsat, worst instant | 100 min | | 264.9 | 194.8 | | mV |
+| Settled gate swing at the switch pair, smaller gate | 0.50 min | 0.554 | 0.519 | 0.516 | 0.537 | V |
+| Peak-to-peak gate swing | | 0.564 | 0.532 | 0.526 | 0.543 | V |
+| Off-branch current, worst settled half period | 0.5 max | 0.0009 | 0.0002 | 0.085 | 0.018 | % of 30 mA |
+| Follower sink Vds minus Vdsat, worst instant | 50 min | | 142.2 | 96.0 | | mV |
+| Follower M1 Vds minus Vdsat, worst instant | 100 min | | 160.5 | 101.7 | | mV |
 
-The limits of the swing, off branch and sink are the project's own rows. The headroom bench runs at the slow
+The limits of the swing, off branch and sink are the project's own rows. M1's margin is 160.5 mV at ss_cold,
+against 264.9 mV before the pre-bias cell, the keeper and the neutralisation MIMs were added (`signoff run
+signoff/cruvel.toml` on commit bf48c51). The MIMs load each output of the bootstrap pair with about 0.3 pF, so M2
+follows the edge later, which is the likely cause; no run has taken the changes apart. The headroom bench runs at the slow
 corners only, where the follower's source and the limiter's low level sit lowest. Its M1 margin uses the BSIM
 Vdsat of a lone kit device whose terminals copy M1's, which is below Vgs minus Vth at these lengths.
 
@@ -156,42 +160,80 @@ of a settled window, so the peaks after each edge do not enter it.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Worst code error against code times 2 mA | 10 max | 1.80 | 1.76 | 3.50 | 2.68 | % |
-| Worst code | | 1 | 15 | 15 | 1 | |
-| Smallest step between adjacent codes | 0 min | 1.96 | 1.81 | 1.67 | 1.98 | mA |
+| Worst code error against code times 2 mA | 10 max | 1.33 | 1.91 | 3.55 | 1.70 | % |
+| Worst code | | 1 | 15 | 15 | 6 | |
+| Smallest step between adjacent codes | 0 min | 1.96 | 1.81 | 1.68 | 1.98 | mA |
 
-In 30 fixed-seed mismatch samples the worst code error was 2.69% at tt (run A) and 3.48% at ff_hot (run D). The
-smallest step was 1.95 mA at tt and 1.97 mA at ff_hot. At the slow corners the top codes read low because the
-stack is compressed (out at 0.73 V with vld at 3.0 V), and at tt and ff_hot every code reads 0.4 to 2.7% high.
+In 30 fixed-seed mismatch samples the worst code error was 2.12% at tt (run A) and MMERR at ff_hot (run D). The
+smallest step was 1.94 mA at tt and MMSTEP at ff_hot. At the slow corners the top codes read low because the
+stack is compressed (out at 0.73 V with vld at 3.0 V). At tt and ff_hot codes 2 to 15 read 0.2 to 1.7% high and
+code 1 reads 1.3% (tt) and 0.9% (ff_hot) low.
 
 Steered current and peak by code at tt (run A), in mA. The peak is the highest laser current after the rising
 edge, less the low level.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Steered | 0.01 | 2.04 | 4.07 | 6.10 | 8.13 | 10.16 | 12.18 | 14.20 |
-| Peak | 0.02 | 2.77 | 5.70 | 8.25 | 10.47 | 12.50 | 14.36 | 16.14 |
+| Steered | 0.00 | 1.97 | 4.01 | 6.04 | 8.07 | 10.09 | 12.12 | 14.14 |
+| Peak | 0.01 | 2.37 | 4.99 | 7.43 | 9.63 | 11.65 | 13.54 | 15.34 |
 
 | Code | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| Steered | 16.21 | 18.22 | 20.22 | 22.22 | 24.21 | 26.19 | 28.16 | 30.12 |
-| Peak | 17.83 | 19.43 | 21.02 | 22.54 | 24.44 | 26.40 | 28.34 | 30.27 |
+| Steered | 16.15 | 18.16 | 20.16 | 22.16 | 24.15 | 26.13 | 28.11 | 30.07 |
+| Peak | 17.06 | 18.80 | 20.60 | 22.42 | 24.39 | 26.34 | 28.27 | 30.20 |
 
-The low codes overshoot. Code 1 peaks 36% of its step above its settled level at tt and 41% at ss_cold, code 2
-40% at tt, while code 15 stays under 0.7% at every corner. At a low code the on switch runs with its gate far
-above what its current needs, so the tail rises through the edge and its 4.3 to 4.6 pF discharges into the
-laser. Each code settles well inside the bench's windows, so its error is read from settled pulses.
-The deck of run A's dac bench at ss_cold, run again for code 1 alone with its waveform saved, shows the laser
-current settled at 3.0 mA within about 1 ns of the rising edge, a peak of 3.8 mA after it, and a dip to about
-0.5 mA just before it, as the gates start to cross. The
-overshoot of the low codes is in the pending list.
+The low codes overshoot. Code 1 peaks 20% of its step above its settled level at tt and 27% at ss_cold, code 2
+25% at tt, while code 15 stays under 0.8% at every corner. At a low code the on switch runs with its gate far
+above what its current needs, so the tail rises through the edge and its charge discharges into the laser. Each
+code settles well inside the bench's windows, so its error is read from settled pulses. The overshoot of the low
+codes is in the pending list, and the output cells that scale with the code are its fix.
 
 The model's bench (run A) reads every code's laser current from operating points with the gates held at their on
-and off levels, so its DAC levels carry no settling. Its worst code error is 2.26% at tt, 0.98% at ss_cold, 1.30%
-at ss_hot and 3.31% at ff_hot. The pre-bias (code 15, laser off, leakage included) is 1.008, 1.014, 1.009 and
-1.002 mA.
+and off levels, so its DAC levels carry no settling. Its worst code error is 3.07% at tt, 1.68% at ss_cold, 2.09%
+at ss_hot and 4.22% at ff_hot. The pre-bias (code 15, laser off, leakage included) is 0.981, 0.989, 0.978 and
+0.974 mA.
 
-![DAC transfer at tt from the model's static levels of the extracted core: steered current and error per code (make plots, commit 9a148a3, from run A)](dac_tt.png)
+![DAC transfer at tt from the model's static levels of the extracted core: steered current and error per code (make plots, commit a9398ea, from run A)](dac_tt.png)
+
+## Pre-bias and pulse timing by code
+
+The laser's 1 mA pre-bias flows in a cell of its own, a thick cascode on vcas from out over a sink on npre, so
+no gate edge reaches it and the laser stays above threshold through every edge. The codes bench (run A) runs
+codes 1, 7 and 15, each from its own operating point, and reads the laser current's minimum over the measured
+periods, the rising and falling 50% delays from the input's zero crossings, the pulse centre (their mean) and
+the overshoot. The depth offset is the pulse centre's shift against code 15, as distance. Code 0 runs for the
+overstress check only.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Laser current minimum, codes 1, 7 and 15 | 0.9 min | 1.001 | 0.978 | 0.943 | 0.992 | mA |
+| Rising delay, code 1 / 7 / 15 | | 440 / 315 / 308 | 414 / 319 / 321 | 448 / 357 / 357 | 458 / 313 / 301 | ps |
+| Falling delay, code 1 / 7 / 15 | | 216 / 239 / 282 | 215 / 265 / 301 | 249 / 296 / 341 | 224 / 234 / 261 | ps |
+| Pulse centre, code 1 / 7 / 15 | | 328 / 277 / 295 | 314 / 292 / 311 | 349 / 327 / 349 | 341 / 274 / 281 | ps |
+| Spread of the rising delay | | 131.7 | 95.0 | 90.8 | 157.1 | ps |
+| Spread of the pulse centre | | 50.6 | 22.2 | 22.5 | 67.6 | ps |
+| Depth offset against code 15, code 1 / 7 | | 4.89 / -2.70 | 0.52 / -2.81 | -0.09 / -3.37 | 9.03 / -1.10 | mm |
+| Overshoot, code 1 / 7 / 15 | | 13.0 / 7.9 / 0.4 | 17.2 / 2.0 / 0.03 | 11.9 / 1.1 / 0.07 | 10.8 / 6.2 / 0.7 | % |
+
+The minimum is the project's own row. One steering pair carries every code, so a low code slews the full-scale
+parasitics with a fraction of the current: the rising edge of code 1 comes 91 to 157 ps later than that of code
+15, and the pulse centre moves by up to 68 ps (10 mm of depth) with the power setting. Calibrate the depth offset
+at the code you run. Output cells that scale with the code are the fix, and stand in the pending list.
+
+The overstress check of the same runs finds the largest voltage between two terminals of any 1.8 V device. The
+rows hold codes 0, 1 and 15 to 1.98 V and the solver's tolerance (1.98198 V), and code 7 is printed too.
+
+| Code | tt | ss_cold | ss_hot | ff_hot | Unit |
+|---|---|---|---|---|---|
+| 0 | 1.800 | 1.621 | 1.735 | 1.981 | V |
+| 1 | 1.802 | 1.622 | 1.622 | 1.982 | V |
+| 7 | 1.807 | 1.626 | 1.627 | 1.987 | V |
+| 15 | 1.801 | 1.668 | 1.640 | 1.981 | V |
+
+At ff_hot the supply is itself 1.98 V, and the worst device is a DAC gate switch, where an off bit's gate dips
+under vss as the tail swings at each edge. The 15 uA tail keeper holds the pair's drains at code 0 (1.735 V
+at ss_hot, from the dummy switch's drain to its body). At code 7 the eight-unit group is the only one off, and
+its gate line dips 6.9 mV, so code 7 exceeds 1.98 V by 7 mV at ff_hot. No row holds code 7.
 
 ## Model
 
@@ -204,19 +246,21 @@ schematics. From run A:
 |---|---|---|---|---|---|---|
 | Limiter gain | limiter AC, loaded by the core | 4.19 | 4.51 | 4.04 | 3.85 | V/V |
 | Limiter output at full input | limiter operating point | 0.640 | 0.595 | 0.606 | 0.634 | V |
-| Follower gain to the switch gates | core AC at balance | 0.879 | 0.881 | 0.878 | 0.867 | V/V |
-| Input response, natural frequency | limiter AC times core AC | 1745 | 1670 | 1467 | 1875 | MHz |
-| Input response, Q | limiter AC times core AC | 0.641 | 0.649 | 0.626 | 0.610 | |
-| Input response, 3 dB frequency | from the two above | 1568 | 1523 | 1279 | 1585 | MHz |
-| Output pole, laser off | AC current into out, off state | 4599 | 3870 | 3355 | 4678 | MHz |
-| Output pole, balance | AC current into out, balance | 3685 | 2190 | 2085 | 4583 | MHz |
-| Output pole, laser on | AC current into out, on state | 1914 | 1132 | 1020 | 3419 | MHz |
-| Coupling corner | core AC at balance | 2.31 | 1.89 | 1.78 | 2.90 | MHz |
-| Gate bias, vmid | core operating point | 1.069 | 1.179 | 1.159 | 0.946 | V |
-| Tail capacitance | AC current into the tail at code 0 | 4.46 | 4.62 | 4.63 | 4.31 | pF |
+| Follower gain to the switch gates | core AC at balance | 0.878 | 0.881 | 0.878 | 0.867 | V/V |
+| Input response, natural frequency | limiter AC times core AC | 1744 | 1671 | 1464 | 1874 | MHz |
+| Input response, Q | limiter AC times core AC | 0.647 | 0.664 | 0.641 | 0.613 | |
+| Input response, 3 dB frequency | from the two above | 1583 | 1562 | 1314 | 1592 | MHz |
+| Output pole, laser off | AC current into out, off state | 4102 | 3366 | 3155 | 4215 | MHz |
+| Output pole, balance | AC current into out, balance | 3566 | 1970 | 1869 | 4435 | MHz |
+| Output pole, laser on | AC current into out, on state | 1747 | 1065 | 965 | 3319 | MHz |
+| Coupling corner | core AC at balance | 2.31 | 1.88 | 1.78 | 2.90 | MHz |
+| Gate bias, vmid | core operating point | 1.069 | 1.179 | 1.158 | 0.946 | V |
+| Tail capacitance | AC current into the tail at code 0 | 5.02 | 5.23 | 5.14 | 4.78 | pF |
+| Main node capacitance | AC current into the main node, off state | 2.17 | 2.29 | 2.26 | 2.12 | pF |
+| Main gate's share of the main node's swing | main-node deck, follower source on a choke | 0.214 | 0.378 | 0.445 | 0.214 | |
 | Main follower sink at the start of its fall | follower run, source held | 2.76 | 2.53 | 2.66 | 2.95 | mA |
 | Dummy follower sink at the start of its fall | follower run, source held | 1.40 | 1.28 | 1.35 | 1.49 | mA |
-| Laser current in the on state | core operating point | 31.30 | 30.88 | 30.63 | 31.50 | mA |
+| Laser current in the on state | core operating point | 31.31 | 30.89 | 30.66 | 31.52 | mA |
 
 The input response is a second-order fit (natural frequency and Q) to the limiter's AC run times the core's gate
 response, from 200 MHz to 5 GHz. One real pole at the same 3 dB frequency would rise most slowly through the
@@ -225,31 +269,41 @@ failures). The limiter is a tanh with the measured gain and full-input output, f
 gate follows its own half of the gate signal but falls no faster than its follower's sink current over its load,
 and its mean sits at vmid. A DC sweep of the gate difference gives each switch's current against its gate-source
 voltage, and through an edge the tail node is integrated between the two switches and the DAC current. The
-output is a first-order stage that takes the off-state pole while the current rises and the on-state pole while
-it falls. The small-signal response is H(f) = K (jf/fc) / (1 + jf/fc) H2(f) / (1 + jf/p_out), with H2 the input
+dummy switch takes its own curve. Below the switch the main node is integrated on its own capacitance, from the
+main cascode's current against the main node's voltage (a DC sweep with that node held) less the switch current,
+and the main gate rises by its measured share of the main node's swing while its follower slews. The out node is
+a first-order stage that takes the off-state pole while the current rises and the on-state pole while it falls.
+The small-signal response is H(f) = K (jf/fc) / (1 + jf/fc) H2(f) / (1 + jf/p_out), with H2 the input
 response and p_out the output pole at balance. The on state holds biasp and biasn at vmid plus and minus half
 the gate swing that the limiter's full-input output and the follower gain give, because the coupling capacitors
 are open in an operating point.
 
-The bench then runs its own transient of the whole circuit at code 15 and compares the 20-80% rise (run A):
+The bench then runs its own transient of the whole circuit at code 15 and compares the 20-80% rise and fall
+and the switch current's rise (run A):
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Rise, model | | 85.3 | 92.2 | 129.1 | 93.4 | ps |
-| Rise, transistors | | 86.4 | 108.2 | 147.1 | 85.2 | ps |
-| Rise error, model against transistors | 15 max | 1.3 | 14.8 | 12.2 | 9.6 | % |
-| Rise error with the balance pole on both edges | | 6.8 | 13.3 | 5.8 | 10.2 | % |
-| Rise error with the on-state pole on both edges | | 54.8 | 88.8 | 66.6 | 21.5 | % |
-| Rise of the linear response (input response and off-state pole) | | 159 | 166 | 197 | 155 | ps |
-| Fall, model | | 141.3 | 207.9 | 239.2 | 115.2 | ps |
-| Fall, transistors | | 138.4 | 151.4 | 169.3 | 139.8 | ps |
+| Rise, model | | 95.1 | 125.1 | 153.4 | 90.7 | ps |
+| Rise, transistors | | 88.2 | 117.2 | 156.3 | 82.2 | ps |
+| Rise error, model against transistors | 15 max | 7.8 | 6.8 | 1.9 | 10.3 | % |
+| Rise error with the balance pole on both edges | | 14.6 | 35.8 | 19.4 | 8.2 | % |
+| Rise error with the on-state pole on both edges | | 72.7 | 102.3 | 76.1 | 22.2 | % |
+| Rise of the linear response (input response and off-state pole) | | 160 | 166 | 194 | 157 | ps |
+| Fall, model | | 134.3 | 171.7 | 224.8 | 144.5 | ps |
+| Fall, transistors | | 135.5 | 153.6 | 175.1 | 137.8 | ps |
+| Fall error, model against transistors | 15 max | 0.9 | 11.8 | 28.3 | 4.8 | % |
+| Switch current rise, model | | 66.0 | 68.6 | 98.4 | 77.4 | ps |
+| Switch current rise, transistors | | 64.7 | 58.9 | 84.9 | 79.0 | ps |
+| Switch current rise error | | 2.0 | 16.6 | 15.8 | 2.1 | % |
 
-The model's rise meets the 15% row at every corner, with 0.2% to spare at ss_cold. It is short at the slow
-corners and long at ff_hot. At ss_cold the modelled gates cross with the transistors' slope, so the rest of the
-error lies after the switch, in the main node and the cascode, which the output stage's two poles do not hold.
-The limiter and the switching pair make the laser edge half to two thirds as long as the linear response alone. The
-model's fall is 2.1% long at tt, 37 to 41% long at the slow corners, where the on-state pole reads the cascode in
-triode, and 18% short at ff_hot. The model has no fall tail.
+The transistor transient runs at the 5 ps largest step that run S shows converged. The model's rise meets the
+15% row at every corner. Its fall meets the project's 15% row at tt, ss_cold and ff_hot and is 28% long at
+ss_hot, where the main gate's share, read with the switch in deep triode, overstates the coupling through the
+rest of the fall. That row stands in the pending list after three recorded attempts (see the design failures).
+The switch current's rise is printed so that no agreement rests on two errors that cancel. At the slow corners
+the model's switch current rises about 16% slower than the transistors', and the main node and the out stage
+make up the rest. The limiter and the switching pair make the laser edge half to two thirds as long as the
+linear response alone. The model has no fall tail.
 
 ### Noise estimate
 
@@ -259,7 +313,7 @@ density from 100 MHz to 2.5 GHz, the clock and its first harmonics.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| Laser current noise density, on state | 90 | 59 | 58 | 104 | pA per root Hz |
+| Laser current noise density, on state | 88 | 59 | 58 | 103 | pA per root Hz |
 
 ### Depth error
 
@@ -273,17 +327,17 @@ gates settling at the coupling corner, and is read about the settled record's of
 
 | Figure | Stretch limit | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Cyclic depth error, settled clock | 1 max | 1.123 | 1.081 | 1.092 | 1.122 | % of 0.6 m |
-| Cyclic depth error, record from a clock restart | | 1.123 | 1.084 | 1.097 | 1.130 | % of 0.6 m |
-| Offset shift of the restart record | | -0.017 | -0.001 | -0.028 | -0.024 | mm |
+| Cyclic depth error, settled clock | 1 max | 1.127 | 1.123 | 1.093 | 1.125 | % of 0.6 m |
+| Cyclic depth error, record from a clock restart | | 1.134 | 1.122 | 1.091 | 1.133 | % of 0.6 m |
+| Offset shift of the restart record | | -0.030 | 0.031 | -0.002 | -0.043 | mm |
 
 An ideal square wave demodulated by four square gates gives 1.13% of the range, which a closed form confirms
-(tests/test_depth.py). The driver's own band limit is what lowers the figure, and its modelled edges of 85 to
-239 ps leave the current close to square, so the stretch goal is missed at every corner. The error repeats four
+(tests/test_depth.py). The driver's own band limit is what lowers the figure, and its modelled edges of 91 to
+225 ps leave the current close to square, so the stretch goal is missed at every corner. The error repeats four
 times over the range, as the third and fifth harmonics of the light alias onto the fundamental. A burst start
-changes the error by at most 0.008% of the range and the offset by at most 0.03 mm.
+changes the error by at most 0.008% of the range and the offset by at most 0.05 mm.
 
-![Depth error against distance at tt, model (make plots, commit 9a148a3, from run A)](depth_tt.png)
+![Depth error against distance at tt, model (make plots, commit a9398ea, from run A)](depth_tt.png)
 
 ## Stack and bias
 
@@ -291,18 +345,19 @@ From the tran runs of run A.
 
 | Figure | Target | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Main cascode drop, laser on | 0.2 max | 0.22 | 0.11 | 0.17 | 0.48 | V |
+| Main cascode drop, laser on | 0.2 max | 0.21 | 0.11 | 0.17 | 0.47 | V |
 | Switch drop, laser on | 0.15 max | 0.28 | 0.11 | 0.11 | 0.36 | V |
 | Lowest tail | | 0.42 | 0.44 | 0.45 | 0.38 | V |
-| DAC unit Vds minus Vdsat at the lowest tail | 0.1 min | 0.19 | 0.26 | 0.18 | 0.12 | V |
-| Peak lvt drain | 1.8 max | 1.55 | 1.49 | 1.59 | 1.52 | V |
-| Worst voltage across a 1.8 V device | 1.98 max | 1.80 | 1.62 | 1.62 | 1.98 | V |
+| DAC unit Vds minus Vdsat at the lowest tail | 0.1 min | 0.19 | 0.26 | 0.19 | 0.12 | V |
+| Peak lvt drain | 1.8 max | 1.51 | 1.45 | 1.56 | 1.49 | V |
+| Worst voltage across a 1.8 V device, code 15 | 1.98 max | 1.80 | 1.67 | 1.64 | 1.98 | V |
 
 The targets of the drops and of the unit margin are budgets for the slow corners, where vld is 3.0 V and out
 sits at 0.73 V. At tt and ff_hot vld is higher, out sits higher and the cascode leaves triode, so the drops are
 larger and harmless. The worst 1.8 V device at ff_hot is the pfet of a DAC bit's pass gate, its gate at vss
-against its body on vdd, 1.9806 V for an instant at the first clock edge, which the overstress check takes as the solver's
-tolerance (it fails above 1.98198 V).
+against its body on vdd, 1.9809 V for an instant at a clock edge, which the overstress check takes as the
+solver's tolerance (it fails above 1.98198 V). At the slow corners the worst is a limiter device at the first
+clock edge. The codes bench runs the same check at codes 0, 1, 7 and 15 (next section).
 
 ## Crossings and a shorted laser
 
@@ -335,7 +390,7 @@ core.gds. Run B passes DRC with zero errors in the kit's KLayout deck and Magic'
 19 ports), and the project's deck for the kit's rule capm.10 finds no marker. The planted MIM fault gives 2812
 markers in the same run.
 
-![Core layout (make layout-plot, commit 9a148a3)](layout.png)
+![Core layout (make layout-plot, commit a9398ea)](layout.png)
 
 | Block | Arrangement |
 |---|---|

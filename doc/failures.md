@@ -619,7 +619,8 @@ With the main gate's share of the main node's rise, the fall error came to 4.8, 
 ss_cold, ss_hot and ff_hot on the schematic core (commit d9915a4). The share is read in the on state, with the
 switch in deep triode (0.537 at ss_hot), so it overstates the gate-drain coupling through the rest of the fall
 (switch fall 159.7 against 88.5 ps at ss_hot). Not fixed. With the three attempts above, the project's fall row
-stands pending at ss_hot with its best figure (12.9% short, without the share).
+stands pending at ss_hot with its best figure (12.9% short, without the share). On the extracted core the
+error is 0.9, 11.8, 28.3 and 4.8% (`signoff run signoff/cruvel.toml` on commit 0e471a9).
 
 ## Gate share read ten times low with the follower's source held
 
@@ -667,3 +668,19 @@ edges.
 
 Figures from `signoff sim signoff/cruvel.toml codes --corner ff_hot` on the extracted core (limiter and bias
 on their schematics), before on commit 72ee13d and after on commit 01d6af7.
+
+## Low codes' peaks not converged at 5 ps
+
+The first step study (`make step-study` on commit c4dbca2) passed tran, restart, headroom and the model's
+transient at 5 ps, but halving the step moved the dac bench's peaks of codes 2 to 8 by up to 22 uA, over 0.1%
+of their levels, and the codes bench's spread of the rising delays by 0.68 ps at ss_cold, over 0.5 ps. Both
+benches now run at 2.5 ps, where a study of the two (commit 5c53854) moved no figure by more than about half its
+tolerance. The study also judged no figure of one code, since their names end in the code, so it now strips the
+code before it reads the unit.
+
+## Damping fault no longer caught
+
+The planted fault that turns on the dummy follower's second sink half lifted code 15's overshoot to 6.66% at
+ff_hot when it was planted. On the core with the pre-bias cell and the neutralisation it gives 4.49%, under the
+5% row (fault run of `signoff run signoff/cruvel.toml` on commit 0e471a9), so the fault check misses it. The
+fault stays in and its miss is in the pending list.
