@@ -2,7 +2,7 @@
 
 Cruvel sinks a switched laser current of up to 30 mA, in 2 mA steps, from the cathode of an off-chip VCSEL.
 It is driven by a 250 MHz differential modulation clock and built on SKY130 (sky130A). The core (both
-followers, the switching pair, both cascodes, the pre-bias sink and the DAC with its master) is drawn and
+followers, the switching pair, both cascodes, the pre-bias cell, the tail keeper, the MIMs beside the pair and the DAC with its master) is drawn and
 extracted, and every figure below names its source: the extracted core with the limiter and bias cell as
 schematics, the schematic alone, or the model, which takes its parameters from block simulations of the
 extracted core at the same corner.
@@ -14,13 +14,13 @@ The runs behind the figures:
 | A | `signoff run signoff/cruvel.toml` (every bench at every corner, 30 mismatch samples of dac at tt, the model bench, the planted faults) | 0e471a9 | extracted |
 | B | `signoff run signoff/core.toml` (DRC, LVS, extraction, capm.10, the core alone, the planted MIM fault) | 5c53854 | extracted |
 | C | `make crossings` and `make shorted-laser` | 5c53854 | extracted |
-| D | `make dac-mismatch` (30 samples of dac at ff_hot) | RUND | extracted |
+| D | `make dac-mismatch` (30 samples of dac at ff_hot) | a9398ea | extracted |
 | E | `make bootstrap` (ac with the schematic core, with and without the bootstrap) | 5c53854 | schematic |
 | F | `make startup` (tt, ss_cold and ss_hot) | 5c53854 | extracted |
 | H | `make restart-hazard` (tt) | 5c53854 | extracted |
-| S | `make step-study` (every edge bench at ss_cold and ff_hot, at its largest step and at half of it) | RUNS | extracted |
+| S | `make step-study` (every edge bench at ss_cold and ff_hot, at its largest step and at half of it) | a9398ea | extracted |
 
-Commits 5c53854 and 0e471a9 carry the same circuits, layout and benches, and differ in the records only. The
+Commits 5c53854, 0e471a9 and a9398ea carry the same circuits, layout and benches, and differ in the records only. The
 plots were drawn by `make plots` at commit a9398ea from the typical runs of run A.
 
 ## Operating conditions
@@ -97,9 +97,10 @@ code 10 with balanced inputs and reads the -3 dB point against 50 MHz.
 
 The overshoot and fall-tail limits are the project's own rows. The fall tail runs from the falling 50% crossing
 until the current stays within 0.3 mA of its low level, read no further than the input's next rising zero
-crossing. It misses 400 ps at every corner and stands in the pending list. With the pre-bias in a cell of its
-own, the main cascode ends each fall in subthreshold, so the tail is longer than the 415 to 513 ps it read with
-the pre-bias in the main cascode, and the falling-edge pre-emphasis is what is meant to shorten it. The stretch
+crossing. It misses 400 ps at every corner and stands in the pending list. It read 415 to 513 ps with the pre-bias
+in the main cascode and a 20 ps step (commit bf48c51). With the pre-bias in a cell of its own the main cascode
+ends each fall in subthreshold, as the design review foresaw, and the falling-edge pre-emphasis is what is meant
+to shorten the tail. The stretch
 goal of 1.2 GHz at the slow corners is met at ss_cold and missed at ss_hot (1044 MHz).
 
 ![Laser current at tt, code 15, extracted core, with the model aligned on the first rising edge (make plots, commit a9398ea, from run A)](laser_tt.png)
@@ -115,6 +116,11 @@ nor M2's gate loads the outputs that drive M1. The follower's sink is split into
 halves are on in the main follower and one in the dummy follower, so gp falls fast at the laser's falling edge,
 while gn falls slowly and the gates cross near the top at the rising edge, where the tail no longer dips and
 the laser current does not overshoot.
+
+Two 12 x 12 um MIMs neutralise the switches. Before each rising edge the main gate's rise couples through the
+main switch's gate-drain capacitance into the main node, and at ss_hot, where the main cascode sits in triode
+between pulses, on into out. The bootstrap pair's output on the dummy side (bootn) falls as the main gate rises
+and takes that charge back through one MIM into the main node, and bootp does the same on the dummy node.
 
 From run A. The settled figures are the means of the last 0.8 ns of each half period.
 
@@ -164,8 +170,8 @@ of a settled window, so the peaks after each edge do not enter it.
 | Worst code | | 1 | 15 | 15 | 6 | |
 | Smallest step between adjacent codes | 0 min | 1.96 | 1.81 | 1.68 | 1.98 | mA |
 
-In 30 fixed-seed mismatch samples the worst code error was 2.12% at tt (run A) and MMERR at ff_hot (run D). The
-smallest step was 1.94 mA at tt and MMSTEP at ff_hot. At the slow corners the top codes read low because the
+In 30 fixed-seed mismatch samples the worst code error was 2.12% at tt (run A) and 2.31% at ff_hot (run D). The
+smallest step was 1.94 mA at tt and 1.97 mA at ff_hot. At the slow corners the top codes read low because the
 stack is compressed (out at 0.73 V with vld at 3.0 V). At tt and ff_hot codes 2 to 15 read 0.2 to 1.7% high and
 code 1 reads 1.3% (tt) and 0.9% (ff_hot) low.
 
@@ -380,6 +386,36 @@ and low supply, where the limiter pair does not switch fully, and at slow, cold 
 branch stays under 0.5%. The fall tail misses 400 ps at every crossing, as at the corners. These misses are in
 the pending list. At fast, hot and high passives the lvt drain peaks at 1.82 V, over the plan's 1.8 V budget
 though under the device's 1.98 V, because vcas grows with the poly sheet.
+
+## Time step
+
+Every transient runs at a largest time step that run S shows converged: halving it moves no rise, fall or fall
+tail by more than 1%, no delay or pulse centre by more than 0.5 ps (0.075 mm of depth offset), no duty-cycle
+distortion by more than 1 ps, no overshoot by more than 0.1 percentage points, no peak by more than 0.1% of its
+level, the laser's minimum by no more than 10 uA, and no settled level by more than 0.1%. The settled levels are
+compared between two runs at reltol 1e-4, since the default reltol lets a 31 mA level move by about 31 uA. Run S
+passes at ss_cold and ff_hot. For each bench and corner the table gives the figure whose change came closest to
+its tolerance.
+
+| Bench | Largest step | Corner | Figures judged | Closest figure | Change | Tolerance | Share of tolerance |
+|---|---|---|---|---|---|---|---|
+| tran | 5 ps | ss_cold | 51 | rise | 0.673 ps | 1.172 ps | 0.57 |
+| tran | 5 ps | ff_hot | 51 | rise | 0.579 ps | 0.822 ps | 0.70 |
+| dac | 2.5 ps | ss_cold | 48 | peak of code 7 | 7.8 uA | 15.0 uA | 0.52 |
+| dac | 2.5 ps | ff_hot | 48 | peak of code 4 | 3.9 uA | 9.2 uA | 0.43 |
+| codes | 2.5 ps | ss_cold | 25 | overshoot of code 7 | 0.051 points | 0.1 points | 0.51 |
+| codes | 2.5 ps | ff_hot | 25 | rising delay of code 7 | 0.184 ps | 0.5 ps | 0.37 |
+| restart | 5 ps | ss_cold | 12 | rise | 0.650 ps | 1.127 ps | 0.58 |
+| restart | 5 ps | ff_hot | 12 | rise | 0.518 ps | 0.813 ps | 0.64 |
+| headroom | 5 ps | ss_cold | 1 | laser mean | 2.7 uA | 15.6 uA | 0.18 |
+| headroom | 5 ps | ff_hot | 1 | laser mean | 2.8 uA | 15.9 uA | 0.17 |
+| model's transient | 5 ps | ss_cold | 9 | rise | 0.673 ps | 1.172 ps | 0.57 |
+| model's transient | 5 ps | ff_hot | 9 | rise | 0.579 ps | 0.822 ps | 0.70 |
+
+At 5 ps the dac bench's peaks of codes 2 to 8 and the codes bench's spread of the rising delay at ss_cold moved
+by more than their tolerances, so those two benches run at 2.5 ps. The study does not judge the figures that are
+neither edges nor settled levels: the gates' and tail's extremes, the device voltages of the overstress check,
+the headroom margins and the model's own figures.
 
 ## Layout
 
