@@ -219,7 +219,7 @@ overstress check only.
 | Spread of the rising delay | | 131.7 | 95.0 | 90.8 | 157.1 | ps |
 | Spread of the pulse centre | | 50.6 | 22.2 | 22.5 | 67.6 | ps |
 | Depth offset against code 15, code 1 / 7 | | 4.89 / -2.70 | 0.52 / -2.81 | -0.09 / -3.37 | 9.03 / -1.10 | mm |
-| Overshoot, code 1 / 7 / 15 | | 13.0 / 7.9 / 0.4 | 17.2 / 2.0 / 0.03 | 11.9 / 1.1 / 0.07 | 10.8 / 6.2 / 0.7 | % |
+| Overshoot above the settled high level, code 1 / 7 / 15 | | 13.0 / 7.9 / 0.4 | 17.2 / 2.0 / 0.03 | 11.9 / 1.1 / 0.07 | 10.8 / 6.2 / 0.7 | % |
 
 The minimum is the project's own row. One steering pair carries every code, so a low code slews the full-scale
 parasitics with a fraction of the current: the rising edge of code 1 comes 91 to 157 ps later than that of code
