@@ -168,18 +168,22 @@ def measure(time, current, start, period, count, band=TAIL_BAND, clock_rise=None
     return Measurement(tuple(periods))
 
 
+def _check_arrays(time, values, name):
+    """Require two finite one-dimensional arrays of the same length; return them as float."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape or time.size < 2:
+        raise EdgeInputError(f"time and {name} must be one-dimensional arrays of the same length, two samples or more")
+    if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(values)):
+        raise EdgeInputError(f"time or {name} holds NaN or infinite samples")
+    return time, values
+
+
 def _check_inputs(time, current, start, period, count):
     """Validate the arrays and the window; return the arrays as float."""
 
-    # Require two one-dimensional arrays of the same length.
-    time = numpy.asarray(time, dtype=float)
-    current = numpy.asarray(current, dtype=float)
-    if time.ndim != 1 or current.shape != time.shape or time.size < 2:
-        raise EdgeInputError("time and current must be one-dimensional arrays of the same length, two samples or more")
-
-    # Refuse NaN or infinite samples and a time that does not increase.
-    if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(current)):
-        raise EdgeInputError("time or current holds NaN or infinite samples")
+    # Refuse a time that does not increase.
+    time, current = _check_arrays(time, current, "current")
     if numpy.any(numpy.diff(time) <= 0):
         raise EdgeInputError("time does not increase strictly")
 
@@ -453,12 +457,7 @@ def zero_crossings(time, signal):
     """Times where a signal crosses zero upwards and downwards, by linear interpolation; returns (rising, falling)."""
 
     # Check the arrays.
-    time = numpy.asarray(time, dtype=float)
-    signal = numpy.asarray(signal, dtype=float)
-    if time.ndim != 1 or signal.shape != time.shape or time.size < 2:
-        raise EdgeInputError("time and signal must be one-dimensional arrays of the same length, two samples or more")
-    if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(signal)):
-        raise EdgeInputError("time or signal holds NaN or infinite samples")
+    time, signal = _check_arrays(time, signal, "signal")
 
     # Interpolate each change of sign, a sample at zero counting with the samples after it.
     above = signal >= 0
