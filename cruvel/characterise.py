@@ -508,19 +508,26 @@ def follower_deck(corner, levels, swing, main_source, dummy_source, main_node):
     return "\n".join(lines)
 
 
+def _on_sweep(frequency, responses, at, missing, owner):
+    """The sweep and its complex responses as arrays, checked to cover the frequency at."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    responses = [numpy.asarray(response, dtype=complex) for response in responses]
+    if frequency.ndim != 1 or frequency.size < 2 or any(response.shape != frequency.shape for response in responses):
+        raise BenchError(missing)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"{owner} sweep does not reach {at:.3g} Hz")
+    return (frequency, *responses)
+
+
 def gate_load(frequency, admittance, gate, at=LOAD_FREQUENCY):
     """Load of a follower's sink referred to the switch gate: Im(Y) / (2 pi f) / |v_gate| at one frequency (F).
 
     Y is the admittance into the follower's source per volt on it, with M1 off, and v_gate the
     gate's response to that volt, the coupling capacitor's share of it.
     """
-    frequency = numpy.asarray(frequency, dtype=float)
-    admittance = numpy.asarray(admittance, dtype=complex)
-    gate = numpy.asarray(gate, dtype=complex)
-    if frequency.ndim != 1 or frequency.size < 2 or admittance.shape != frequency.shape or gate.shape != frequency.shape:
-        raise BenchError("a follower's load needs its admittance and gate response on the sweep")
-    if not frequency[0] <= at <= frequency[-1]:
-        raise BenchError(f"the follower's sweep does not reach {at:.3g} Hz")
+    frequency, admittance, gate = _on_sweep(
+        frequency, (admittance, gate), at, "a follower's load needs its admittance and gate response on the sweep", "the follower's"
+    )
     susceptance = numpy.interp(at, frequency, admittance.imag)
     share = numpy.interp(at, frequency, numpy.abs(gate))
     if not (numpy.isfinite(susceptance) and numpy.isfinite(share) and susceptance > 0 and 0 < share <= 1):
@@ -530,13 +537,9 @@ def gate_load(frequency, admittance, gate, at=LOAD_FREQUENCY):
 
 def gate_share(frequency, gate, main, at=LOAD_FREQUENCY):
     """Share of the main node's swing on the main gate, |v_gate / v_main| at one frequency."""
-    frequency = numpy.asarray(frequency, dtype=float)
-    gate = numpy.asarray(gate, dtype=complex)
-    main = numpy.asarray(main, dtype=complex)
-    if frequency.ndim != 1 or frequency.size < 2 or gate.shape != frequency.shape or main.shape != frequency.shape:
-        raise BenchError("the main gate's share needs the gate's and the main node's responses on the sweep")
-    if not frequency[0] <= at <= frequency[-1]:
-        raise BenchError(f"the main node's sweep does not reach {at:.3g} Hz")
+    frequency, gate, main = _on_sweep(
+        frequency, (gate, main), at, "the main gate's share needs the gate's and the main node's responses on the sweep", "the main node's"
+    )
     share = float(numpy.interp(at, frequency, numpy.abs(gate)) / numpy.interp(at, frequency, numpy.abs(main)))
     if not (math.isfinite(share) and 0 <= share < 1):
         raise BenchError(f"the main gate follows {share:.3g} of the main node at {at:.3g} Hz, not a share under one")
