@@ -37,6 +37,8 @@ while code < 16
 
   * run the clock 100 ns before the three measured periods
   tran 20p 114n 0 $max_step
+  set laser_file = dac_{$&code}.raw
+  write $laser_file i(v.xload.vknee)
 
   * settled high and low levels of each period
   meas tran high1 avg i(v.xload.vknee) from=103.2n to=104n

@@ -140,6 +140,31 @@ def run_codes(options):
     return 0
 
 
+def run_duty(options):
+    """Measure each code's duty-cycle distortion and print the worst over the codes."""
+
+    # Measure each code's own run.
+    distortions = {}
+    for code in options.codes:
+        path = _signoff_dir() / options.pattern.format(code=code)
+        _progress(options, f"code {code}: reading {path}")
+        plot = raw.read(path)
+        if plot.complex or plot.names[0] != "time":
+            raise InputError(f"{plot.path}: plot {plot.plotname!r} is not a transient run")
+        result = measure(plot.axis, plot.vector(options.signal).real, options.start, options.period, options.count)
+        distortion, index = result.dcd
+        distortions[code] = distortion * 1e12
+        _progress(options, f"code {code}: duty-cycle distortion {distortions[code]:.2f} ps, worst in period {index}")
+
+    # Print each code's figure and the worst code.
+    for code, value in distortions.items():
+        _figure(f"dcd_ps_{code}", value)
+    worst = max(options.codes, key=lambda code: distortions[code])
+    _figure("dcd_max_ps", distortions[worst])
+    _figure("dcd_worst_code", worst)
+    return 0
+
+
 def run_ac(options):
     """Measure the upper 3 dB bandwidth of a response."""
 
@@ -206,6 +231,16 @@ def _parser():
     codes.add_argument("--period", required=True, type=_positive, help="seconds, clock period")
     codes.add_argument("--count", required=True, type=_count, help="number of periods")
     codes.set_defaults(run=run_codes)
+
+    # Describe the duty kind.
+    duty = kinds.add_parser("duty", help="duty-cycle distortion against code")
+    duty.add_argument("--codes", required=True, type=_codes, help="comma-separated DAC codes, e.g. 1,2,3")
+    duty.add_argument("--pattern", default="codes_{code}.raw", help="raw file of each code in $SIGNOFF_DIR (default codes_{code}.raw)")
+    duty.add_argument("--signal", required=True, help="vector name, e.g. i(v.xload.vknee)")
+    duty.add_argument("--start", required=True, type=_number, help="seconds, start of the first period")
+    duty.add_argument("--period", required=True, type=_positive, help="seconds, clock period")
+    duty.add_argument("--count", required=True, type=_count, help="number of periods")
+    duty.set_defaults(run=run_duty)
 
     # Describe the AC kind.
     ac = kinds.add_parser("ac", help="upper 3 dB bandwidth")

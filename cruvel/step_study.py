@@ -74,6 +74,7 @@ KINDS = (
     ("codes", "depth_offset_mm_*", "depth"),
     ("*", "*fall_tail*_ps", "edge"),
     ("*", "*dcd*_ps", "duty"),
+    ("dac", "dcd_ps_*", "duty"),
     ("*", "*delay*_ps", "delay"),
     ("*", "*centre*_ps", "delay"),
     ("*", "*rise*_ps", "edge"),

@@ -115,3 +115,47 @@ def test_codes_fails_on_a_missing_code_or_a_reference_not_run(tmp_path):
 def test_codes_refuses_a_bad_code_list(tmp_path, codes):
     status, _, _ = post(tmp_path, "codes", "--codes", codes, "--signal", SIGNAL, "--start", "4n", "--period", "4n", "--count", "4")
     assert status == 2
+
+
+def write_width(folder, code, high_time, pattern="dac_{code}.raw"):
+    """Write one code's run: a pulse of the code's current held high for high_time in each period."""
+    time = grid()
+    current = trapezoid(time, LOW, LOW + code * 2e-3, 0.3e-9, 100e-12, 100e-12, high_time)
+    write_raw(folder / pattern.format(code=code), {"time": time, SIGNAL: current}, form="binary")
+
+
+def duty(folder, codes):
+    """Run the duty kind on the dac bench's files."""
+    return post(folder, "duty", "--codes", codes, "--pattern", "dac_{code}.raw", "--signal", SIGNAL, "--start", "4n", "--period", "4n", "--count", "3")
+
+
+def test_duty_reads_each_code_and_picks_the_widest_error(tmp_path):
+    write_width(tmp_path, 1, 1.78e-9)
+    write_width(tmp_path, 2, 2.05e-9)
+    write_width(tmp_path, 15, 2.0e-9)
+    status, figures, _ = duty(tmp_path, "1,2,15")
+    assert status == 0
+    assert figures["dcd_ps_1"] == pytest.approx(220, abs=0.2)
+    assert figures["dcd_ps_2"] == pytest.approx(50, abs=0.2)
+    assert figures["dcd_ps_15"] == pytest.approx(0, abs=0.2)
+    assert figures["dcd_max_ps"] == pytest.approx(220, abs=0.2)
+    assert figures["dcd_worst_code"] == 1
+
+
+@pytest.mark.parametrize("widths, worst", [((1.9e-9, 2.16e-9), 2), ((2.16e-9, 1.9e-9), 1)])
+def test_duty_picks_the_worst_code_in_either_order(tmp_path, widths, worst):
+    for code, width in zip((1, 2), widths):
+        write_width(tmp_path, code, width)
+    status, figures, _ = duty(tmp_path, "1,2")
+    assert status == 0
+    assert figures["dcd_worst_code"] == worst
+    assert figures["dcd_max_ps"] == pytest.approx(160, abs=0.2)
+
+
+def test_duty_fails_on_a_missing_or_garbled_code(tmp_path):
+    write_width(tmp_path, 1, 2.0e-9)
+    status, _, error = duty(tmp_path, "1,2")
+    assert status == 2 and "dac_2.raw" in error
+    (tmp_path / "dac_2.raw").write_bytes((tmp_path / "dac_1.raw").read_bytes()[:3000])
+    status, _, _ = duty(tmp_path, "1,2")
+    assert status == 2
