@@ -11,9 +11,9 @@
 XFP inp bootp gp biasp nbias nbias vdd vss follower
 XFN inn bootn gn biasn nbias vss vdd vss follower
 
-* switch, cascodes and pre-bias
-XSW gp gn bootp bootn tail out vcas vld npre vss steering
+* steering cells and pre-bias
+XSW gp gn bootp bootn tail0 tail1 tail2 tail3 out vcas vld npre vss steering
 
-* current DAC
-XDAC tail vdac master b3 b2 b1 b0 vdd vss dac
+* current DAC, each bit on its own cell's tail
+XDAC tail0 tail1 tail2 tail3 vdac master b3 b2 b1 b0 vdd vss dac
 .ends core
