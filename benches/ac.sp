@@ -25,11 +25,11 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 .control
-save i(v.xload.vknee) v(xdut.xcore.tail) v(xdut.xcore.gp) v(xdut.xcore.gn) v(out) v(xdut.lp) v(xdut.ln)
+save i(v.xload.vknee) v(xdut.xcore.tail3) v(xdut.xcore.gp) v(xdut.xcore.gn) v(out) v(xdut.lp) v(xdut.ln)
 
-* balanced operating point
+* balanced operating point, with the bit 3 cell's tail
 op
-let tail_v = v(xdut.xcore.tail)
+let tail_v = v(xdut.xcore.tail3)
 let laser_dc_ma = 1000 * i(v.xload.vknee)
 let gate_v = v(xdut.xcore.gp)
 print tail_v laser_dc_ma gate_v

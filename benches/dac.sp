@@ -25,7 +25,7 @@ Xload out vld laser_load
 .control
 * The step study moved the low codes' peaks by up to 0.14% of their level at 5 ps, so the step is 2.5 ps.
 set max_step = 2.5p
-save i(v.xload.vknee) v(xdut.xcore.tail) v(xdut.master)
+save i(v.xload.vknee) v(xdut.xcore.tail0) v(xdut.xcore.tail1) v(xdut.xcore.tail2) v(xdut.xcore.tail3) v(xdut.master)
 let steered = vector(16)
 let mean = vector(16)
 let code = 0
@@ -48,13 +48,15 @@ while code < 16
   meas tran high3 avg i(v.xload.vknee) from=111.2n to=112n
   meas tran low3 avg i(v.xload.vknee) from=113.2n to=114n
   meas tran laser_mean avg i(v.xload.vknee) from=102n to=114n
-  meas tran tail_on avg v(xdut.xcore.tail) from=103.2n to=104n
+  foreach cell 0 1 2 3
+    meas tran tail_on_$cell avg v(xdut.xcore.tail$cell) from=103.2n to=104n
+  end
   meas tran master_on avg v(xdut.master) from=103.2n to=104n
   let steered[code] = 1000 * (high1 + high2 + high3 - low1 - low2 - low3) / 3
   let mean[code] = 1000 * laser_mean
   let code_steered = steered[code]
   let code_mean = mean[code]
-  echo code $&code: steered $&code_steered mA, laser mean $&code_mean mA, tail $&tail_on V, master drain $&master_on V
+  echo code $&code: steered $&code_steered mA, laser mean $&code_mean mA, tails $&tail_on_0 $&tail_on_1 $&tail_on_2 $&tail_on_3 V, master drain $&master_on V
 
   * peak of the high half periods against the settled levels
   meas tran peak1 max i(v.xload.vknee) from=102n to=104n
