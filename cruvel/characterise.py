@@ -41,6 +41,14 @@ PERIODS = 4
 # Transistor transient: largest time step
 TRANSIENT_MAX_STEP = 5e-12
 
+# Steering cells 0 to 3, one a DAC bit, in 2 mA units
+CELL_UNITS = (1, 2, 4, 8)
+
+# Aggregate cell: in the transient, each cell's switch current a unit must stay within 5% of the
+# aggregate's high level of it, about 4 ps of skew at the edges. Beyond that the cells do not move
+# together, and one tail and one main node no longer describe them.
+CELL_TOLERANCE = 0.05
+
 # Main-node capacitance: read at 200 MHz, as the tail's
 MAIN_FREQUENCY = 200e6
 
@@ -218,6 +226,19 @@ def on_state(levels, swing):
     return CORE_BLOCK.format(lp=levels["limiter_high_v"], ln=levels["limiter_low_v"], x=swing)
 
 
+def subcircuit(lines, cell):
+    """Ports and body of one subcircuit of a netlist split into lower-case words per line."""
+    heads = [index for index, words in enumerate(lines) if words[:2] == [".subckt", cell]]
+    if len(heads) != 1:
+        raise BenchError(f"the netlist holds no single {cell} subcircuit")
+    body = []
+    for words in lines[heads[0] + 1 :]:
+        if words[:1] == [".ends"]:
+            break
+        body.append(words)
+    return lines[heads[0]][2:], body
+
+
 def inner_node(netlist, instance, net):
     """A net inside one of the core's instances, named as the run's netlist names it.
 
@@ -227,14 +248,7 @@ def inner_node(netlist, instance, net):
 
     # Cut the core out of the netlist.
     lines = [line.split() for line in netlist.lower().splitlines()]
-    starts = [index for index, words in enumerate(lines) if words[:2] == [".subckt", "core"]]
-    if len(starts) != 1:
-        raise BenchError("the netlist holds no single core subcircuit")
-    body = []
-    for words in lines[starts[0] + 1 :]:
-        if words[:1] == [".ends"]:
-            break
-        body.append(words)
+    _, body = subcircuit(lines, "core")
     instance, net = instance.lower(), net.lower()
 
     # Look for the flattened net, then for the instance and the net in its own subcircuit.
@@ -250,6 +264,61 @@ def inner_node(netlist, instance, net):
                 if net in words[1:]:
                     return f"xcore.{instance}.{net}"
     raise BenchError(f"the core's netlist has no net {net} in {instance}")
+
+
+def core_net(netlist, net):
+    """A net of the core itself, which the schematic and the extraction name alike (xcore.tail0)."""
+    lines = [line.split() for line in netlist.lower().splitlines()]
+    ports, body = subcircuit(lines, "core")
+    net = net.lower()
+    if net in ports or not any(net in words[1:] for words in body):
+        raise BenchError(f"the core's netlist has no inner net {net}")
+    return f"xcore.{net}"
+
+
+def cell_nets(netlist):
+    """Tail and main node of each steering cell, 0 to 3, named as the run's netlist names them."""
+    cells = range(len(CELL_UNITS))
+    return [core_net(netlist, f"tail{cell}") for cell in cells], [inner_node(netlist, "xsw", f"main{cell}") for cell in cells]
+
+
+def cell_average(values, units=CELL_UNITS):
+    """The aggregate cell's value: the cells' values weighted by their units, sum u_N x_N / sum u_N."""
+    values = [numpy.asarray(value) for value in values]
+    if len(values) != len(units) or any(value.shape != values[0].shape for value in values):
+        raise BenchError(f"the aggregate cell needs {len(units)} cells' values on one grid, not {len(values)}")
+    return sum(unit * value for unit, value in zip(units, values)) / sum(units)
+
+
+def cell_spread(values, units=CELL_UNITS):
+    """Largest distance of one cell's value from the aggregate cell's, over every sample."""
+    mean = cell_average(values, units)
+    return float(max(numpy.max(numpy.abs(numpy.asarray(value) - mean)) for value in values))
+
+
+def spread_text(values, scale, unit):
+    """Cells' values for the log, with their spread in percent of their mean."""
+    values = numpy.asarray(values, dtype=float)
+    spread = 100 * (values.max() - values.min()) / abs(values.mean())
+    return f"cells 0 to 3 {', '.join(f'{value * scale:.4g}' for value in values)} {unit} (spread {spread:.2f}%)"
+
+
+def summed_capacitance(frequency, voltages, at, owner, units=CELL_UNITS):
+    """Capacitance of the cells' nodes together, from an AC run of one ampere a unit into each cell's node.
+
+    C = sum Im(u_N / v_N) / (2 pi f) at one frequency. Returns C and each cell's capacitance per
+    unit, Im(1 / v_N) / (2 pi f), which are equal when the cells are in proportion.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    voltages = [numpy.asarray(voltage, dtype=complex) for voltage in voltages]
+    if len(voltages) != len(units) or frequency.ndim != 1 or frequency.size < 2 or any(voltage.shape != frequency.shape for voltage in voltages):
+        raise BenchError(f"{owner}: the capacitance needs {len(units)} cells' responses on the sweep")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"{owner}: the sweep does not reach {at:.3g} Hz")
+    per_unit = numpy.array([numpy.interp(at, frequency, (1 / voltage).imag) / (2 * math.pi * at) for voltage in voltages])
+    if not numpy.all(numpy.isfinite(per_unit) & (per_unit > 0)):
+        raise BenchError(f"{owner}: a cell's node is not a capacitance at {at:.3g} Hz")
+    return float(numpy.dot(units, per_unit)), per_unit
 
 
 def block_deck(corner, name, parameters, netlist):
@@ -298,52 +367,50 @@ def block_deck(corner, name, parameters, netlist):
 
 
 def switch_probe(netlist):
-    """Drain current of the main lvt switch in the transient, as a saved vector and its sign.
+    """Drain current of each cell's main lvt switch in the transient, as saved vectors and their signs.
 
-    The switch is the lvt device with its gate on gp between the main node and the tail. The
-    extraction renumbers devices and may swap drain and source, so it is found by its terminals,
-    and the sign makes the current positive from the main node into the tail.
+    Cell N's switch is the lvt device with its gate on gp between main node N and tail N. The
+    extraction renumbers devices and may swap drain and source, so each is found by its terminals,
+    and the sign makes the current positive from the main node into the tail. Returns one
+    (vector, sign) a cell, cells 0 to 3.
     """
-    main = inner_node(netlist, "xsw", "main")
+    mains = cell_nets(netlist)[1]
     lines = [line.split() for line in netlist.lower().splitlines()]
 
-    def body(cell):
-        heads = [index for index, words in enumerate(lines) if words[:2] == [".subckt", cell]]
-        if len(heads) != 1:
-            raise BenchError(f"the netlist holds no single {cell} subcircuit")
+    def switches(body, gate, drain, source):
         found = []
-        for words in lines[heads[0] + 1 :]:
-            if words[:1] == [".ends"]:
-                break
-            found.append(words)
-        return lines[heads[0]][2:], found
-
-    def switches(words_list, gate, drain, source):
-        matches = []
-        for words in words_list:
+        for words in body:
             if len(words) > 5 and words[0].startswith("x") and words[5].endswith("nfet_01v8_lvt") and words[2] == gate and {words[1], words[3]} == {drain, source}:
-                matches.append((words[0], words[5], 1 if words[1] == drain else -1))
-        return matches
+                found.append((words[0], words[5], 1 if words[1] == drain else -1))
+        return found
 
     # Look in the flattened core, or in the steering cell through its ports.
-    _, core = body("core")
-    if main.startswith("xcore.xsw."):
+    _, core = subcircuit(lines, "core")
+    if mains[0].startswith("xcore.xsw."):
         instances = [words for words in core if words[:1] == ["xsw"]]
         if len(instances) != 1:
             raise BenchError("the core holds no single steering instance xsw")
-        cell_ports, cell_body = body([word for word in instances[0] if "=" not in word][-1])
+        cell_ports, body = subcircuit(lines, [word for word in instances[0] if "=" not in word][-1])
         nets = dict(zip(instances[0][1 : 1 + len(cell_ports)], cell_ports))
-        if "gp" not in nets or "tail" not in nets:
-            raise BenchError("the steering cell is not on gp and tail")
-        found = switches(cell_body, nets["gp"], "main", nets["tail"])
+        tails = [f"tail{cell}" for cell in range(len(CELL_UNITS))]
+        if any(net not in nets for net in ["gp", *tails]):
+            raise BenchError("the steering cell is not on gp and each cell's tail")
+        terminals = [(nets["gp"], main.removeprefix("xcore.xsw."), nets[tail]) for main, tail in zip(mains, tails)]
         path = "xdut.xcore.xsw"
     else:
-        found = switches(core, "gp", main.removeprefix("xcore."), "tail")
+        body = core
+        terminals = [("gp", main.removeprefix("xcore."), f"tail{cell}") for cell, main in enumerate(mains)]
         path = "xdut.xcore"
-    if len(found) != 1:
-        raise BenchError(f"the netlist holds {len(found)} lvt switches on gp between the main node and the tail, not one")
-    device, cell, sign = found[0]
-    return f"@m.{path}.{device}.m{cell}[id]", sign
+
+    # Take exactly one switch a cell.
+    probes = []
+    for cell, (gate, drain, source) in enumerate(terminals):
+        found = switches(body, gate, drain, source)
+        if len(found) != 1:
+            raise BenchError(f"the netlist holds {len(found)} lvt switches on gp between main node {cell} and tail {cell}, not one")
+        device, model_name, sign = found[0]
+        probes.append((f"@m.{path}.{device}.m{model_name}[id]", sign))
+    return probes
 
 
 def limiter_deck(corner):
@@ -387,15 +454,20 @@ print limiter_high_v limiter_low_v
     )
 
 
-def core_deck(corner, levels):
-    """Core AC at balance, the output pole at balance, the steering transfer and the tail's capacitance."""
+def cell_lines(template, nets):
+    """One line a cell from a template with {cell}, {net} and {unit}."""
+    return "\n".join(template.format(cell=cell, net=net, unit=unit) for cell, (net, unit) in enumerate(zip(nets, CELL_UNITS)))
+
+
+def core_deck(corner, levels, tails):
+    """Core AC at balance, the output pole at balance, the steering transfer and the tails' capacitance."""
     block = CORE_BLOCK.format(lp=levels["limiter_p_v"], ln=levels["limiter_n_v"], x=0)
     return (
         deck_head(corner, "core at balance")
         + block
-        + """
-* test current into the tail
-Itail 0 xcore.tail dc 0 ac 0
+        + f"""
+* test currents into the tails
+{cell_lines("Itail{cell} 0 {net} dc 0 ac 0", tails)}
 
 .control
 * balance
@@ -416,27 +488,30 @@ write core.raw gate laser
 * steering transfer, x is half the gate difference
 dc vx -0.45 0.45 0.005
 let laser = i(v.xload.vknee)
-let tail = v(xcore.tail)
-write steering.raw laser tail
+"""
+        + cell_lines("let tail{cell} = v({net})", tails)
+        + f"""
+write steering.raw laser {" ".join(f"tail{cell}" for cell in range(len(tails)))}
 
-* tail admittance at code 0, where the pair carries no current and the tail is its capacitance
+* tail admittance at code 0, where only the keepers flow and each tail is its capacitance
+* One ampere a unit into each tail, so that cells in proportion move together.
 alter vb3 dc = 0
 alter vb2 dc = 0
 alter vb1 dc = 0
 alter vb0 dc = 0
 op
 alter @iout[acmag] = 0
-alter @itail[acmag] = 1
+{cell_lines("alter @itail{cell}[acmag] = {unit}", tails)}
 ac dec 40 10meg 20g
-let tail = v(xcore.tail)
-write tail.raw tail
+{cell_lines("let tail{cell} = v({net})", tails)}
+write tail.raw {" ".join(f"tail{cell}" for cell in range(len(tails)))}
 .endc
 .end
 """
     )
 
 
-def state_deck(corner, levels, swing):
+def state_deck(corner, levels, swing, tails):
     """On and off states: levels and output poles."""
     return (
         deck_head(corner, "core in the on and off states")
@@ -447,10 +522,13 @@ def state_deck(corner, levels, swing):
 op
 let laser_on_a = i(v.xload.vknee)
 let out_on_v = v(out)
-let tail_on_v = v(xcore.tail)
 let gate_p_on_v = v(xcore.gp)
 let gate_n_on_v = v(xcore.gn)
-print laser_on_a out_on_v tail_on_v gate_p_on_v gate_n_on_v
+print laser_on_a out_on_v gate_p_on_v gate_n_on_v
+"""
+        + cell_lines("let tail_on_{cell}_v = v({net})", tails)
+        + f"""
+print {" ".join(f"tail_on_{cell}_v" for cell in range(len(tails)))}
 """
         + out_response("out_on")
         + "\n* off state\n"
@@ -468,16 +546,17 @@ print laser_off_a out_off_v
     )
 
 
-def follower_deck(corner, levels, swing, main_source, dummy_source, main_node):
+def follower_deck(corner, levels, swing, main_source, dummy_source, mains):
     """Each follower's sink current and load as its gate starts to fall.
 
     The main gate falls from the on state and the dummy gate from the off state. The follower's
     source is held at its own level while its input drops to the limiter's low level, so M1 is off
     and the holding source takes the sink's current, and then an AC volt on that source gives the
     load's admittance and the gate's response. With the main follower's source held through a choke,
-    so that it floats on the sink in AC, an AC current into the main node gives the share of its
-    swing that reaches gp.
+    so that it floats on the sink in AC, AC currents into the main nodes, one ampere a unit of each
+    cell, give the share of their swing that reaches gp.
     """
+    cells = range(len(mains))
     lines = [
         deck_head(corner, "follower sinks and loads"),
         on_state(levels, swing),
@@ -488,8 +567,8 @@ def follower_deck(corner, levels, swing, main_source, dummy_source, main_node):
         f"Rholdn {dummy_source} holdn {OPEN_RESISTANCE:g}",
         "Vholdn holdn 0 dc 0 ac 0",
         "",
-        "* test current into the main node",
-        f"Imain 0 {main_node} dc 0 ac 0",
+        "* test currents into the main nodes",
+        *(f"Imain{cell} 0 {main} dc 0 ac 0" for cell, main in enumerate(mains)),
         "",
         ".control",
     ]
@@ -502,7 +581,9 @@ def follower_deck(corner, levels, swing, main_source, dummy_source, main_node):
         lines += [f"let load = -i(vhold{suffix})", f"let gate = v(xcore.{gate})", f"write follower_{side}.raw load gate"]
         lines += [f"alter @vhold{suffix}[acmag] = 0"]
         if on:
-            lines += [f"alter lholdp = {CHOKE_INDUCTANCE:g}", "alter @imain[acmag] = 1", "ac dec 40 10meg 20g", f"let gate = v(xcore.{gate})", f"let main = v({main_node})", "write follower_miller.raw gate main", "alter @imain[acmag] = 0", f"alter lholdp = {SHORT_INDUCTANCE:g}"]
+            lines += [f"alter lholdp = {CHOKE_INDUCTANCE:g}", *(f"alter @imain{cell}[acmag] = {unit}" for cell, unit in zip(cells, CELL_UNITS)), "ac dec 40 10meg 20g", f"let gate = v(xcore.{gate})"]
+            lines += [*(f"let main{cell} = v({main})" for cell, main in enumerate(mains)), f"write follower_miller.raw gate {' '.join(f'main{cell}' for cell in cells)}"]
+            lines += [*(f"alter @imain{cell}[acmag] = 0" for cell in cells), f"alter lholdp = {SHORT_INDUCTANCE:g}"]
         lines += [f"alter rhold{suffix} = {OPEN_RESISTANCE:g}", ""]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -590,8 +671,9 @@ print noise_total_a
     )
 
 
-def transient_deck(corner, switch):
-    """Whole circuit at full scale, the model's transistor reference, with the laser and the switch current."""
+def transient_deck(corner, probes, nodes=()):
+    """Whole circuit at full scale, the model's transistor reference, with the laser, the switch currents and some nodes."""
+    saved = " ".join(["i(v.xload.vknee)", *probes, *(f"v({node})" for node in nodes)])
     return (
         deck_head(corner, "transistor transient at full scale")
         + top_cell()
@@ -603,9 +685,9 @@ Xdut inp inn b3 b2 b1 b0 iref out vdd vldchip 0 cruvel
 Xload out vld laser_load
 
 .control
-save i(v.xload.vknee) {switch}
+save {saved}
 tran {TRANSIENT_MAX_STEP * 1e12:g}p {TRAN_STOP * 1e9:g}n 0 {TRANSIENT_MAX_STEP * 1e12:g}p
-write transient.raw i(v.xload.vknee) {switch}
+write transient.raw {saved}
 .endc
 .end
 """
@@ -665,8 +747,13 @@ def characterise(corner):
     if limiter_swing <= 0:
         raise BenchError(f"limiter: full input gives {limiter_swing:.3f} V differential, not a positive swing")
 
-    # Run the core at balance for its gates, coupling, output pole, steering transfer and tail.
-    balance = simulate(corner, "core", core_deck(corner, levels), ["laser_balance_a", "vmid_v", "out_balance_v"])
+    # Name the steering cells' tails and main nodes.
+    netlist = corner.netlist.read_text()
+    tails, mains = cell_nets(netlist)
+    cells = range(len(CELL_UNITS))
+
+    # Run the core at balance for its gates, coupling, output pole, steering transfer and tails.
+    balance = simulate(corner, "core", core_deck(corner, levels, tails), ["laser_balance_a", "vmid_v", "out_balance_v"])
     check_current("core at balance", balance["laser_balance_a"], PRE_BIAS + full_scale / 2)
     core_plot = raw.read(corner.folder / "core.raw")
     gate_response = vector(core_plot, "gate")
@@ -684,18 +771,19 @@ def characterise(corner):
     if not span > 0:
         raise BenchError("steering: the laser current does not rise with the gate difference")
     steering_share = (steering_current - steering_current[0]) / span
-    steering_tail = vector(steering_plot, "tail").real
+    cell_tails = [vector(steering_plot, f"tail{cell}").real for cell in cells]
+    steering_tail = cell_average(cell_tails)
     tail_plot = raw.read(corner.folder / "tail.raw")
-    tail_admittance = numpy.interp(TAIL_FREQUENCY, tail_plot.axis.real, (1 / vector(tail_plot, "tail")).imag)
-    tail_capacitance = float(tail_admittance / (2 * numpy.pi * TAIL_FREQUENCY))
+    tail_capacitance, tail_per_unit = summed_capacitance(tail_plot.axis.real, [vector(tail_plot, f"tail{cell}") for cell in cells], TAIL_FREQUENCY, "tails")
     progress(f"limiter gain {limiter_gain:.3f}, swing {limiter_swing:.3f} V, follower gain {follower_gain:.3f}")
     progress(f"input response: {input_frequency / 1e6:.0f} MHz with Q {input_q:.3f}, 3 dB at {input_pole / 1e6:.0f} MHz")
     progress(f"output pole at balance {output_pole_balance / 1e6:.0f} MHz, coupling corner {corner_frequency / 1e6:.2f} MHz")
     progress(f"tail capacitance {tail_capacitance * 1e12:.3f} pF, gates at {balance['vmid_v']:.4f} V")
+    progress(f"tails: {spread_text(tail_per_unit, 1e15, 'fF a unit')}, within {1e3 * cell_spread(cell_tails):.2f} mV of their mean through the steering sweep")
 
     # Run the on and off states at the gate levels that the limiter's swing gives.
     swing = follower_gain * limiter_swing / 2
-    states = simulate(corner, "states", state_deck(corner, levels, swing), ["laser_on_a", "out_on_v", "gate_p_on_v", "gate_n_on_v", "laser_off_a", "out_off_v"])
+    states = simulate(corner, "states", state_deck(corner, levels, swing, tails), ["laser_on_a", "out_on_v", "gate_p_on_v", "gate_n_on_v", "laser_off_a", "out_off_v"])
     progress(f"on state: gates {states['gate_p_on_v']:.3f} V and {states['gate_n_on_v']:.3f} V, out {states['out_on_v']:.3f} V")
     check_current("on state", states["laser_on_a"], PRE_BIAS + full_scale)
     on_plot = raw.read(corner.folder / "out_on.raw")
@@ -704,11 +792,10 @@ def characterise(corner):
     output_pole_off = model.equivalent_pole(off_plot.axis.real, vector(off_plot, "laser"))
     progress(f"output pole {output_pole_off / 1e6:.0f} MHz with the laser off, {output_pole_on / 1e6:.0f} MHz with it on")
 
-    # Hold the main node in the off state for the cascode's curve, the node's capacitance and its coupling to out.
-    netlist = corner.netlist.read_text()
+    # Hold the main nodes in the off state for the cascodes' curve, the nodes' capacitance and their coupling to out.
     parameters = {"limiter_high": levels["limiter_high_v"], "limiter_low": levels["limiter_low_v"], "gate_swing": swing}
     points = range(1, COUPLING_POINTS + 1)
-    names = ["main_off_v", "out_off_v", "laser_off_a"] + [f"{quantity}_{index}" for index in points for quantity in ("coupling_level", "coupling", "main_held")]
+    names = ["main_off_v", "out_off_v", "laser_off_a"] + [f"main_off_{cell}_v" for cell in cells] + [f"{quantity}_{index}" for index in points for quantity in ("coupling_level", "coupling", "main_held")]
     held = simulate(corner, "main_node", block_deck(corner, "main_node", parameters, netlist), names)
     check_current("main node, off state", held["laser_off_a"], PRE_BIAS)
     main = main_stage(corner, held, states["laser_on_a"])
@@ -716,7 +803,7 @@ def characterise(corner):
     # Run each follower as its gate starts to fall, for its sink current and its load.
     sources = [inner_node(netlist, instance, "source") for instance in ("xfp", "xfn")]
     names = [f"{quantity}_{side}_{unit}" for side in ("main", "dummy") for quantity, unit in (("source", "v"), ("sink", "a"))]
-    followers = simulate(corner, "followers", follower_deck(corner, levels, swing, *sources, inner_node(netlist, "xsw", "main")), names)
+    followers = simulate(corner, "followers", follower_deck(corner, levels, swing, *sources, mains), names)
     sinks, loads = {}, {}
     for side in ("main", "dummy"):
         sinks[side] = followers[f"sink_{side}_a"]
@@ -727,8 +814,10 @@ def characterise(corner):
         progress(f"{side} follower: source at {followers[f'source_{side}_v']:.3f} V, sink {sinks[side] * 1e3:.3f} mA, load {loads[side] * 1e12:.3f} pF at the gate, slew {sinks[side] / loads[side] / 1e9:.2f} V/ns")
 
     plot = raw.read(corner.folder / "follower_miller.raw")
-    main["main_gate_share"] = gate_share(plot.axis.real, vector(plot, "gate"), vector(plot, "main"))
-    progress(f"main gate: {main['main_gate_share']:.3f} of the main node's swing with M1 off")
+    responses = [vector(plot, f"main{cell}") for cell in cells]
+    main["main_gate_share"] = gate_share(plot.axis.real, vector(plot, "gate"), cell_average(responses))
+    shares = [gate_share(plot.axis.real, vector(plot, "gate"), response) for response in responses]
+    progress(f"main gate: {main['main_gate_share']:.3f} of the main nodes' swing with M1 off, {spread_text(shares, 1, 'against each cell')}")
 
     # Read the DAC levels of every code.
     names = [f"laser_{state}_{code}_a" for code in range(16) for state in ("on", "off")]
@@ -776,7 +865,8 @@ def characterise(corner):
 
 
 def main_stage(corner, held, laser_on):
-    """The main node's parameters from its deck: the held sweep, the off-state capacitance and the coupling to out."""
+    """The main nodes' parameters from their deck as one aggregate node: the held sweep, the off-state capacitance and the coupling to out."""
+    cells = range(len(CELL_UNITS))
 
     # Read the held sweep and check that it spans the laser's on and off states.
     sweep = raw.read(corner.folder / "main_sweep.raw")
@@ -788,13 +878,11 @@ def main_stage(corner, held, laser_on):
     if not (laser[0] > laser_on and voltage[-1] > held["main_off_v"]):
         raise BenchError(f"main node: the held sweep gives {laser[0] * 1e3:.3f} mA at {voltage[0]:.2f} V and ends at {voltage[-1]:.3f} V, short of the on state or the off level")
 
-    # Take the capacitance of the free node at MAIN_FREQUENCY.
+    # Take the capacitance of the free nodes at MAIN_FREQUENCY.
     plot = raw.read(corner.folder / "main_node.raw")
-    frequency = plot.axis.real
-    admittance = 1 / vector(plot, "main")
-    capacitance = float(numpy.interp(MAIN_FREQUENCY, frequency, admittance.imag) / (2 * math.pi * MAIN_FREQUENCY))
-    if not (frequency[0] <= MAIN_FREQUENCY <= frequency[-1] and capacitance > 0):
-        raise BenchError(f"main node: {capacitance:.3g} F at {MAIN_FREQUENCY:.3g} Hz is not a capacitance")
+    capacitance, per_unit = summed_capacitance(plot.axis.real, [vector(plot, f"main{cell}") for cell in cells], MAIN_FREQUENCY, "main nodes")
+    offs = [held[f"main_off_{cell}_v"] for cell in cells]
+    progress(f"main nodes: {spread_text(per_unit, 1e15, 'fF a unit')}, off levels within {1e3 * cell_spread(offs):.2f} mV of their mean")
 
     # Put the coupling on the sweep's levels.
     points = range(1, COUPLING_POINTS + 1)
@@ -840,14 +928,37 @@ def negative_noise(log_path):
 
 
 def transistor_edges(corner):
-    """Edges of the laser current and of the main switch's current in the whole circuit's transient."""
-    switch, sign = switch_probe(corner.netlist.read_text())
-    simulate(corner, "transient", transient_deck(corner, switch))
+    """Edges of the laser current and of the main switches' summed current in the whole circuit's transient.
+
+    Returns the laser's edges, the summed switch current's edges and, to show how closely the
+    cells move together, each cell's switch edges per unit and the largest distance of a cell's
+    main node, tail and switch current per unit from the aggregate cell's over the measured periods.
+    """
+    netlist = corner.netlist.read_text()
+    probes = switch_probe(netlist)
+    tails, mains = cell_nets(netlist)
+    nodes = [f"xdut.{net}" for net in tails + mains]
+    simulate(corner, "transient", transient_deck(corner, [name for name, _ in probes], nodes))
     plot = raw.read(corner.folder / "transient.raw")
     time = plot.axis.real
     laser = edges.measure(time, vector(plot, "i(v.xload.vknee)").real, TRAN_START, model.PERIOD, PERIODS)
-    switched = edges.measure(time, sign * vector(plot, switch).real, TRAN_START, model.PERIOD, PERIODS)
-    return laser, switched
+
+    # Sum the cells' switch currents.
+    currents = [sign * vector(plot, name).real for name, sign in probes]
+    switched = edges.measure(time, sum(currents), TRAN_START, model.PERIOD, PERIODS)
+
+    # Compare each cell with the aggregate.
+    window = (time >= TRAN_START) & (time <= TRAN_STOP)
+    per_unit = [current / unit for current, unit in zip(currents, CELL_UNITS)]
+    cells = {
+        "edges": [edges.measure(time, current, TRAN_START, model.PERIOD, PERIODS) for current in per_unit],
+        "main_v": cell_spread([vector(plot, net).real[window] for net in nodes[len(tails) :]]),
+        "tail_v": cell_spread([vector(plot, net).real[window] for net in nodes[: len(tails)]]),
+        "switch": cell_spread([current[window] for current in per_unit]) / (switched.periods[0].high / sum(CELL_UNITS)),
+    }
+    if not cells["switch"] <= CELL_TOLERANCE:
+        raise BenchError(f"transient: a cell's switch current a unit strays {100 * cells['switch']:.1f}% of its high level from the aggregate's, over {100 * CELL_TOLERANCE:g}%, so the cells do not move together")
+    return laser, switched, cells
 
 
 def figure(name, value):
@@ -920,7 +1031,7 @@ def main():
         corner = corner_from_environment()
         progress(f"corner {corner.name}, {corner.vdd} V, {corner.temperature} C, in {corner.folder}")
         driver = characterise(corner)
-        measured, switch_measured = transistor_edges(corner)
+        measured, switch_measured, cells = transistor_edges(corner)
         time, switched = model.switch_current(driver)
         current = model.output_current(driver, time, switched)
         modelled = model.measure_edges(time, current)
@@ -943,6 +1054,9 @@ def main():
     switch_rise = switch_measured.rise[0]
     for name, result in (("model", switch_edges), ("transistors", switch_measured)):
         progress(f"switch current, {name}: rise {result.rise[0] * 1e12:.1f} ps, fall {result.fall[0] * 1e12:.1f} ps, high {result.periods[0].high * 1e3:.3f} mA")
+    for cell, result in enumerate(cells["edges"]):
+        progress(f"cell {cell} switch, transistors: rise {result.rise[0] * 1e12:.1f} ps, fall {result.fall[0] * 1e12:.1f} ps, high {result.periods[0].high * 1e3:.3f} mA a unit")
+    progress(f"cells against their aggregate: main nodes within {cells['main_v'] * 1e3:.2f} mV, tails within {cells['tail_v'] * 1e3:.2f} mV, switch current a unit within {100 * cells['switch']:.2f}% of its high level")
     progress(f"depth: noise {density * 1e12:.1f} pA per root Hz, cyclic error {sweep.error_pct:.3f}% of {sweep.range:.4f} m")
     progress(
         f"burst start: rest {rest * 1e3:.3f} mA, low level {lows['burst_low_50ns_ma'] * 1e3:.3f} mA at 50 ns and"
@@ -974,6 +1088,11 @@ def main():
     figure("switch_rise_model_ps", switch_edges.rise[0] * 1e12)
     figure("switch_rise_transistor_ps", switch_rise * 1e12)
     figure("switch_fall_transistor_ps", switch_measured.fall[0] * 1e12)
+    figure("cell_rise_spread_ps", numpy.ptp([result.rise[0] for result in cells["edges"]]) * 1e12)
+    figure("cell_fall_spread_ps", numpy.ptp([result.fall[0] for result in cells["edges"]]) * 1e12)
+    figure("cell_main_spread_mv", cells["main_v"] * 1e3)
+    figure("cell_tail_spread_mv", cells["tail_v"] * 1e3)
+    figure("cell_switch_spread_pct", 100 * cells["switch"])
     figure("input_bandwidth_mhz", driver.input_bandwidth / 1e6)
     figure("input_frequency_mhz", driver.input_frequency / 1e6)
     figure("input_q", driver.input_q)
@@ -987,6 +1106,7 @@ def main():
     figure("load_dummy_pf", driver.load_dummy * 1e12)
     figure("switch_fall_model_ps", switch_edges.fall[0] * 1e12)
     figure("main_capacitance_pf", driver.main_capacitance * 1e12)
+    figure("tail_capacitance_pf", driver.tail_capacitance * 1e12)
     figure("pre_bias_ma", driver.pre_bias * 1e3)
     figure("dac_error_max_pct", float(numpy.max(numpy.abs(errors))))
     figure("noise_density_pa", density * 1e12)

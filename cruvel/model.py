@@ -72,6 +72,10 @@ class FitError(ModelError):
 class Model:
     """Parameters of the driver at one corner, each from a block simulation.
 
+    The four steering cells, one a DAC bit and each in proportion to its current, run at one current
+    density at full scale and move together, so the model takes them as one aggregate cell: one tail,
+    one main node and one switch pair, with the cells' currents and capacitances summed.
+
     limiter_gain         differential small-signal gain of the limiter, loaded by the core (V/V)
     limiter_swing        differential limiter output at full input (V)
     input_frequency      natural frequency of the second-order response from the input to the switch gates (Hz)
@@ -79,9 +83,9 @@ class Model:
     follower_gain        gain from the limiter output to the switch gates, coupling included (V/V)
     steering_gate        gate difference of the steering transfer, increasing (V)
     steering_share       share of the DAC current in the laser at each gate difference (0 to 1)
-    steering_tail        tail voltage at each gate difference (V)
+    steering_tail        tail voltage at each gate difference, the cells' mean weighted by their units (V)
     gate_bias            common level of the switch gates, vmid (V)
-    tail_capacitance     capacitance of the tail node (F)
+    tail_capacitance     capacitance of the cells' tails together (F)
     output_pole_off      output pole with the laser off, which the rising edge starts from (Hz)
     output_pole_on       output pole with the laser on, which the falling edge starts from (Hz)
     output_pole_balance  output pole at balance, the small-signal state (Hz)
@@ -93,14 +97,15 @@ class Model:
     sink_dummy           the same for the dummy follower (A)
     load_main            capacitance that the main sink discharges, referred to the switch gate (F)
     load_dummy           the same for the dummy follower (F)
-    main_voltage         main node levels of the held sweep, increasing (V)
-    main_current         current that the main cascode brings into the main node at each level, less
-                         any sink on that node, with the switch off and the laser load on out (A)
+    main_voltage         main node levels of the held sweep, every cell's main node at the same level,
+                         increasing (V)
+    main_current         current that the main cascodes bring into the main nodes at each level, less
+                         any sink on those nodes, with the switches off and the laser load on out (A)
     main_laser           laser current at each level (A)
-    main_coupling        capacitance from the main node into the current that the chip draws from out,
+    main_coupling        capacitance from the main nodes into the current that the chip draws from out,
                          out held, at each level (F)
-    main_capacitance     capacitance of the main node in the off state (F)
-    main_gate_share      share of the main node's swing that reaches the main gate with the laser on
+    main_capacitance     capacitance of the main nodes together in the off state (F)
+    main_gate_share      share of the main nodes' swing that reaches the main gate with the laser on
                          and the main follower's M1 off (V/V)
     """
 
@@ -556,9 +561,13 @@ def burst_current(model, periods, code=FULL_SCALE_CODE, samples_per_period=SAMPL
 
 
 def _check_code(code):
-    """Refuse a code outside 0 to 15."""
-    if not 0 <= code <= FULL_SCALE_CODE:
-        raise ModelError(f"no code {code}")
+    """Refuse every code but full scale.
+
+    Below full scale the off cells carry only their keepers' current, so the aggregate of all four
+    cells, whose tail and main node the parameters describe, no longer switches as one.
+    """
+    if code != FULL_SCALE_CODE:
+        raise ModelError(f"no code {code} in the model, which holds the steering cells at full scale ({FULL_SCALE_CODE}) only")
 
 
 def main_curve(model):

@@ -1,13 +1,15 @@
 """Model bench tests: block runs and their failures."""
 
 import math
+import re
 import shutil
 from pathlib import Path
 
 import numpy
 import pytest
 
-from cruvel import characterise, spice
+from cruvel import characterise, raw, spice
+from synthetic import trapezoid, write_raw
 
 
 CASES = Path(__file__).parent / "cases"
@@ -209,23 +211,186 @@ def run_corner(folder):
 
 MAIN_NODE_PARAMETERS = {"limiter_high": 1.6916, "limiter_low": 1.0514, "gate_swing": 0.2832}
 
+# Extracted core: flat, and cell 0's switch has its drain and source swapped
 FLAT_STEERING = """
 .subckt core inp inn bootp bootn biasp biasn nbias npre vdac master vcas b3 b2 b1 b0 out vdd vld vss
-XM0 xsw_main vcas out vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5
-XM1 tail gn xsw_dummy vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15
-XM5 tail gp xsw_main vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15
+X0 xsw_main0 vcas out vss sky130_fd_pr__nfet_g5v0d10v5 w=66 l=0.5
+X1 tail0 gp xsw_main0 vss sky130_fd_pr__nfet_01v8_lvt w=66 l=0.15
+X2 xsw_dummy0 gn tail0 vss sky130_fd_pr__nfet_01v8_lvt w=66 l=0.15
+X3 xsw_main1 gp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=132 l=0.15
+X4 xsw_dummy1 gn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=132 l=0.15
+X5 xsw_main2 gp tail2 vss sky130_fd_pr__nfet_01v8_lvt w=264 l=0.15
+X6 xsw_dummy2 gn tail2 vss sky130_fd_pr__nfet_01v8_lvt w=264 l=0.15
+X7 xsw_main3 gp tail3 vss sky130_fd_pr__nfet_01v8_lvt w=528 l=0.15
+X8 xsw_dummy3 gn tail3 vss sky130_fd_pr__nfet_01v8_lvt w=528 l=0.15
+X9 tail3 xdac_g3 vss vss sky130_fd_pr__nfet_01v8 w=1920 l=1
 .ends core
 """
 
+# Schematic core: the steering cell names its ports apart from the core's nets
 CELL_STEERING = """
-.subckt steering g1 g2 common out vcas vld npre vss
-XM1 main g1 common vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15
-XM2 dummy g2 common vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.15
+.subckt steering g1 g2 b1 b2 t0 t1 t2 t3 out vcas vld npre vss
+XM00 main0 g1 t0 vss sky130_fd_pr__nfet_01v8_lvt w=66 l=0.15
+XM01 dummy0 g2 t0 vss sky130_fd_pr__nfet_01v8_lvt w=66 l=0.15
+XM10 main1 g1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=132 l=0.15
+XM11 dummy1 g2 t1 vss sky130_fd_pr__nfet_01v8_lvt w=132 l=0.15
+XM20 main2 g1 t2 vss sky130_fd_pr__nfet_01v8_lvt w=264 l=0.15
+XM21 dummy2 g2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=264 l=0.15
+XM30 main3 g1 t3 vss sky130_fd_pr__nfet_01v8_lvt w=528 l=0.15
+XM31 dummy3 g2 t3 vss sky130_fd_pr__nfet_01v8_lvt w=528 l=0.15
 .ends steering
 .subckt core inp inn bootp bootn biasp biasn nbias npre vdac master vcas b3 b2 b1 b0 out vdd vld vss
-XSW gp gn tail out vcas vld npre vss steering
+XSW gp gn bootp bootn tail0 tail1 tail2 tail3 out vcas vld npre vss steering
 .ends core
 """
+
+
+def test_cell_nets_of_the_schematic_and_of_the_extraction():
+    tails = ["xcore.tail0", "xcore.tail1", "xcore.tail2", "xcore.tail3"]
+    assert characterise.cell_nets(CELL_STEERING) == (tails, ["xcore.xsw.main0", "xcore.xsw.main1", "xcore.xsw.main2", "xcore.xsw.main3"])
+    assert characterise.cell_nets(FLAT_STEERING) == (tails, ["xcore.xsw_main0", "xcore.xsw_main1", "xcore.xsw_main2", "xcore.xsw_main3"])
+
+
+@pytest.mark.parametrize(
+    "netlist",
+    [
+        CELL_STEERING.replace("main3 g1 t3", "main4 g1 t3"),
+        FLAT_STEERING.replace("xsw_main3", "xsw_main4"),
+        CELL_STEERING.replace(" tail3 ", " tail4 "),
+        "* no core\n",
+    ],
+)
+def test_cell_nets_with_a_cell_missing_fail(netlist):
+    with pytest.raises(characterise.BenchError):
+        characterise.cell_nets(netlist)
+
+
+def test_core_net_refuses_a_port():
+    assert characterise.core_net(FLAT_STEERING, "TAIL2") == "xcore.tail2"
+    with pytest.raises(characterise.BenchError, match="no inner net out"):
+        characterise.core_net(FLAT_STEERING, "out")
+
+
+def test_cell_average_weighs_the_cells_by_their_units():
+    # (1 + 2 * 2 + 4 * 3 + 8 * 4) / 15 = 49 / 15, and cell 0 lies 34 / 15 from it.
+    values = [numpy.array([1.0, 1.0]), numpy.array([2.0, 2.0]), numpy.array([3.0, 3.0]), numpy.array([4.0, 4.0])]
+    assert characterise.cell_average(values) == pytest.approx([49 / 15, 49 / 15], rel=1e-12)
+    assert characterise.cell_spread(values) == pytest.approx(34 / 15, rel=1e-12)
+    assert characterise.cell_spread([numpy.full(3, 0.8)] * 4) == 0
+
+
+@pytest.mark.parametrize("values", [[numpy.ones(4)] * 3, [numpy.ones(4)] * 3 + [numpy.ones(5)]])
+def test_cell_average_of_a_cell_missing_or_garbled_fails(values):
+    with pytest.raises(characterise.BenchError):
+        characterise.cell_average(values)
+
+
+def cell_responses(frequency, per_unit):
+    """Node voltages of four cells, one ampere a unit into each: 1 mS and C_N = u_N c_N on every node."""
+    radians = 2j * math.pi * frequency
+    return [unit / (unit * 1e-3 + radians * unit * capacitance) for unit, capacitance in zip(characterise.CELL_UNITS, per_unit)]
+
+
+def test_summed_capacitance_adds_the_cells():
+    # 200 fF a unit in every cell but cell 0, which has 220 fF: 14 * 200 + 220 = 3020 fF.
+    frequency = numpy.geomspace(1e7, 2e10, 400)
+    total, per_unit = characterise.summed_capacitance(frequency, cell_responses(frequency, [220e-15, 200e-15, 200e-15, 200e-15]), 200e6, "tails")
+    assert total == pytest.approx(3.02e-12, rel=1e-3)
+    assert per_unit == pytest.approx([220e-15, 200e-15, 200e-15, 200e-15], rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["inductive", "cell missing", "short sweep", "garbled"])
+def test_summed_capacitance_of_a_bad_run_fails(case):
+    frequency = numpy.geomspace(1e7, 2e10, 400)
+    responses = cell_responses(frequency, [200e-15] * 4)
+    if case == "inductive":
+        responses[2] = numpy.conj(responses[2])
+    elif case == "cell missing":
+        responses = responses[:3]
+    elif case == "short sweep":
+        frequency = numpy.geomspace(1e7, 1e8, 400)
+    else:
+        responses[1] = responses[1][:-3]
+    with pytest.raises(characterise.BenchError):
+        characterise.summed_capacitance(frequency, responses, 200e6, "tails")
+
+
+def test_main_node_deck_drives_the_cells_in_their_units():
+    text = (characterise.BENCHES / "main_node.sp").read_text()
+    driven = re.findall(r"^alter @imain(\d)\[acmag\] = (\S+)$", text, re.MULTILINE)
+    assert [(int(cell), float(value)) for cell, value in driven if value != "0"] == list(enumerate(characterise.CELL_UNITS))
+    assert all(f"Rhold{cell} xcore.xsw.main{cell} hold 1e12" in text for cell in range(4))
+
+
+def write_main_node_runs(folder, per_unit, cells=4):
+    """Main-node runs of a cascode of 0.1 S below 1.5 V and 1 mA of pre-bias, with the held values."""
+    voltage = numpy.arange(0.3, 1.6001, 0.005)
+    node = 0.1 * numpy.maximum(1.5 - voltage, 0)
+    write_raw(folder / "main_sweep.raw", {"v-sweep": voltage, "node": node, "laser": node + 1e-3}, plotname="DC transfer characteristic")
+    frequency = numpy.geomspace(1e7, 2e10, 400)
+    responses = cell_responses(frequency, per_unit)
+    write_raw(folder / "main_node.raw", {"frequency": frequency + 0j, **{f"main{cell}": responses[cell] for cell in range(cells)}})
+    held = {"main_off_v": 1.5, **{f"main_off_{cell}_v": 1.5 for cell in range(4)}}
+    for index in range(1, 17):
+        held |= {f"coupling_level_{index}": 0.3 + 0.1 * index, f"coupling_{index}": 50e-15, f"main_held_{index}": 1.7e-12}
+    return held
+
+
+def test_main_stage_takes_the_cells_as_one_node(tmp_path):
+    corner = run_corner(tmp_path)
+    main = characterise.main_stage(corner, write_main_node_runs(tmp_path, [110e-15, 110e-15, 109e-15, 108e-15]), 31e-3)
+    assert main["main_capacitance"] == pytest.approx(110e-15 + 2 * 110e-15 + 4 * 109e-15 + 8 * 108e-15, rel=1e-3)
+    assert main["main_current"][0] == pytest.approx(0.12, rel=1e-9)
+    assert main["main_coupling"] == pytest.approx(numpy.full(main["main_voltage"].size, 50e-15))
+
+
+def test_main_stage_with_a_cell_missing_fails(tmp_path):
+    corner = run_corner(tmp_path)
+    held = write_main_node_runs(tmp_path, [110e-15] * 4, cells=3)
+    with pytest.raises(raw.RawError, match="no vector 'main3'"):
+        characterise.main_stage(corner, held, 31e-3)
+
+
+def write_transient(folder, netlist, delays):
+    """A transient of the four cells' switches at 2 mA a unit, each switching at its own delay, and the laser."""
+    time = numpy.arange(100e-9, 118e-9 + 0.5e-12, 1e-12)
+    vectors = {"time": time, "i(v.xload.vknee)": trapezoid(time, 1e-3, 31e-3, 102.4e-9, 100e-12, 150e-12, 2e-9)}
+    for (name, sign), unit, delay in zip(characterise.switch_probe(netlist), characterise.CELL_UNITS, delays):
+        vectors[name] = sign * trapezoid(time, 0, unit * 2e-3, delay, 60e-12, 90e-12, 2e-9)
+    tails, mains = characterise.cell_nets(netlist)
+    for cell, (tail, main) in enumerate(zip(tails, mains)):
+        vectors[f"v(xdut.{tail})"] = numpy.full(time.size, 0.3 + 1e-3 * cell)
+        vectors[f"v(xdut.{main})"] = numpy.full(time.size, 0.8)
+    write_raw(folder / "transient.raw", vectors, form="binary")
+
+
+def transient_corner(folder, monkeypatch, delays):
+    """A corner on the flat core whose transient is synthetic."""
+    corner = run_corner(folder)
+    corner.netlist.write_text(FLAT_STEERING)
+    monkeypatch.setattr(characterise, "simulate", lambda corner, name, text, expected=(): write_transient(corner.folder, FLAT_STEERING, delays))
+    return corner
+
+
+def test_transistor_edges_sum_the_cells(tmp_path, monkeypatch):
+    # Each cell's switch ramps in 60 ps, so the sum rises 20 to 80% in 36 ps. The tails sit 0, 1, 2 and
+    # 3 mV up, so cell 0 lies 34 / 15 mV under their mean.
+    corner = transient_corner(tmp_path, monkeypatch, [102.3e-9] * 4)
+    laser, switched, cells = characterise.transistor_edges(corner)
+    assert laser.rise[0] == pytest.approx(60e-12, rel=0.02)
+    assert switched.rise[0] == pytest.approx(36e-12, rel=0.02)
+    assert switched.periods[0].high == pytest.approx(30e-3, rel=1e-9)
+    assert [result.rise[0] for result in cells["edges"]] == pytest.approx([36e-12] * 4, rel=0.02)
+    assert cells["switch"] == pytest.approx(0, abs=1e-12)
+    assert cells["tail_v"] == pytest.approx(34e-3 / 15, rel=1e-9)
+    assert cells["main_v"] == 0
+
+
+def test_transistor_edges_of_cells_that_do_not_move_together_fail(tmp_path, monkeypatch):
+    # Cell 0 switches 10 ps late, a sixth of its ramp, and strays about 16% of its level from the aggregate.
+    corner = transient_corner(tmp_path, monkeypatch, [102.31e-9, 102.3e-9, 102.3e-9, 102.3e-9])
+    with pytest.raises(characterise.BenchError, match="do not move together"):
+        characterise.transistor_edges(corner)
 
 
 def test_block_deck_points_its_includes_sets_its_parameters_and_names_its_nets(tmp_path):
@@ -234,9 +399,10 @@ def test_block_deck_points_its_includes_sets_its_parameters_and_names_its_nets(t
     assert f".include {corner.header}" in text and f".include {corner.netlist}" in text
     assert f".include {characterise.FIXTURE}" in text
     assert ".param limiter_high=1.6916 limiter_low=1.0514 gate_swing=0.2832" in text
-    assert "xcore.xsw_main" in text and "xcore.xsw.main" not in text
+    assert "Imain3 0 xcore.xsw_main3 dc 0 ac 0" in text and "xcore.xsw.main" not in text
     schematic = characterise.block_deck(corner, "main_node", MAIN_NODE_PARAMETERS, CELL_STEERING)
-    assert "Imain 0 xcore.xsw.main dc 0 ac 0" in schematic
+    assert "Imain0 0 xcore.xsw.main0 dc 0 ac 0" in schematic
+    assert "Rhold2 xcore.xsw.main2 hold 1e12" in schematic
 
 
 @pytest.mark.parametrize("parameters", [{"limiter_high": 1.7, "limiter_low": 1.05}, {**MAIN_NODE_PARAMETERS, "vcas_shift": 0.1}])
@@ -245,25 +411,48 @@ def test_block_deck_with_a_parameter_missing_or_unknown_fails(tmp_path, paramete
         characterise.block_deck(run_corner(tmp_path), "main_node", parameters, FLAT_STEERING)
 
 
-def test_switch_probe_finds_the_main_switch_by_its_terminals():
-    # The extraction swapped the switch's drain and source, so its current counts negative.
-    assert characterise.switch_probe(FLAT_STEERING) == ("@m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8_lvt[id]", -1)
-    assert characterise.switch_probe(CELL_STEERING) == ("@m.xdut.xcore.xsw.xm1.msky130_fd_pr__nfet_01v8_lvt[id]", 1)
+def test_switch_probe_finds_each_cells_main_switch_by_its_terminals():
+    # The extraction swapped cell 0's drain and source, so its current counts negative.
+    device = "msky130_fd_pr__nfet_01v8_lvt[id]"
+    assert characterise.switch_probe(FLAT_STEERING) == [(f"@m.xdut.xcore.{name}.{device}", sign) for name, sign in (("x1", -1), ("x3", 1), ("x5", 1), ("x7", 1))]
+    assert characterise.switch_probe(CELL_STEERING) == [(f"@m.xdut.xcore.xsw.{name}.{device}", 1) for name in ("xm00", "xm10", "xm20", "xm30")]
 
 
-@pytest.mark.parametrize("netlist", [FLAT_STEERING.replace("XM5 tail gp", "XM5 tail gn"), FLAT_STEERING.replace("XM1 tail gn xsw_dummy", "XM1 tail gp xsw_main"), "* no core\n"])
-def test_switch_probe_without_exactly_one_main_switch_fails(netlist):
+@pytest.mark.parametrize(
+    "netlist",
+    [
+        FLAT_STEERING.replace("X5 xsw_main2 gp", "X5 xsw_main2 gn"),
+        FLAT_STEERING.replace("X6 xsw_dummy2 gn tail2", "X6 xsw_main2 gp tail2"),
+        CELL_STEERING.replace("XM20 main2 g1 t2", "XM20 main2 g1 t1"),
+        CELL_STEERING.replace("XSW gp gn bootp bootn tail0", "XSW gn gp bootp bootn tail0"),
+        "* no core\n",
+    ],
+)
+def test_switch_probe_without_exactly_one_main_switch_a_cell_fails(netlist):
     with pytest.raises(characterise.BenchError):
         characterise.switch_probe(netlist)
 
 
+def test_block_decks_drive_each_cell_in_its_units(tmp_path):
+    corner = run_corner(tmp_path)
+    levels = {"limiter_p_v": 1.4, "limiter_n_v": 1.4, "limiter_high_v": 1.69, "limiter_low_v": 1.05}
+    tails, mains = characterise.cell_nets(CELL_STEERING)
+    core = characterise.core_deck(corner, levels, tails)
+    assert "Itail0 0 xcore.tail0 dc 0 ac 0" in core and "alter @itail3[acmag] = 8" in core
+    assert "write steering.raw laser tail0 tail1 tail2 tail3" in core and "write tail.raw tail0 tail1 tail2 tail3" in core
+    followers = characterise.follower_deck(corner, levels, 0.28, "xcore.xfp.source", "xcore.xfn.source", mains)
+    assert "Imain2 0 xcore.xsw.main2 dc 0 ac 0" in followers and "alter @imain2[acmag] = 4" in followers
+    assert "write follower_miller.raw gate main0 main1 main2 main3" in followers
+
+
 def test_transistor_transient_steps_at_its_largest_step(monkeypatch, tmp_path):
     corner = run_corner(tmp_path)
-    assert "tran 5p 118n 0 5p" in characterise.transient_deck(corner, "@m.x[id]")
+    assert "tran 5p 118n 0 5p" in characterise.transient_deck(corner, ["@m.x[id]"])
     monkeypatch.setattr(characterise, "TRANSIENT_MAX_STEP", 2.5e-12)
-    deck = characterise.transient_deck(corner, "@m.x[id]")
+    deck = characterise.transient_deck(corner, ["@m.x[id]", "@m.y[id]"], ["xdut.xcore.tail0"])
     assert "tran 2.5p 118n 0 2.5p" in deck
-    assert "save i(v.xload.vknee) @m.x[id]" in deck
+    assert "save i(v.xload.vknee) @m.x[id] @m.y[id] v(xdut.xcore.tail0)" in deck
+    assert "write transient.raw i(v.xload.vknee) @m.x[id] @m.y[id] v(xdut.xcore.tail0)" in deck
 
 
 def test_gate_share_is_the_ratio_of_the_swings():

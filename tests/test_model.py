@@ -404,9 +404,11 @@ def test_pole_fit_fails_on_nan():
         model.equivalent_pole(FREQUENCY, response)
 
 
-def test_no_such_code():
-    with pytest.raises(model.ModelError):
-        model.laser_current(driver(), code=16)
+@pytest.mark.parametrize("code", [16, 7, 0])
+def test_no_such_code(code):
+    # Below full scale the off cells carry only their keepers, so the aggregate cell does not hold.
+    with pytest.raises(model.ModelError, match=f"no code {code}"):
+        model.laser_current(driver(), code=code)
 
 
 def test_burst_gate_offset_decays_with_the_coupling_corner():
