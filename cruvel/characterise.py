@@ -325,7 +325,7 @@ def block_deck(corner, name, parameters, netlist):
     """A deck from benches/ for this run: its includes on the run's files, its .param values set.
 
     Every name on the deck's .param lines must be given and every given name must be on them.
-    Inner nets are written as the schematic names them (xcore.xsw.main) and renamed as the run's
+    Inner nets are written as the schematic names them (xcore.xsw.main0) and renamed as the run's
     netlist names them (inner_node).
     """
     path = BENCHES / f"{name}.sp"
