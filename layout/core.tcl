@@ -4,9 +4,10 @@
 set follower_w 133.04
 set follower_h 129.0
 set dac_w 150.44
-set steering_w 420.0
-set steering_h 70.0
-set steering_pair_w 400.0
+set dac_h 119.02
+set steering_w 402.0
+set steering_h 89.7
+set steering_pair_w 382.0
 
 # floorplan
 set margin 8.0
@@ -15,7 +16,7 @@ set width [expr {2 * $margin + 2 * $follower_w + 2 * $gap + $dac_w}]
 set left_x $margin
 set dac_x [expr {$margin + $follower_w + $gap}]
 set right_x [expr {$width - $margin - $follower_w}]
-# centre the steering pair, whose pre-bias annex reaches into the right margin
+# centre the steering cells, whose pre-bias annex reaches into the right margin
 set steering_x [expr {($width - $steering_pair_w) / 2.0}]
 set steering_right [expr {$steering_x + $steering_w}]
 set steering_y 145.0
@@ -140,11 +141,11 @@ foreach side {left right} {
 
 # bootp and bootn up the gaps beside the DAC and over it to the steering's neutralisation MIMs
 # The two routes are mirror images on met4, 0.5 um wide. Each crosses its in stub once, then keeps to the
-# middle of its gap and to the channel above the DAC, clear of the gate bars and the tail riser.
+# middle of its gap and to the channel above the DAC, clear of the gate bars and the tail risers.
 set boot_route 0.25
 set boot_jog_y 10.0
 set boot_channel_y 130.0
-foreach side {left right} boot_in {185.75 214.25} {
+foreach side {left right} boot_in {177.47 204.53} {
     lassign $port($side,boot) a b
     set boot_x [expr {($a + $b) / 2.0}]
     set gap_x [expr {$side eq "left" ? $dac_x - $gap / 2.0 : $dac_x + $dac_w + $gap / 2.0}]
@@ -194,19 +195,19 @@ foreach {a b} $pieces {
 
 # switch gates: follower gate bars (met4) to the steering's gp and gn (met3)
 foreach {x1 x2} [list [expr {$steering_x + 3.0}] [expr {$steering_x + 9.0}] \
-        [expr {$steering_x + 391.0}] [expr {$steering_x + 397.0}]] {
+        [expr {$steering_x + $steering_pair_w - 9.0}] [expr {$steering_x + $steering_pair_w - 3.0}]] {
     rect metal4 $x1 [expr {$follower_h - 1.0}] $x2 [expr {$steering_y - 5.0}]
     rect metal3 $x1 [expr {$steering_y - 11.0}] $x2 [expr {$steering_y + 0.5}]
     stack [expr {$x1 + 0.3}] [expr {$steering_y - 10.5}] [expr {$x2 - 0.3}] [expr {$steering_y - 5.5}] via3
 }
 
-# tail: DAC tail bar up to the steering's tail, 20 um of met3 with met4 over it
-set tail_x1 [expr {$steering_x + 190.0}]
-set tail_x2 [expr {$steering_x + 210.0}]
-rect metal3 $tail_x1 104.0 $tail_x2 [expr {$steering_y + 0.5}]
-rect metal4 $tail_x1 104.0 $tail_x2 [expr {$steering_y - 2.0}]
-stack [expr {$tail_x1 + 0.5}] 104.5 [expr {$tail_x2 - 0.5}] 112.5 via3
-stack [expr {$tail_x1 + 0.5}] [expr {$steering_y - 10.0}] [expr {$tail_x2 - 0.5}] [expr {$steering_y - 2.5}] via3
+# tails: each group's port at the DAC's top edge straight up on met3 to its steering cell's feed
+# Both cells centre these ports on the core's middle, at 1.5 mA per um: 16, 8, 4 and 2 mA.
+set tail_ports {0 {-25.0 -23.6} 3 {-8.6 2.1} 1 {5.8 8.6} 2 {21.0 26.4}}
+foreach {bit span} $tail_ports {
+    lassign $span u1 u2
+    rect metal3 [expr {$width / 2.0 + $u1}] [expr {$dac_h - 0.5}] [expr {$width / 2.0 + $u2}] [expr {$steering_y + 0.5}]
+}
 
 # steering substrate taps down the left margin to the vss bus
 set tap_y [expr {$steering_y + 20.0}]
@@ -215,25 +216,27 @@ stack 2.5 [expr {$tap_y + 0.4}] 5.5 [expr {$tap_y + 1.6}] {via2 via3}
 rect metal4 2.0 [lindex $vss_bus 0] 6.0 [expr {$tap_y + 1.8}]
 
 # vcas out to the left side
-set vcas_y [expr {$steering_y + 49.0}]
+set vcas_y [expr {$steering_y + 62.7}]
 rect metal3 0 $vcas_y [expr {$steering_x + 0.5}] [expr {$vcas_y + 2.0}]
 
 # steering annex taps down the right margin to the vss bus
-rect metal2 [expr {$steering_right - 0.5}] $tap_y [expr {$steering_right + 4.0}] [expr {$tap_y + 2.0}]
-stack [expr {$steering_right + 1.0}] [expr {$tap_y + 0.4}] [expr {$steering_right + 3.5}] [expr {$tap_y + 1.6}] {via2 via3}
-rect metal4 [expr {$steering_right + 0.7}] [lindex $vss_bus 0] [expr {$steering_right + 4.0}] [expr {$tap_y + 1.8}]
+# The margin's wires keep outside the right follower, from which the annex's edge stands back.
+set tap_x [expr {$width - 5.56}]
+rect metal2 [expr {$steering_right - 0.5}] $tap_y [expr {$tap_x + 3.3}] [expr {$tap_y + 2.0}]
+stack [expr {$tap_x + 0.3}] [expr {$tap_y + 0.4}] [expr {$tap_x + 2.8}] [expr {$tap_y + 1.6}] {via2 via3}
+rect metal4 $tap_x [lindex $vss_bus 0] [expr {$tap_x + 3.3}] [expr {$tap_y + 1.8}]
 
 # npre from the bottom edge up the right margin to the steering's pre-bias annex
-set npre_x [expr {$steering_right + 4.8}]
-set npre_y [expr {$steering_y + 12.0}]
+set npre_x [expr {$width - 1.46}]
+set npre_y [expr {$steering_y + 16.4}]
 rect metal3 $npre_x $bottom [expr {$npre_x + 0.8}] [expr {$npre_y + 0.8}]
 rect metal3 [expr {$steering_right - 0.5}] $npre_y [expr {$npre_x + 0.8}] [expr {$npre_y + 0.8}]
 
 # out and vld: met5 over the steering's met4 bars, for 31 mA
-set bar_y1 [expr {$steering_y + 59.0}]
+set bar_y1 [expr {$steering_y + 77.7}]
 set bar_y2 [expr {$steering_y + $steering_h}]
-foreach {name x1 x2} [list out [expr {$steering_x + 2.0}] [expr {$steering_x + 196.6}] \
-        vld [expr {$steering_x + 203.4}] [expr {$steering_x + 398.0}]] {
+foreach {name x1 x2} [list out [expr {$steering_x + 2.0}] [expr {$steering_x + 185.1}] \
+        vld [expr {$steering_x + 196.9}] [expr {$steering_x + 380.0}]] {
     stack [expr {$x1 + 1.0}] [expr {$bar_y1 + 1.0}] [expr {$x2 - 1.0}] [expr {$bar_y2 - 1.0}] via4
     rect metal5 [expr {$x1 + 0.5}] [expr {$bar_y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$bar_y2 + 5.0}]
     set port($name) [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]]

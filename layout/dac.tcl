@@ -19,9 +19,23 @@ set grid {
 set dummy_w 2
 set channel 5.0
 set stub_offset 2.0
-set tail_stripe 6.0
-set tail_height 10.0
 set off 1000.0
+
+# group tails: each column carries a met3 stripe for each bit it holds, 1.4 um for one unit's 2 mA and 2.8 um
+# for two, offset in x from the column's centre, with the column's units in that bit
+# Col 1's stripes keep left and col 2's right of the ports, which leave the top edge about the middle.
+set stripes {
+    0 {3 -3.4 -0.6 0 0.0 1.4 2 2.0 3.4}
+    1 {2 -3.4 -2.0 3 -1.4 1.4 1 2.0 3.4}
+    2 {1 -2.7 -1.3 3 -0.7 2.1 2 2.7 4.1}
+    3 {3 -2.1 0.7 2 1.3 2.7}
+}
+# above the array each group's stripes meet on a met4 bar, bit 3's lowest and bit 0's highest, and a met3
+# riser from each bar leaves the top edge where the steering cell's feed of that bit enters, each at 1.5 mA
+# per um: bar heights (8, 4, 2 and 2 mA at most) and port spans from the middle. Bit 0's port is left of
+# col 1 and bit 2's right of col 2's stripes, so neither crosses another group's bar.
+set group_bars {3 5.4 2 2.8 1 1.4 0 1.4}
+set group_ports {0 {-25.0 -23.6} 3 {-8.6 2.1} 1 {5.8 8.6} 2 {21.0 26.4}}
 
 load dac -force
 puts "dac: unit $unit_w/$unit_l um in $unit_nf fingers, master $master_w/$unit_l um in $master_nf fingers"
@@ -82,7 +96,12 @@ for {set r 2} {$r >= 0} {incr r -1} {
 }
 set y_dummy_top [expr {$row(0) + $ring_y + $channel + $ring_yd}]
 set y_tail [expr {$y_dummy_top + $ring_yd + 0.6}]
-set height [expr {$y_tail + $tail_height}]
+set y [expr {$y_tail + 0.5}]
+foreach {bit h} $group_bars {
+    set group_y($bit) [list $y [expr {$y + $h}]]
+    set y [expr {$y + $h + 1.0}]
+}
+set height $y
 set y_sheet [expr {$row(3) - 2.8}]
 
 # channel i runs above row i, channel 4 above the bottom dummy row
@@ -147,7 +166,7 @@ proc bar_y {which} {
     set h [expr {$::finger_w / 2.0}]
     switch $which {
         top {return [list 1.3 [expr {$h - 0.15}]]}
-        tail {return {-0.7 0.7}}
+        tail {return {-0.9 0.9}}
         bottom {return [list [expr {0.15 - $h}] -1.3]}
     }
 }
@@ -310,25 +329,23 @@ foreach y [list $y_dummy_top $y_dummy_bottom] {
 puts "dac: strapping rows"
 set bar_left [expr {$xd_left - $pitch - 0.3}]
 set bar_right [expr {$xd_right + $pitch + 0.3}]
-set tail_left [expr {$col(0) - $half_span - 0.3}]
-set tail_right [expr {$col(3) + $half_span + 0.3}]
 for {set r 0} {$r < 4} {incr r} {
     foreach which {top bottom} {
         lassign [bar_y $which] y1 y2
         rect metal2 $bar_left [expr {$row($r) + $y1}] $bar_right [expr {$row($r) + $y2}]
     }
+    # each unit's drains on a bar of its own, for its group's stripe
     lassign [bar_y tail] y1 y2
-    if {$r == $master_row} {
-        set x_split [expr {$col($master_col) - $half_span - 0.3}]
-        if {$master_col > 0} {
-            rect metal2 $tail_left [expr {$row($r) + $y1}] [expr {$col([expr {$master_col - 1}]) + $half_span + 0.3}] [expr {$row($r) + $y2}]
+    for {set c 0} {$c < 4} {incr c} {
+        set x1 [expr {$col($c) - $half_span - 0.3}]
+        set x2 [expr {$col($c) + $half_span + 0.3}]
+        if {$r == $master_row && $c == $master_col} {
+            if {$master_col < 3} {
+                error "dac: the master's drain bar leaves by the right edge, so the master must sit in the right column"
+            }
+            set x2 [expr {$x_master + 0.3}]
         }
-        if {$master_col < 3} {
-            error "dac: the master's drain bar leaves by the right edge, so the master must sit in the right column"
-        }
-        rect metal2 $x_split [expr {$row($r) + $y1}] [expr {$x_master + 0.3}] [expr {$row($r) + $y2}]
-    } else {
-        rect metal2 $tail_left [expr {$row($r) + $y1}] $tail_right [expr {$row($r) + $y2}]
+        rect metal2 $x1 [expr {$row($r) + $y1}] $x2 [expr {$row($r) + $y2}]
     }
 }
 foreach y [list $y_dummy_top $y_dummy_bottom] {
@@ -477,18 +494,57 @@ via1_at $x_master $row($master_row)
 rect metal2 [expr {$x_master - 0.5}] 0 [expr {$x_master + 0.5}] 1.2
 via1_at $x_master 0.6
 
-# draw the tail stripes up to the tail bar and the vss stripes down to the return sheet
+# draw each group's tail stripes up to its bar, and the vss stripes down to the return sheet
 puts "dac: drawing the tail and vss metal"
-set half_tail [expr {$tail_stripe / 2.0}]
-rect metal3 0 $y_tail $width $height
-for {set c 0} {$c < 4} {incr c} {
-    rect metal3 [expr {$col($c) - $half_tail}] [expr {$row(3) - 2.0}] [expr {$col($c) + $half_tail}] $y_tail
+foreach {c items} $stripes {
+    set lo 1e9
+    set hi -1e9
+    foreach {bit u1 u2} $items {
+        set x1 [expr {$col($c) + $u1}]
+        set x2 [expr {$col($c) + $u2}]
+        set stripe_at($c,$bit) [list $x1 $x2]
+        set lo [expr {min($lo, $x1)}]
+        set hi [expr {max($hi, $x2)}]
+        set lowest 0
+        for {set r 0} {$r < 4} {incr r} {
+            if {[lindex $grid $r $c] eq $bit} {set lowest $r}
+        }
+        if {[lindex $grid $lowest $c] ne $bit} {
+            error "dac: column $c holds no unit of bit $bit"
+        }
+        lassign $group_y($bit) b1 b2
+        rect metal3 $x1 [expr {$row($lowest) - 1.0}] $x2 $b2
+        via via3 [expr {$x1 + 0.1}] [expr {$b1 + 0.2}] [expr {$x2 - 0.1}] [expr {$b2 - 0.2}]
+        lappend group_x($bit) $x1 $x2
+    }
+    set tail_lo($c) $lo
+    set tail_hi($c) $hi
 }
-set vss_stripes [list [list 0 [expr {$col(0) - $half_tail - 0.8}]]]
+foreach {bit span} $group_ports {
+    lassign $span u1 u2
+    set x1 [expr {$width / 2.0 + $u1}]
+    set x2 [expr {$width / 2.0 + $u2}]
+    set port_x($bit) [list $x1 $x2]
+    lassign $group_y($bit) b1 b2
+    rect metal3 $x1 $b1 $x2 $height
+    via via3 [expr {$x1 + 0.1}] [expr {$b1 + 0.2}] [expr {$x2 - 0.1}] [expr {$b2 - 0.2}]
+    lappend group_x($bit) $x1 $x2
+    foreach c {0 1 2 3} {
+        if {$x1 < $tail_hi($c) + 0.3 && $x2 > $tail_lo($c) - 0.3} {
+            error "dac: the port of bit $bit lands on column $c's stripes"
+        }
+    }
+}
+foreach {bit h} $group_bars {
+    lassign $group_y($bit) b1 b2
+    set xs [lsort -real $group_x($bit)]
+    rect metal4 [lindex $xs 0] $b1 [lindex $xs end] $b2
+}
+set vss_stripes [list [list 0 [expr {$tail_lo(0) - 0.8}]]]
 for {set c 0} {$c < 3} {incr c} {
-    lappend vss_stripes [list [expr {$col($c) + $half_tail + 0.8}] [expr {$col([expr {$c + 1}]) - $half_tail - 0.8}]]
+    lappend vss_stripes [list [expr {$tail_hi($c) + 0.8}] [expr {$tail_lo([expr {$c + 1}]) - 0.8}]]
 }
-lappend vss_stripes [list [expr {$col(3) + $half_tail + 0.8}] $width]
+lappend vss_stripes [list [expr {$tail_hi(3) + 0.8}] $width]
 foreach stripe $vss_stripes {
     lassign $stripe x1 x2
     rect metal3 $x1 $y_sheet $x2 [expr {$y_tail - 0.8}]
@@ -509,8 +565,10 @@ foreach port $small_ports {
 # drop via2 from the row bars to their stripes
 for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
-        if {[lindex $grid $r $c] eq "M"} continue
-        via via2 [expr {$col($c) - $half_tail + 0.1}] [expr {$row($r) - 0.6}] [expr {$col($c) + $half_tail - 0.1}] [expr {$row($r) + 0.6}]
+        set bit [lindex $grid $r $c]
+        if {$bit eq "M"} continue
+        lassign $stripe_at($c,$bit) x1 x2
+        via via2 [expr {$x1 + 0.1}] [expr {$row($r) - 0.8}] [expr {$x2 - 0.1}] [expr {$row($r) + 0.8}]
     }
     foreach which {top bottom} {
         lassign [bar_y $which] y1 y2
@@ -556,7 +614,10 @@ proc port_label {name layer x1 y1 x2 y2} {
     port make $::index
     incr ::index
 }
-port_label tail metal3 0 $y_tail $width $height
+foreach bit {0 1 2 3} {
+    lassign $port_x($bit) x1 x2
+    port_label tail$bit metal3 $x1 [expr {$height - 1.0}] $x2 $height
+}
 port_label vdac metal2 [expr {$x_vdac - 0.5}] 0 [expr {$x_vdac + 0.5}] 1.2
 port_label master metal2 [expr {$x_master - 0.5}] 0 [expr {$x_master + 0.5}] 1.2
 foreach bit {3 2 1 0} {
