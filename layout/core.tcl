@@ -4,7 +4,7 @@
 set follower_w 133.04
 set follower_h 129.0
 set dac_w 150.44
-set dac_h 119.02
+set dac_h 120.22
 set steering_w 402.0
 set steering_h 89.7
 set steering_pair_w 382.0

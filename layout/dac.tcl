@@ -32,9 +32,9 @@ set stripes {
 }
 # above the array each group's stripes meet on a met4 bar, bit 3's lowest and bit 0's highest, and a met3
 # riser from each bar leaves the top edge where the steering cell's feed of that bit enters, each at 1.5 mA
-# per um: bar heights (8, 4, 2 and 2 mA at most) and port spans from the middle. Bit 0's port is left of
+# per um: bar heights (8, 6, 2 and 2 mA at most) and port spans from the middle. Bit 0's port is left of
 # col 1 and bit 2's right of col 2's stripes, so neither crosses another group's bar.
-set group_bars {3 5.4 2 2.8 1 1.4 0 1.4}
+set group_bars {3 5.4 2 4.0 1 1.4 0 1.4}
 set group_ports {0 {-25.0 -23.6} 3 {-8.6 2.1} 1 {5.8 8.6} 2 {21.0 26.4}}
 
 load dac -force

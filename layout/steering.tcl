@@ -281,7 +281,7 @@ lassign $gate_low gate_low_bottom gate_low_top
 lassign $bar bar_bottom bar_top
 lassign $collector_low low_bottom low_top
 lassign $collector_high high_bottom high_top
-set tie_top [expr {[track_y B 2] + $track_width}]
+set tie_top [expr {$tie_bottom + (2 * [llength $mim_rows] - 1) * $track_pitch + $track_width}]
 foreach {bit span} $join_y {
     set join_bottom($bit) [lindex $span 0]
     set join_top($bit) [lindex $span 1]
@@ -477,7 +477,7 @@ foreach name [array names bar_x] {
     lassign $bar_x($name) x1 x2
     rect m3 $x1 $bar_bottom $x2 $bar_top
 }
-# bit 0's bars joined under the MIMs by a strip for its 2 mA, like the other bits' joins
+# bit 0's two bars joined across the middle by a strip for its 2 mA, like the other bits' joins
 rect m3 [lindex $bar_x(0,left) 1] $bar_bottom [lindex $bar_x(0,right) 0] [expr {$bar_bottom + 1.4}]
 
 # joins: from each half's inner end down to the join and across the middle
