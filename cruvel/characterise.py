@@ -367,12 +367,12 @@ def block_deck(corner, name, parameters, netlist):
 
 
 def switch_probe(netlist):
-    """Drain current of each cell's main lvt switch in the transient, as saved vectors and their signs.
+    """Drain current of each cell's main lvt switch in the transient, one saved vector a cell, cells 0 to 3.
 
     Cell N's switch is the lvt device with its gate on gp between main node N and tail N. The
-    extraction renumbers devices and may swap drain and source, so each is found by its terminals,
-    and the sign makes the current positive from the main node into the tail. Returns one
-    (vector, sign) a cell, cells 0 to 3.
+    extraction renumbers devices and may swap drain and source, so each is found by its terminals.
+    ngspice reports a kit device's id positive from the higher of its two channel terminals to the
+    lower, whichever one the netlist names drain, so a swapped device needs no sign.
     """
     mains = cell_nets(netlist)[1]
     lines = [line.split() for line in netlist.lower().splitlines()]
@@ -381,7 +381,7 @@ def switch_probe(netlist):
         found = []
         for words in body:
             if len(words) > 5 and words[0].startswith("x") and words[5].endswith("nfet_01v8_lvt") and words[2] == gate and {words[1], words[3]} == {drain, source}:
-                found.append((words[0], words[5], 1 if words[1] == drain else -1))
+                found.append((words[0], words[5]))
         return found
 
     # Look in the flattened core, or in the steering cell through its ports.
@@ -408,8 +408,8 @@ def switch_probe(netlist):
         found = switches(body, gate, drain, source)
         if len(found) != 1:
             raise BenchError(f"the netlist holds {len(found)} lvt switches on gp between main node {cell} and tail {cell}, not one")
-        device, model_name, sign = found[0]
-        probes.append((f"@m.{path}.{device}.m{model_name}[id]", sign))
+        device, model_name = found[0]
+        probes.append(f"@m.{path}.{device}.m{model_name}[id]")
     return probes
 
 
@@ -938,13 +938,13 @@ def transistor_edges(corner):
     probes = switch_probe(netlist)
     tails, mains = cell_nets(netlist)
     nodes = [f"xdut.{net}" for net in tails + mains]
-    simulate(corner, "transient", transient_deck(corner, [name for name, _ in probes], nodes))
+    simulate(corner, "transient", transient_deck(corner, probes, nodes))
     plot = raw.read(corner.folder / "transient.raw")
     time = plot.axis.real
     laser = edges.measure(time, vector(plot, "i(v.xload.vknee)").real, TRAN_START, model.PERIOD, PERIODS)
 
     # Sum the cells' switch currents.
-    currents = [sign * vector(plot, name).real for name, sign in probes]
+    currents = [vector(plot, name).real for name in probes]
     switched = edges.measure(time, sum(currents), TRAN_START, model.PERIOD, PERIODS)
 
     # Compare each cell with the aggregate.

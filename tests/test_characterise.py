@@ -355,8 +355,8 @@ def write_transient(folder, netlist, delays):
     """A transient of the four cells' switches at 2 mA a unit, each switching at its own delay, and the laser."""
     time = numpy.arange(100e-9, 118e-9 + 0.5e-12, 1e-12)
     vectors = {"time": time, "i(v.xload.vknee)": trapezoid(time, 1e-3, 31e-3, 102.4e-9, 100e-12, 150e-12, 2e-9)}
-    for (name, sign), unit, delay in zip(characterise.switch_probe(netlist), characterise.CELL_UNITS, delays):
-        vectors[name] = sign * trapezoid(time, 0, unit * 2e-3, delay, 60e-12, 90e-12, 2e-9)
+    for name, unit, delay in zip(characterise.switch_probe(netlist), characterise.CELL_UNITS, delays):
+        vectors[name] = trapezoid(time, 0, unit * 2e-3, delay, 60e-12, 90e-12, 2e-9)
     tails, mains = characterise.cell_nets(netlist)
     for cell, (tail, main) in enumerate(zip(tails, mains)):
         vectors[f"v(xdut.{tail})"] = numpy.full(time.size, 0.3 + 1e-3 * cell)
@@ -414,8 +414,8 @@ def test_block_deck_with_a_parameter_missing_or_unknown_fails(tmp_path, paramete
 def test_switch_probe_finds_each_cells_main_switch_by_its_terminals():
     # The extraction swapped cell 0's drain and source, so its current counts negative.
     device = "msky130_fd_pr__nfet_01v8_lvt[id]"
-    assert characterise.switch_probe(FLAT_STEERING) == [(f"@m.xdut.xcore.{name}.{device}", sign) for name, sign in (("x1", -1), ("x3", 1), ("x5", 1), ("x7", 1))]
-    assert characterise.switch_probe(CELL_STEERING) == [(f"@m.xdut.xcore.xsw.{name}.{device}", 1) for name in ("xm00", "xm10", "xm20", "xm30")]
+    assert characterise.switch_probe(FLAT_STEERING) == [f"@m.xdut.xcore.{name}.{device}" for name in ("x1", "x3", "x5", "x7")]
+    assert characterise.switch_probe(CELL_STEERING) == [f"@m.xdut.xcore.xsw.{name}.{device}" for name in ("xm00", "xm10", "xm20", "xm30")]
 
 
 @pytest.mark.parametrize(
