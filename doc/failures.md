@@ -684,3 +684,65 @@ The planted fault that turns on the dummy follower's second sink half lifted cod
 ff_hot when it was planted. On the core with the pre-bias cell and the neutralisation it gives 4.49%, under the
 5% row (fault run of `signoff run signoff/cruvel.toml` on commit 0e471a9), so the fault check misses it. The
 fault stays in and its miss is in the pending list.
+
+## Duty-cycle distortion of 200 to 235 ps at the low codes
+
+The duty-cycle row was read at code 15 alone. A dac bench that measures every code showed code 1 at 224.6 ps at
+tt, 199.9 at ss_cold, 199.3 at ss_hot and 234.6 at ff_hot on the extracted core, and codes 2 and 3 over 120 ps at
+every corner. One lvt pair and one cascode pair sized for 31 mA carried every code. Between pulses the main node
+rests near 1.48 V, so at code 1 the 2 mA must first pull the whole main node down before the cascode passes
+current to the laser, and at the falling edge the cascode cuts off after a small rise of that node: the pulse
+comes late and ends early. The output is now split into one current-steering cell per bit, each in proportion
+to its current, so every code slews the same charge per milliampere. The same bench on the schematic read 36 to
+38 ps worst at every corner, and the codes bench's rising-delay spread over codes 1, 7 and 15 fell from 132 to
+10 ps at tt.
+
+Figures before from `signoff sim signoff/cruvel.toml dac` at each corner on commit 9a4f257, after from the same
+bench with the schematic core (`--schematic`) on commit 7b30e67.
+
+## Laser current fell to 0.07 mA without the cells' MIMs
+
+A first cut of the split cells dropped the MIMs that take back the main cascode's turn-on charge and neutralise
+the switches, to keep each cell small. The codes bench on the schematic then read a laser minimum of 0.069 mA
+at ff_hot and under 0.9 mA at every corner, because every cell's main node couples the gate edge into out as
+the single pair's did. Each cell now carries all three MIMs, scaled with its unit count, and the minimum is
+0.947 mA or more on the same schematic run (commit 7b30e67).
+
+## Model bench read a tail that no longer exists
+
+The model bench's core deck put its test current into xcore.tail, which the split cells removed. ngspice made
+a new floating node of it, held it with its minimum conductance, and read 0 V and 0 F with no error, so the
+bench failed only later in another deck. The bench now looks up every cell's tail and main node in the netlist
+before any run and refuses a capacitance that is not positive.
+
+## Model bench summed switch currents of opposite sign
+
+The extraction swaps drain and source on some of the cells' switches. The model bench gave such a device's
+current a negative sign, but ngspice reports a kit device's id positive from the higher to the lower of its
+channel terminals whichever one the netlist names drain, so two cells cancelled the others and the summed
+switch current read about zero. The sign is gone, and a one-device deck with a swapped device gave the same id
+as an unswapped one.
+
+## Steering layout: met2.3a at the source risers
+
+One 3.2 um source riser under the 3.7 um source plate made large metal in Magic's sense, and the 0.18 um gaps
+between the straps that join it then broke the 0.28 um rule at 120 places. Each column now has two 1.6 um risers
+0.3 um apart.
+
+## Steering layout: ring against the annex's via pad
+
+With 11 um fingers the cascode row's vss lines moved to 6.465 um from the row's centre, while the 10 um
+pre-bias cascode's ring stayed at 5.965 um, 0.085 um from the side edge's via pad (m1.2). One met1 bar now covers
+both lines.
+
+## Core layout: gn shorted to vss after the narrower row
+
+The new steering row is narrower, so its annex edge moved left, and the core's right-margin vss tap and npre
+riser, placed against that edge, ran over the right follower: LVS found gn on vss and npre on the N follower's
+source. Both are now placed against the core's right edge, with stubs across to the annex.
+
+## DAC bit-2 bar short of its current
+
+The DAC's bit-2 tail bar was drawn 2.8 um wide for its group's 4 mA. Its port leaves right of the stripes, so
+three of the four stripes' current, 6 mA, runs along the bar to it. The bar is 4.0 um wide, at the 1.5 mA per um
+that the other tail metal uses.
