@@ -6,10 +6,12 @@ The plan was reviewed before any circuit was drawn. The review worked concrete c
 could show. A later read of the plan added two cases about the test conditions and the clock restart, a pass
 over the plan of the drawn core added R10 to R17, and the model added R18. A review of the drawn core and the
 model added R19 to R27, a review of the plan for the falling-edge pre-emphasis and the whole IP drawn added
-R28 to R32, and a review of the landed gate drive and of the plan for output cells added R33 to R41. This table keeps every finding with the fix that was taken and the test or run that covers it. A run
+R28 to R32, a review of the landed gate drive and of the plan for output cells added R33 to R41, and the duty-cycle
+distortion at the low codes added R42. This table keeps every finding with the fix that was taken and the test or run that covers it. A run
 named ``BENCH at CORNER`` is ``signoff sim signoff/cruvel.toml BENCH --corner CORNER``, which simulates the core
 as drawn and extracted and the limiter and bias cell as schematics. Run A is ``signoff run
-signoff/cruvel.toml`` on commit 0e471a9, and runs C and S are those of the datasheet.
+signoff/cruvel.toml`` on commit 0e471a9 and run A2 the same on commit 108418e, after the output was split into a
+steering cell per bit; runs C and S are those of the datasheet, on commit 108418e.
 
 Findings
 --------
@@ -183,7 +185,7 @@ Findings
        under 0.1%.
      - tran prints ``gate_swing_v`` and ``off_branch_pct`` at every corner, held by the project's rows
        gate_swing (0.50 V min) and off_branch (0.5% max) in run A. ``make crossings`` misses 0.50 V at two
-       crossings (0.453 and 0.469 V), listed in signoff/pending.
+       crossings (0.451 and 0.467 V in run C), listed in signoff/pending.
    * - R20
      - The follower inputs and the switch gates rang near 1 GHz, and the laser current overshot its settled
        level by 15% at ff_hot. At code 1 the dac bench read a trough.
@@ -194,9 +196,9 @@ Findings
        top at the rising edge.
      - tran prints ``overshoot_pct``, held by the project's row overshoot (5% max at code 15, 0.68% worst in
        run A), and dac prints each code's peak and settled levels. The planted fault
-       tests/faults/dummy_sink_on.patch turns the dummy's second half back on and is caught by that row
-       (6.66% at ff_hot in run A). The low codes still peak up to 41% of their step above their settled
-       level (code 1 at ss_cold), and at tt every code up to 9 exceeds 5%, listed in signoff/pending.
+       tests/faults/dummy_sink_on.patch turns the dummy's second half back on and no longer lifts the overshoot
+       over that row (4.13% at ff_hot in run A2), a miss listed in signoff/pending. With a steering cell per
+       bit no code peaks more than 2.2% of its step above its settled level (dac in run A2).
    * - R21
      - The follower sink was in triode at ss_hot just when it had to pull the switch gate down.
      - serious
@@ -296,15 +298,17 @@ Findings
        switch below it. A MIM from the main node to out takes back the main cascode's turn-on charge, and
        two MIMs from bootn to the main node and from bootp to the dummy node neutralise the switches'
        gate-drain capacitance.
-     - The codes bench and the row pre_bias_floor (run A); the planted fault prebias_on_main, which ties the
-       cell back to the main node (0.836 mA at code 1, tt).
+     - The codes bench and the row pre_bias_floor (run A2: 0.966 mA or more). The planted fault
+       prebias_on_main, which ties the cell to bit 3's main node, no longer takes the laser under 0.9 mA
+       (0.95 mA or more in run A2), a miss listed in signoff/pending.
    * - R35
      - One pair sized for 31 mA gives every code the same main-node and tail charge, so the low codes' pulses
        come late and overshoot.
      - serious
-     - Output cells in proportion to each bit's current.
-     - Covered by the later output-cell work; not built yet. The codes bench prints the delays, pulse centre
-       and overshoot per code (run A), and the finding stands in the pending list.
+     - A steering cell per bit in proportion to its current, each with its own DAC group, tail, keeper and
+       MIMs.
+     - The codes bench prints the delays, pulse centre and overshoot of codes 1, 7 and 15 (run A2: rising
+       delay spread 9.6 to 18.7 ps), and dac the peak and duty-cycle distortion of every code.
    * - R36
      - The fall tail was read into the next rising edge, where the dip of R34 left the 0.3 mA band.
      - lesser
@@ -313,34 +317,40 @@ Findings
    * - R37
      - A tail with no current floated and let the lvt drains rise over 1.98 V at code 0.
      - serious
-     - A 15 uA keeper on the tail from npre. At ff_hot the off DAC gates dipped under vss at the edges, so each
-       gate switch's pull-down is 80 um wide.
+     - A keeper of about 1 uA per unit on each cell's tail from npre. At ff_hot the off DAC gates dipped under
+       vss at the edges, so each gate switch's pull-down is 80 um wide.
      - The codes bench's overstress check at codes 0, 1 and 15 at every corner (rows overstress_code0, 1 and
-       15, run A) and with the shorted laser (run C). Code 7, which has no row, exceeds 1.98 V at ff_hot (see
-       the datasheet).
+       15, run A2) and with the shorted laser (run C). Code 7, which has no row, reads 1.9808 V at ff_hot in
+       run A2, inside the check's tolerance.
    * - R38
      - A switch with no current carries less gate charge, so the low codes' gates slew faster and cross earlier.
      - serious
      - A share of each follower sink switched with the bits.
-     - Covered by the later output-cell work; not built yet, in the pending list.
+     - Not built. With the cells built, the falling delay of code 1 still comes 12.7 to 49.3 ps before code
+       15's (codes bench, run A2); in the pending list.
    * - R39
      - With the pre-bias out of the main cascode each fall ends in subthreshold, so the fall tail and the
        pre-bias floor cannot both hold with the emphasis off.
      - serious
      - The pre-bias row holds and the fall tail stands pending with its figure.
-     - tran in run A (492.6 to 643.2 ps, pending); the output cells and the pre-emphasis, which is sized on
-       them, cover the rest and are not built yet.
+     - tran in run A2 (496.0 to 647.1 ps, pending); the pre-emphasis, to be sized on the cells as built,
+       covers the rest and is not built yet.
    * - R40
      - Off cells' cascodes hang their main nodes on out at the slow corners.
      - lesser
      - Carried in the bandwidth budget.
-     - Covered by the later output-cell work; not built yet, in the pending list.
+     - ac at every corner with the cells built (run A2: 1034 MHz at ss_hot, against 1044 MHz in run A).
    * - R41
      - A 1% tolerance cannot hold for figures near zero.
      - lesser
      - Absolute tolerances for delays, pulse centre, duty-cycle distortion, overshoot, the laser's minimum
        and depth offsets, and settled levels compared at reltol 1e-4.
      - tests/test_step_study.py; ``make step-study``.
+   * - R42
+     - Duty-cycle distortion was read at code 15 only, and code 1 read 200 to 235 ps.
+     - serious
+     - The cells of R35.
+     - Row duty_distortion_codes over every code of dac (47.2 ps in run A2).
 
 Lesser findings
 ---------------

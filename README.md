@@ -5,77 +5,91 @@ sensor's 250 MHz differential modulation clock into a switched laser current of 
 by a 4-bit code, and sinks it from the cathode of an off-chip laser on a 25 ohm line.
 
 ```
- inp -+-> limiter pair -+-> follower -||- gp -> lvt pair -- main --- cascode -------- out -> line -> laser -> vld
- inn -+                 +-> follower -||- gn ->          -- dummy -- dummy cascode -- vld
-      +-> boot pair ------> M2 of each follower   | tail  |               ^ vcas
-                                                  dac, keeper   pre-bias cell: cascode and sink on out
-                                                  ^ b3 b2 b1 b0
+ inp -+-> limiter pair -+-> follower -||- gp -+-> cell b3: lvt pair -- main3 -- cascode ---------- out -> line -> laser -> vld
+ inn -+                 +-> follower -||- gn -+             (8 units) -- dummy3 -- dummy cascode -- vld
+      +-> boot pair ------> M2 of each follower   +-> cells b2, b1, b0 (4, 2, 1 units), the same in proportion
+                                                  each cell's tail <- its own DAC group and keeper
+                                                  pre-bias cell: cascode and sink on out
  iref -> bias -> nbias, npre, vmid, vdac, vcas, nlim
 ```
 
 A resistively loaded limiter squares up the clock, and a second limiter pair of the same size drives only the
 followers' bootstrap devices. Two drain-bootstrapped source followers, each an lvt device in its own p-well
-with its drain driven by a native device from that second pair, drive the gates of an lvt switching pair
-through 20 pF MIM capacitors. Each follower's sink is split into two halves, both on in the main follower and
-one in the dummy, so the main gate falls fast at the laser's falling edge and the gates cross near the top at
-its rising edge. The pair steers the DAC current between the laser and a dummy path to vld, each under a
-thick-oxide cascode. The laser's 1 mA pre-bias flows in a cell of its own, a thick cascode on vcas from out
-over a sink biased from a diode of its own (npre), so that no gate edge reaches it. A 10 x 10 um MIM from the
-laser-side switch drain (main) to out takes back the charge that the main cascode pushes into out as it turns
-on, and a 15 uA keeper holds the tail, so the pair's drains stay under 1.98 V at code 0. Two 12 x 12 um MIMs
-neutralise the switches: the boot pair's output on the dummy side (bootn), which falls as the main gate rises,
-takes back through one of them the charge that the main switch's gate-drain capacitance puts on the main node
-before each rising edge, and the other does the same on the dummy side. The bias block
-derives every bias from the 100 uA reference. The datasheet (doc/datasheet.md) has the
-operating conditions, the pins, the supply order and the sequence for stopping and restarting the clock.
+with its drain driven by a native device from that second pair, drive the switch gates (gp, gn) through 20 pF
+MIM capacitors. Each follower's sink is split into two halves, both on in the main follower and one in the
+dummy, so the main gate falls fast at the laser's falling edge and the gates cross near the top at its rising
+edge.
+
+The output is four current-steering cells, one per DAC bit. Each cell has its own DAC group (1, 2, 4 or 8 units
+of 2 mA), its own tail, an lvt pair on the shared gates and a main and a dummy thick-oxide cascode, all sized in
+proportion to its current (66 um of lvt and of cascode per unit). Every cell's main and dummy nodes and tail
+then carry the same charge per milliampere, so every code sees the same edge and the same delay. The main
+cascodes' drains join at out and the dummy drains at vld. An off cell keeps its switches on the gates with no
+current. Each cell has three MIMs in proportion: one from its main node to out takes back the charge that the
+main cascode pushes into out as it turns on, and two neutralise the switches (the boot pair's output on the
+dummy side, bootn, falls as the main gate rises and takes back the charge that the main switch's gate-drain
+capacitance puts on the main node before each rising edge, and bootp does the same on the dummy node). A keeper
+of about 1 uA per unit holds each tail, so an off cell's drains stay under 1.98 V. The laser's 1 mA pre-bias
+flows in a cell of its own, a thick cascode on vcas from out over a sink biased from a diode of its own (npre),
+so that no gate edge reaches it. The bias block derives every bias from the 100 uA reference. The datasheet
+(doc/datasheet.md) has the operating conditions, the pins, the supply order and the sequence for stopping and
+restarting the clock.
 
 ## Results
 
-The core (followers, switching pair, cascodes, pre-bias cell, keeper and DAC) is drawn and extracted, and every
+The core (followers, the four steering cells, the pre-bias cell and the DAC) is drawn and extracted, and every
 row below is measured with the extracted core and the limiter and bias cell as schematics, by `signoff run
-signoff/cruvel.toml` on commit 0e471a9, the model's rows by its model bench in the same run. Every transient
+signoff/cruvel.toml` on commit 108418e, the model's rows by its model bench in the same run. Every transient
 runs at a largest step that the step study (`make step-study`) shows converged. The datasheet lists every
 figure at every corner with its run and its source.
 
 | Row | Limit | Worst value | Corner | Bench |
 |---|---|---|---|---|
-| Bandwidth, 20 mA setting | 800 MHz min | 1044 MHz | ss_hot | ac |
-| Rise, 20 to 80%, 30 mA | 400 ps max | 156 ps | ss_hot | tran |
-| Fall, 80 to 20%, 30 mA | 400 ps max | 175 ps | ss_hot | tran |
-| Duty-cycle distortion | 120 ps max | 40.8 ps | ff_hot | tran |
+| Bandwidth, 20 mA setting | 800 MHz min | 1034 MHz | ss_hot | ac |
+| Rise, 20 to 80%, 30 mA | 400 ps max | 159 ps | ss_hot | tran |
+| Fall, 80 to 20%, 30 mA | 400 ps max | 178 ps | ss_hot | tran |
+| Duty-cycle distortion, worst of codes 1 to 15 | 120 ps max | 47.2 ps (code 1) | ss_hot | dac |
+| Duty-cycle distortion, 30 mA | 120 ps max | 40.5 ps | ff_hot | tran |
 | Laser current swing, 30 mA setting | 27 mA min | 29.0 mA | ss_hot | tran |
-| Code error against code times 2 mA | 10% max | 3.55% | ss_hot | dac |
-| Code error, 30 mismatch samples at tt | 10% max | 2.12% | tt | dac |
-| Smallest step between codes | 0 mA min | 1.68 mA | ss_hot | dac |
+| Code error against code times 2 mA | 10% max | 3.63% | ss_hot | dac |
+| Code error, 30 mismatch samples at tt | 10% max | 1.90% | tt | dac |
+| Smallest step between codes | 0 mA min | 1.74 mA | ss_hot | dac |
 | vdd current at typical | 30 mA max | 10.7 mA | tt | tran |
-| Follower M1 Vds minus Vdsat | 100 mV min | 160 mV | ss_cold | headroom |
-| Model rise time against transistors | 15% max | 10.3% | ff_hot | model |
-| Cyclic depth error, model (stretch) | 1% max | 1.13%, missed | tt | model |
+| Follower M1 Vds minus Vdsat | 100 mV min | 156 mV | ss_cold | headroom |
+| Model rise time against transistors | 15% max | 8.8% | ff_hot | model |
+| Cyclic depth error, model (stretch) | 1% max | 1.13%, missed | ff_hot | model |
+
+The worst duty-cycle distortion over every code is 42.3 ps (code 1) at tt, 42.0 ps (code 1) at ss_cold, 47.2 ps
+(code 1) at ss_hot and 44.0 ps (code 8) at ff_hot.
 
 The project holds its gate drive, edges, pre-bias and device voltages to rows of its own in the same run:
 
 | Row | Limit | Worst value | Corner | Bench |
 |---|---|---|---|---|
-| Settled gate swing at the switch pair | 0.50 V min | 0.516 V | ss_hot | tran |
-| Off-branch current | 0.5% max | 0.085% | ss_hot | tran |
-| Laser overshoot, code 15 | 5% max | 0.74% | ff_hot | tran |
-| Fall tail | 400 ps max | 643 ps, missed | ss_hot | tran |
-| Laser current minimum, codes 1, 7 and 15 | 0.9 mA min | 0.943 mA | ss_hot | codes |
-| Room under 1.98 V of the worst 1.8 V device, codes 0, 1 and 15 | 0 mV min | 0.38 mV (code 1) | ff_hot | codes |
+| Settled gate swing at the switch pairs | 0.50 V min | 0.516 V | ss_hot | tran |
+| Off-branch current, bit 3 cell | 0.5% max | 0.087% | ss_hot | tran |
+| Laser overshoot, code 15 | 5% max | 0.72% | ff_hot | tran |
+| Fall tail | 400 ps max | 647 ps, missed | ss_hot | tran |
+| Laser current minimum, codes 1, 7 and 15 | 0.9 mA min | 0.966 mA | ff_hot | codes |
+| Room under 1.98 V of the worst 1.8 V device, codes 0, 1 and 15 | 0 mV min | 1.06 mV (code 15) | ff_hot | codes |
 | Follower sink Vds minus Vdsat, slow corners | 50 mV min | 96 mV | ss_hot | headroom |
-| Model fall time against transistors | 15% max | 28.3%, missed | ss_hot | model |
+| Model fall time against transistors | 15% max | 27.9%, missed | ss_hot | model |
 
 The fall tail and the model's fall miss and stand in the pending list (signoff/pending) with the misses of the
-crossings, the low codes' overshoot, a planted fault that the design no longer shows and the parts not built
-yet, so the verdict of `signoff run signoff/cruvel.toml` is SIGNOFF OPEN. The stretch rows of 1.2 GHz at the
-slow corners (1044 MHz at ss_hot) and of 1% depth error (1.09 to 1.13%) are missed and gate nothing. `signoff
-run signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and zero markers of the project's
+crossings, two planted faults that the design no longer shows and the parts not built yet, so the verdict of
+`signoff run signoff/cruvel.toml` is SIGNOFF OPEN. The stretch row of 1.2 GHz at the slow corners is met at
+ss_cold (1206 MHz) and missed at ss_hot (1034 MHz), and that of 1% depth error (1.10 to 1.13%) is missed. Stretch
+rows gate nothing. `signoff run
+signoff/core.toml` holds the drawn core to zero DRC errors, an LVS match and zero markers of the project's
 capm.10 deck, and simulates the core alone; it ends in SIGNOFF PASS.
 
 The model (cruvel/model.py) has the limiter's limiting, a two-pole (second-order) response from the input to
 the switch gates fitted to the limiter and core AC runs, each follower's falling slew, the switching pair with
-its tail node integrated through each edge, the main node integrated below the switch, an output stage with the laser-off pole on rising and the on-state
-pole on falling current, each code's DAC level, the pre-bias and a .noise estimate of the laser current noise.
+its tail node integrated through each edge, the main node integrated below the switch, an output stage with the
+laser-off pole on rising and the on-state pole on falling current, each code's DAC level, the pre-bias and a
+.noise estimate of the laser current noise. At code 15 the four steering cells run at one current density and
+move together, so the model takes them as one pair whose tail and main node carry the cells' summed
+capacitance, and its bench fails when a cell's switch current strays more than 5% from that aggregate.
 Its bench runs the block simulations at the corner of the run through signoff, fits the model, compares its
 rise and fall with a transient of the whole circuit, and demodulates the modelled current for the depth error, once with
 a settled clock and once from a clock restart at full scale, where the coupled gates settle with the coupling

@@ -694,11 +694,11 @@ rests near 1.48 V, so at code 1 the 2 mA must first pull the whole main node dow
 current to the laser, and at the falling edge the cascode cuts off after a small rise of that node: the pulse
 comes late and ends early. The output is now split into one current-steering cell per bit, each in proportion
 to its current, so every code slews the same charge per milliampere. The same bench on the schematic read 36 to
-38 ps worst at every corner, and the codes bench's rising-delay spread over codes 1, 7 and 15 fell from 132 to
-10 ps at tt.
+38 ps worst at every corner (commit 7b30e67, `--schematic`), and on the drawn and extracted cells 42.0 to 47.2 ps
+(`signoff run signoff/cruvel.toml` on commit 108418e), where the codes bench's rising-delay spread over codes 1, 7
+and 15 fell from 132 to 10 ps at tt.
 
-Figures before from `signoff sim signoff/cruvel.toml dac` at each corner on commit 9a4f257, after from the same
-bench with the schematic core (`--schematic`) on commit 7b30e67.
+Figures before from `signoff sim signoff/cruvel.toml dac` at each corner on commit 9a4f257.
 
 ## Laser current fell to 0.07 mA without the cells' MIMs
 
