@@ -104,11 +104,7 @@ def run_codes(options):
     # Measure each code's own run.
     figures = {}
     for code in options.codes:
-        path = _signoff_dir() / options.pattern.format(code=code)
-        _progress(options, f"code {code}: reading {path}")
-        plot = raw.read(path)
-        if plot.complex or plot.names[0] != "time":
-            raise InputError(f"{plot.path}: plot {plot.plotname!r} is not a transient run")
+        plot = _code_run(options, code)
         current = plot.vector(options.signal).real
         difference = plot.vector(options.positive).real - plot.vector(options.negative).real
         result = measure(plot.axis, current, options.start, options.period, options.count)
@@ -146,11 +142,7 @@ def run_duty(options):
     # Measure each code's own run.
     distortions = {}
     for code in options.codes:
-        path = _signoff_dir() / options.pattern.format(code=code)
-        _progress(options, f"code {code}: reading {path}")
-        plot = raw.read(path)
-        if plot.complex or plot.names[0] != "time":
-            raise InputError(f"{plot.path}: plot {plot.plotname!r} is not a transient run")
+        plot = _code_run(options, code)
         result = measure(plot.axis, plot.vector(options.signal).real, options.start, options.period, options.count)
         distortion, index = result.dcd
         distortions[code] = distortion * 1e12
@@ -304,6 +296,16 @@ def _signoff_dir():
 def _raw_path(options):
     """The raw file: --raw, or $SIGNOFF_DIR/KIND.raw."""
     return Path(options.raw) if options.raw else _signoff_dir() / f"{options.kind}.raw"
+
+
+def _code_run(options, code):
+    """Read one code's transient from its raw file in $SIGNOFF_DIR."""
+    path = _signoff_dir() / options.pattern.format(code=code)
+    _progress(options, f"code {code}: reading {path}")
+    plot = raw.read(path)
+    if plot.complex or plot.names[0] != "time":
+        raise InputError(f"{plot.path}: plot {plot.plotname!r} is not a transient run")
+    return plot
 
 
 def _read_plot(options):
