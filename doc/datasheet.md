@@ -187,8 +187,8 @@ of a settled window, so the peaks after each edge do not enter it.
 | Worst code | | 1 | 15 | 15 | 1 | |
 | Smallest step between adjacent codes | 0 min | 1.98 | 1.84 | 1.74 | 2.01 | mA |
 
-In 30 fixed-seed mismatch samples the worst code error was 1.90% at tt (run A) and MISMATCH_FF at ff_hot (run D). The
-smallest step was 1.96 mA at tt and MISMATCH_STEP at ff_hot. At the slow corners the top codes read low because the
+In 30 fixed-seed mismatch samples the worst code error was 1.90% at tt (run A) and 2.27% at ff_hot (run D). The
+smallest step was 1.96 mA at tt and 1.99 mA at ff_hot. At the slow corners the top codes read low because the
 stack is compressed (out at 0.73 V with vld at 3.0 V). At tt and ff_hot every code reads 0.2 to 1.5% high, most at
 code 1, where the keepers of the three off cells (about 14 uA) switch into the laser with the code's 2 mA.
 
