@@ -425,23 +425,23 @@ its tolerance.
 
 | Bench | Largest step | Corner | Figures judged | Closest figure | Change | Tolerance | Share of tolerance |
 |---|---|---|---|---|---|---|---|
-| tran | 5 ps | ss_cold | 51 | rise | 0.673 ps | 1.172 ps | 0.57 |
-| tran | 5 ps | ff_hot | 51 | rise | 0.579 ps | 0.822 ps | 0.70 |
-| dac | 2.5 ps | ss_cold | 48 | peak of code 7 | 7.8 uA | 15.0 uA | 0.52 |
-| dac | 2.5 ps | ff_hot | 48 | peak of code 4 | 3.9 uA | 9.2 uA | 0.43 |
-| codes | 2.5 ps | ss_cold | 25 | overshoot of code 7 | 0.051 points | 0.1 points | 0.51 |
-| codes | 2.5 ps | ff_hot | 25 | rising delay of code 7 | 0.184 ps | 0.5 ps | 0.37 |
-| restart | 5 ps | ss_cold | 12 | rise | 0.650 ps | 1.127 ps | 0.58 |
-| restart | 5 ps | ff_hot | 12 | rise | 0.518 ps | 0.813 ps | 0.64 |
+| tran | 5 ps | ss_cold | 51 | rise | 0.701 ps | 1.203 ps | 0.58 |
+| tran | 5 ps | ff_hot | 51 | rise | 0.596 ps | 0.858 ps | 0.69 |
+| dac | 2.5 ps | ss_cold | 64 | peak of code 2 | 1.4 uA | 5.0 uA | 0.29 |
+| dac | 2.5 ps | ff_hot | 64 | peak of code 2 | 1.5 uA | 5.0 uA | 0.29 |
+| codes | 2.5 ps | ss_cold | 25 | largest overshoot | 0.027 points | 0.1 points | 0.27 |
+| codes | 2.5 ps | ff_hot | 25 | overshoot of code 1 | 0.025 points | 0.1 points | 0.25 |
+| restart | 5 ps | ss_cold | 12 | rise | 0.712 ps | 1.157 ps | 0.62 |
+| restart | 5 ps | ff_hot | 12 | rise | 0.645 ps | 0.847 ps | 0.76 |
 | headroom | 5 ps | ss_cold | 1 | laser mean | 2.7 uA | 15.6 uA | 0.18 |
 | headroom | 5 ps | ff_hot | 1 | laser mean | 2.8 uA | 15.9 uA | 0.17 |
-| model's transient | 5 ps | ss_cold | 9 | rise | 0.673 ps | 1.172 ps | 0.57 |
-| model's transient | 5 ps | ff_hot | 9 | rise | 0.579 ps | 0.822 ps | 0.70 |
+| model's transient | 5 ps | ss_cold | 11 | spread of the cells' falls | 0.031 ps | 0.037 ps | 0.82 |
+| model's transient | 5 ps | ff_hot | 11 | spread of the cells' falls | 0.025 ps | 0.036 ps | 0.71 |
 
-At 5 ps the dac bench's peaks of codes 2 to 8 and the codes bench's spread of the rising delay at ss_cold moved
-by more than their tolerances, so those two benches run at 2.5 ps. The study does not judge the figures that are
-neither edges nor settled levels: the gates' and tail's extremes, the device voltages of the overstress check,
-the headroom margins and the model's own figures.
+The duty-cycle distortion of every code in the dac bench moved by at most 0.08 ps, and that of the tran bench by
+0.19 ps. The study does not judge the figures that are neither edges nor settled levels: the gates' and tails'
+extremes, the device voltages of the overstress check, the headroom margins and the model's own figures. The
+model's spreads of the cells' rise and fall are judged as edges, at 1% of a figure of a few picoseconds.
 
 ## Layout
 
