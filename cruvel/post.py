@@ -45,9 +45,7 @@ def run_tran(options):
     """Measure rise, fall, duty distortion, smallest swing, overshoot and fall tail of a laser current."""
 
     # Read the signal.
-    plot = _read_plot(options)
-    if plot.complex or plot.names[0] != "time":
-        raise InputError(f"{plot.path}: plot {plot.plotname!r} is not a transient run")
+    plot = _transient(_read_plot(options))
     current = plot.vector(options.signal)
     if options.negate:
         current = -current
@@ -302,7 +300,11 @@ def _code_run(options, code):
     """Read one code's transient from its raw file in $SIGNOFF_DIR."""
     path = _signoff_dir() / options.pattern.format(code=code)
     _progress(options, f"code {code}: reading {path}")
-    plot = raw.read(path)
+    return _transient(raw.read(path))
+
+
+def _transient(plot):
+    """Refuse a plot that is not a transient run; return it."""
     if plot.complex or plot.names[0] != "time":
         raise InputError(f"{plot.path}: plot {plot.plotname!r} is not a transient run")
     return plot
