@@ -105,6 +105,21 @@ proc uvia {layer centre mirror u1 y1 u2 y2} {
     via $layer [expr {$centre + $mirror * $u1}] $y1 [expr {$centre + $mirror * $u2}] $y2
 }
 
+# strap a row's strips to met2 toward its plates, odd strips on odd_side
+proc strap_strips {x m first pitch strip y odd_side} {
+    global unit_nf finger_w plate_inset
+    for {set i 0} {$i <= $unit_nf} {incr i} {
+        set u [expr {$first + $i * $pitch}]
+        set side [expr {$i % 2 ? $odd_side : -$odd_side}]
+        urect m1 $x $m [expr {$u - $strip / 2}] [expr {$y - $finger_w / 2.0}] \
+            [expr {$u + $strip / 2}] [expr {$y + $finger_w / 2.0}]
+        urect m2 $x $m [expr {$u - $strip / 2}] [expr {$y + $side * 0.3}] \
+            [expr {$u + $strip / 2}] [expr {$y + $side * $plate_inset}]
+        uvia via1 $x $m [expr {$u - 0.13}] [expr {$y + $side * 0.35}] \
+            [expr {$u + 0.13}] [expr {$y + $side * ($finger_w / 2.0 - 0.05)}]
+    }
+}
+
 # draw a device, then flip and move it into place
 # The kit's generators draw at the origin whatever the box, so every device is drawn there before any
 # wiring exists and then moved as a selection.
@@ -312,16 +327,7 @@ foreach column $columns {
     # strap the lvt strips to plates, the sources in the lower half and the drains in the upper half
     # Each strip hands its current to met2 along half its length, so no met1 strip carries more than
     # one finger's share.
-    for {set i 0} {$i <= $unit_nf} {incr i} {
-        set u [expr {$lvt_first + $i * $lvt_pitch}]
-        set side [expr {$i % 2 ? 1 : -1}]
-        urect m1 $x $m [expr {$u - $lvt_strip / 2}] [expr {$lvt_y - $finger_w / 2.0}] \
-            [expr {$u + $lvt_strip / 2}] [expr {$lvt_y + $finger_w / 2.0}]
-        urect m2 $x $m [expr {$u - $lvt_strip / 2}] [expr {$lvt_y + $side * 0.3}] \
-            [expr {$u + $lvt_strip / 2}] [expr {$lvt_y + $side * $plate_inset}]
-        uvia via1 $x $m [expr {$u - 0.13}] [expr {$lvt_y + $side * 0.35}] \
-            [expr {$u + 0.13}] [expr {$lvt_y + $side * ($finger_w / 2.0 - 0.05)}]
-    }
+    strap_strips $x $m $lvt_first $lvt_pitch $lvt_strip $lvt_y 1
 
     # take the sources down to the tail bar and the drains up to the plate
     # The sources go down two risers of 1.6 um, 3.2 um for 2 mA. One riser over 3 um wide would make the
@@ -349,16 +355,7 @@ foreach column $columns {
     uvia via2 $x $m -4.2 [expr {$track_bottom + 0.2}] -3.6 [expr {$track_top - 0.2}]
 
     # strap the cascode strips the same way, the sources below and the drains above
-    for {set i 0} {$i <= $unit_nf} {incr i} {
-        set u [expr {$cascode_first + $i * $cascode_pitch}]
-        set side [expr {$i % 2 ? -1 : 1}]
-        urect m1 $x $m [expr {$u - $cascode_strip / 2}] [expr {$cascode_y - $finger_w / 2.0}] \
-            [expr {$u + $cascode_strip / 2}] [expr {$cascode_y + $finger_w / 2.0}]
-        urect m2 $x $m [expr {$u - $cascode_strip / 2}] [expr {$cascode_y + $side * 0.3}] \
-            [expr {$u + $cascode_strip / 2}] [expr {$cascode_y + $side * $plate_inset}]
-        uvia via1 $x $m [expr {$u - 0.13}] [expr {$cascode_y + $side * 0.35}] \
-            [expr {$u + 0.13}] [expr {$cascode_y + $side * ($finger_w / 2.0 - 0.05)}]
-    }
+    strap_strips $x $m $cascode_first $cascode_pitch $cascode_strip $cascode_y -1
 
     # take the sources down to the plate and the drains up to their collector
     set edge [expr {-$cascode_first + 0.3}]
